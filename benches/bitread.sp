@@ -1,0 +1,94 @@
+* one read after power-up
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/rig.spice
+.include $ROOT/cells/culfuse.spice
+
+.param rfuse=1000
+.param strobe_shift=0
+.csparam rfuse={rfuse}
+.csparam strobe_shift={strobe_shift}
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+xbias ibias vio 0 bias_sink
+xvref vref 0 vref_source
+
+* sequence and loads
+xread en sense strobe vio 0 first_read tsettle={100n+strobe_shift}
+xaddr a0 a1 a2 a3 vio 0 address_zero
+xload q qb vio 0 output_load
+
+* fuses
+rf0 fuse0 0 {rfuse}
+rf1 fuse1 0 5k
+rf2 fuse2 0 5k
+rf3 fuse3 0 5k
+rf4 fuse4 0 5k
+rf5 fuse5 0 5k
+rf6 fuse6 0 5k
+rf7 fuse7 0 5k
+rf8 fuse8 0 5k
+rf9 fuse9 0 5k
+rf10 fuse10 0 5k
+rf11 fuse11 0 5k
+rf12 fuse12 0 5k
+rf13 fuse13 0 5k
+rf14 fuse14 0 5k
+rf15 fuse15 0 5k
+
+xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
+
+.control
+set num_threads=1
+* The hold switches of the latch carry the mirror output currents until the strobe.
+save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+
+* read with the first-bit timing
+let ten = 20e-9
+let tstrobe = 150e-9 + strobe_shift
+let tend = tstrobe + 15e-9
+tran 0.05n 170n
+let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
+let half = 0.5*v(vdd)[0]
+meas tran dstrobe find idiff at=$&tstrobe
+if rfuse >= 5000
+  meas tran tright when v(q)=$&half rise=1 from=$&tstrobe
+  meas tran wrongmax max v(qb) from=$&tstrobe to=$&tend
+end
+if rfuse <= 1000
+  meas tran tright when v(qb)=$&half rise=1 from=$&tstrobe
+  meas tran wrongmax max v(q) from=$&tstrobe to=$&tend
+end
+let read_ns = (tright - ten)*1e9
+let wrong = wrongmax
+setplot const
+let read_ns = tran1.read_ns
+let wrong = tran1.wrong
+let half = tran1.half
+let dstrobe = tran1.dstrobe
+
+* settled difference with the strobe 1 us late
+alterparam strobe_shift = 1u
+reset
+save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+tran 0.05n 1.2u
+let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
+meas tran dsettled find idiff at=1.149e-6
+meas tran qearly max v(q) from=200e-9 to=1.14e-6
+meas tran qbearly max v(qb) from=200e-9 to=1.14e-6
+setplot const
+let settled_pct = 100*dstrobe/tran2.dsettled
+let early = tran2.qearly + tran2.qbearly
+
+* report only a read that went the right way
+* An output that rose before the late strobe means the strobe did not move.
+if wrong < half and early < half
+  echo "read_ns = $&read_ns"
+  echo "settled_pct = $&settled_pct"
+else
+  echo "bitread: the wrong latch output rose, or the settling run decided early"
+end
+.endc
+.end

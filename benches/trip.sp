@@ -1,0 +1,125 @@
+* trip resistance by bisection on fuse 0
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/rig.spice
+.include $ROOT/cells/culfuse.spice
+
+.param passes=1
+.csparam passes={passes}
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+xbias ibias vio 0 bias_sink
+xvref vref 0 vref_source
+
+* sequence and loads
+xread en sense strobe vio 0 first_read
+xaddr a0 a1 a2 a3 vio 0 address_zero
+xload q qb vio 0 output_load
+
+* fuses
+rf0 fuse0 0 2400
+rf1 fuse1 0 5k
+rf2 fuse2 0 5k
+rf3 fuse3 0 5k
+rf4 fuse4 0 5k
+rf5 fuse5 0 5k
+rf6 fuse6 0 5k
+rf7 fuse7 0 5k
+rf8 fuse8 0 5k
+rf9 fuse9 0 5k
+rf10 fuse10 0 5k
+rf11 fuse11 0 5k
+rf12 fuse12 0 5k
+rf13 fuse13 0 5k
+rf14 fuse14 0 5k
+rf15 fuse15 0 5k
+
+xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
+
+.control
+set num_threads=1
+save v(q) v(qb) v(vdd)
+
+* The fuse is changed with alter and the transient rerun without reset, so every
+* step of one sample reads the same mismatch draw.
+let tcapture = 160e-9
+let pass = 0
+let bad = 0
+
+while pass < passes
+
+  * check the end points read 0 and 1
+  let ends = vector(2)
+  let k = 0
+  while k < 2
+    let rtry = 1000 + 4000*k
+    alter rf0 = $&rtry
+    tran 0.1n 162n
+    meas tran qnow find v(q) at=$&tcapture
+    meas tran qbnow find v(qb) at=$&tcapture
+    let half = 0.5*v(vdd)[0]
+    setplot const
+    if tran.qnow > tran.half and tran.qbnow < tran.half
+      let ends[k] = 1
+    end
+    if tran.qbnow > tran.half and tran.qnow < tran.half
+      let ends[k] = 0
+    end
+    if tran.qnow > tran.half and tran.qbnow > tran.half
+      let bad = 1
+    end
+    if tran.qnow < tran.half and tran.qbnow < tran.half
+      let bad = 1
+    end
+    destroy all
+    let k = k + 1
+  end
+  if ends[0] <> 0 or ends[1] <> 1
+    let bad = 1
+  end
+
+  * bisect between 1 and 5 kOhm
+  let lo = 1000
+  let hi = 5000
+  let step = 0
+  while step < 11
+    let mid = (lo + hi)/2
+    alter rf0 = $&mid
+    tran 0.1n 162n
+    meas tran qnow find v(q) at=$&tcapture
+    meas tran qbnow find v(qb) at=$&tcapture
+    let half = 0.5*v(vdd)[0]
+    setplot const
+    if tran.qnow > tran.half and tran.qbnow < tran.half
+      let hi = mid
+    else
+      if tran.qbnow > tran.half and tran.qnow < tran.half
+        let lo = mid
+      else
+        let bad = 1
+      end
+    end
+    destroy all
+    let step = step + 1
+  end
+  if pass = 0
+    let trip = (lo + hi)/2000
+  else
+    let trip_repeat = (lo + hi)/2000
+  end
+  let pass = pass + 1
+end
+
+* print only a clean bisection
+if bad = 0
+  echo "trip_kohm = $&trip"
+  if passes > 1
+    echo "trip_repeat_kohm = $&trip_repeat"
+  end
+else
+  echo "trip bisection invalid: an output was undecided or both rose"
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of the read path was reviewed before any circuit work, and once more
+afterwards from the plan and the specification alone. Each row gives the case that
+failed, how serious it was, what was changed, and the bench, row or test that now
+covers it. Rows 8 and 9 come from the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.62 V, -40 C a 200 Ohm fuse at address n is followed by 50 kOhm at
+       n+1. If the address changes on the edge that drops sense, the clamp still
+       has vg near 1.2 V and lifts bl to about 0.5 V onto the new fuse. An
+       asynchronous reset can leave the same charge on a floating bl.
+     - Serious
+     - Sense falls one cycle before the address changes and rises one cycle after.
+       bl and sref are pulled to vss whenever sense or en is low.
+     - readout pattern with 200 Ohm before 50 kOhm and 1 kOhm before 5 kOhm, reset
+       in mid-read, row fuse_voltage at every corner. The sequencer bench checks a
+       full cycle of sense low on each side of every address change.
+   * - 2
+     - With strobe low q sits at one of the two answers, so read_ns could not be
+       measured for one fuse value.
+     - Serious
+     - The latch has two outputs, both low in reset, and exactly one rises.
+       read_ns runs from en to the first output that rises after the strobe, and
+       the run gives no figure if the wrong one rises or none does.
+     - bitread at 1 kOhm and 5 kOhm, row read_time at every corner.
+   * - 3
+     - vg slewed from vss on every bit, so at the first-cut strobe both legs still
+       carried under 1 uA at ss, -40 C.
+     - Serious
+     - vg is parked just below clamp turn-on while sense is low, the OTA slews at
+       30 V/us or more, and SETTLE comes from bitread at slow-cold and slow-hot.
+     - bitread read_ns and settled_pct, readout at every corner.
+   * - 4
+     - The mirror matching term is 2.0 to 2.9 %, not 1.5 %, so the 3-sigma trip at
+       ff, 125 C falls toward 1.93 kOhm.
+     - Moderate
+     - The budget is restated at 3 % one sigma. The stretch window is expected to
+       be missed.
+     - rows trip_resistance and trip_resistance_narrow, 30 samples at every corner.
+   * - 5
+     - At ss, 1.62 V, -40 C a 200 Ohm fuse leaves dfuse near 0.31 V. A clamp of
+       W/L 50 would need vg of 1.48 V, beyond the OTA swing.
+     - Moderate
+     - The clamp is W/L 100 or more, and triode operation at 200 Ohm is accepted.
+     - loop and loop_schematic at 200 Ohm, readout with 200 Ohm fuses at every
+       corner.
+   * - 6
+     - sref carried far less capacitance than bl, so a strobe during the vg ramp
+       shifted the trip by about 2 %.
+     - Moderate
+     - sref carries 15 off dummy switches, so it matches bl.
+     - bitread settled_pct. The model comparison (row model_agreement) waits for
+       the model.
+   * - 7
+     - The model's signed error meets a lone maximum only by its sign when the
+       model is low.
+     - Moderate
+     - The model bench prints the magnitude of the error.
+     - Waits for the model and its unit test.
+   * - 8
+     - A fully blown fuse (10 MOhm) after sense rises: bl overshoots, discharges
+       with a time constant near 3 us, the OTA pulls vg down and the shared gate
+       starves the replica leg as well, so the latch compares two near-zero
+       currents and can store 0.
+     - Serious
+     - Matched bleeds of about 4 uA on bl and sref conduct while en and sense are
+       high, so both clamps stay on and the loop stays in regulation. The bleeds
+       cancel at the trip point.
+     - readout pattern with a 10 MOhm fuse read after a 200 Ohm fuse, at every
+       corner.
+   * - 9
+     - The trip bisection changed the fuse with alterparam and reset, which
+       evaluates the mismatch expressions again, so each step could test another
+       circuit and the reported sigma would shrink to about 0.7 of the true one.
+     - Serious
+     - Within a sample the fuse resistor is changed with alter and the transient
+       is rerun without reset.
+     - trip bench. A test runs one mismatch sample's bisection twice in one
+       session and requires the same trip.

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Sequencer flow runner."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow"
+RESULTS = WORK / "results" / "sky130hd" / "culfuse_seq" / "base"
+REPORTS = WORK / "reports" / "sky130hd" / "culfuse_seq" / "base"
+LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+SLOW_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
+FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+
+
+def fail(message):
+    print(f"error: {message}", flush=True)
+    sys.exit(2)
+
+
+def environment():
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    env = dict(os.environ)
+    env.update({
+        "PROJECT_ROOT": str(ROOT),
+        "NUM_CORES": "2",
+        "TMPDIR": "/tmp",
+        "FLOW_RESULTS": str(RESULTS),
+        "FLOW_SDC": str(FLOW / "constraint.sdc"),
+        "SLOW_LIB": str(Path(env["PDK_ROOT"]) / LIBRARY / SLOW_LIB),
+        "FAST_LIB": str(Path(env["PDK_ROOT"]) / LIBRARY / FAST_LIB),
+    })
+    return env
+
+
+def run_flow(env):
+    # Start from an empty work folder so that no stale stage is reused
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.mkdir(parents=True)
+    log_path = WORK / "flow.log"
+    command = ["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={WORK}", "finish"]
+    print(f"running the flow, log in {log_path}", flush=True)
+    with open(log_path, "w") as log, subprocess.Popen(command, env=env, stdout=subprocess.PIPE,
+                                                      stderr=subprocess.STDOUT, text=True) as make:
+        for line in make.stdout:
+            log.write(line)
+            if line.startswith("Running "):
+                print(f"  {line.strip()}", flush=True)
+        make.wait()
+    if make.returncode != 0:
+        fail(f"the flow failed with exit {make.returncode}, see {log_path}")
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (RESULTS / name).is_file():
+            fail(f"the flow wrote no {name}")
+
+
+def route_drc_count():
+    report = REPORTS / "5_route_drc.rpt"
+    if not report.is_file():
+        fail(f"{report} not found")
+    markers = len(re.findall(r"^\s*violation type:", report.read_text(), re.MULTILINE))
+
+    # Cross-check the router's own closing count
+    log = (WORK / "logs" / "sky130hd" / "culfuse_seq" / "base" / "5_2_route.log").read_text()
+    counts = re.findall(r"Number of violations = (\d+)", log)
+    if not counts:
+        fail("no violation count in the detailed routing log")
+    if int(counts[-1]) != markers:
+        fail(f"the routing log counts {counts[-1]} violations and its report {markers}")
+    return markers
+
+
+def read_corner(env, corner, liberty):
+    # Time one corner per session, so that no clock latency mixes corners
+    print(f"timing the routed block at the {corner} corner", flush=True)
+    corner_env = dict(env, FLOW_LIBERTY=liberty)
+    report = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "report.tcl")],
+                            env=corner_env, capture_output=True, text=True)
+    log_path = WORK / f"report_{corner}.log"
+    log_path.write_text(report.stdout + report.stderr)
+    if report.returncode != 0:
+        fail(f"openroad failed with exit {report.returncode}, see {log_path}")
+    figures = {}
+    for line in report.stdout.splitlines():
+        match = re.match(r"^figure (\w+) (-?[\d.]+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for name in ("setup_slack", "hold_slack", "period", "antenna_nets"):
+        if name not in figures:
+            fail(f"no {name} figure from openroad at the {corner} corner, see {log_path}")
+    print(f"  {corner}: setup slack {figures['setup_slack']:.3f} ns, "
+          f"hold slack {figures['hold_slack']:.3f} ns", flush=True)
+    return figures
+
+
+def derate_pct():
+    # Take the derate from the constraints that the flow timed
+    text = (FLOW / "constraint.sdc").read_text()
+    late = re.findall(r"^set_timing_derate -late -\w+ ([\d.]+)", text, re.MULTILINE)
+    early = re.findall(r"^set_timing_derate -early -\w+ ([\d.]+)", text, re.MULTILINE)
+    if len(late) != 2 or len(early) != 2:
+        fail("the SDC does not derate cells and nets early and late")
+    return min(min(float(value) - 1 for value in late), min(1 - float(value) for value in early)) * 100
+
+
+def main():
+    env = environment()
+    run_flow(env)
+    drc = route_drc_count()
+    print(f"  detailed routing: {drc} DRC violations", flush=True)
+    corners = {"slow": read_corner(env, "slow", env["SLOW_LIB"]),
+               "fast": read_corner(env, "fast", env["FAST_LIB"])}
+    antenna = int(corners["slow"]["antenna_nets"])
+    print(f"  antenna check: {antenna} nets in violation", flush=True)
+    periods = {figures["period"] for figures in corners.values()}
+    if len(periods) != 1:
+        fail("the corners were timed at different clock periods")
+
+    print(f"violations = {drc + antenna}")
+    print(f"setup_slack_ns = {min(figures['setup_slack'] for figures in corners.values()):.3f}")
+    print(f"hold_slack_ns = {min(figures['hold_slack'] for figures in corners.values()):.3f}")
+    print(f"period_ns = {periods.pop():g}")
+    print(f"derate_pct = {derate_pct():g}")
+
+
+if __name__ == "__main__":
+    main()

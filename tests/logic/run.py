@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Sequencer bench runner."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "tests" / "logic"
+RESULT = re.compile(r"^RESULT failures=(\d+) checks=(\d+) unknown_outputs=(\d+)$")
+
+# Parameter sets: the first cut, the shortest legal sequence and a slow one
+SETTINGS = [
+    ("first cut", {}),
+    ("shortest", {"WAKE": 1, "SETTLE": 1}),
+    ("slow", {"WAKE": 6, "SETTLE": 17}),
+]
+
+
+def fail(message):
+    print(f"error: {message}", flush=True)
+    sys.exit(2)
+
+
+def run_setting(name, parameters, rtl, build):
+    tag = re.sub(r"\W+", "_", name)
+    image = build / f"tb_culfuse_seq_{tag}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_culfuse_seq"]
+    command += [f"-Ptb_culfuse_seq.{key}={value}" for key, value in parameters.items()]
+    command += [str(rtl), str(BENCH / "read_path_model.sv"), str(BENCH / "tb_culfuse_seq.sv")]
+
+    print(f"compiling {name} {parameters or '(default parameters)'}", flush=True)
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        print(compiled.stdout + compiled.stderr, end="")
+        fail(f"iverilog failed for {name}")
+
+    # Stream the bench output so that progress shows as it runs
+    print(f"running {name}", flush=True)
+    result = None
+    with subprocess.Popen(["vvp", "-n", str(image)], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            line = line.rstrip("\n")
+            print(f"  {line}", flush=True)
+            match = RESULT.match(line.strip())
+            if match:
+                result = tuple(int(group) for group in match.groups())
+        process.wait()
+    if process.returncode != 0:
+        fail(f"vvp exited with {process.returncode} for {name}")
+    if result is None:
+        fail(f"no RESULT line from the bench for {name}")
+    failures, checks, unknown = result
+    if checks == 0:
+        fail(f"the bench made no checks for {name}")
+    print(f"{name}: {failures} failures in {checks} checks, {unknown} outputs unknown after reset",
+          flush=True)
+    return failures, unknown
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / "culfuse_seq.sv",
+                        help="sequencer source to test")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "logic",
+                        help="folder for compiled benches")
+    args = parser.parse_args()
+
+    if not args.rtl.is_file():
+        fail(f"{args.rtl} not found")
+    args.build.mkdir(parents=True, exist_ok=True)
+
+    failures = 0
+    unknown = 0
+    for name, parameters in SETTINGS:
+        setting_failures, setting_unknown = run_setting(name, parameters, args.rtl.resolve(),
+                                                        args.build.resolve())
+        failures += setting_failures
+        unknown = max(unknown, setting_unknown)
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

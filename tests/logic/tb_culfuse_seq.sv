@@ -1,0 +1,360 @@
+// Sequencer testbench
+
+`timescale 1ns / 1ps
+
+module tb_culfuse_seq;
+
+  parameter int WAKE = 3;
+  parameter int SETTLE = 10;
+
+  localparam realtime PERIOD = 10ns;
+  localparam int BITS = 16;
+  localparam int BIT_CYCLES = SETTLE + 4;
+  localparam int POWER_DOWN_EDGE = WAKE + (BITS - 1) * BIT_CYCLES + SETTLE + 3;
+  localparam int IDLE_CYCLES = 5;
+  localparam int OUTPUT_BITS = 25;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic start = 1'b0;
+  logic [15:0] fuses = 16'h0000;
+  logic q;
+  logic qb;
+  logic en;
+  logic sense;
+  logic strobe;
+  logic [3:0] addr;
+  logic [15:0] shadow;
+  logic busy;
+  logic done;
+
+  int failures = 0;
+  int checks = 0;
+  int unknown_outputs = 0;
+  bit monitors_on = 1'b0;
+  integer seed = 1234;
+
+  culfuse_seq #(
+      .WAKE(WAKE),
+      .SETTLE(SETTLE)
+  ) dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .start(start),
+      .q(q),
+      .qb(qb),
+      .en(en),
+      .sense(sense),
+      .addr(addr),
+      .strobe(strobe),
+      .shadow(shadow),
+      .busy(busy),
+      .done(done)
+  );
+
+  read_path_model path (
+      .en(en),
+      .sense(sense),
+      .strobe(strobe),
+      .addr(addr),
+      .fuses(fuses),
+      .q(q),
+      .qb(qb)
+  );
+
+  always #(PERIOD / 2) clk = !clk;
+
+  // Count one check
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("FAIL at %0t ns: %s", $realtime, what);
+      if (failures == 40) $display("further failures are counted but not printed");
+    end
+  endtask
+
+  // Count outputs that are X or Z
+  function automatic int unknown_count();
+    logic [OUTPUT_BITS-1:0] outputs;
+    int count;
+    outputs = {en, sense, strobe, addr, busy, done, shadow};
+    count = 0;
+    for (int i = 0; i < OUTPUT_BITS; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+    return count;
+  endfunction
+
+  // Give the expected outputs after edge k of a read
+  // Edge 0 is the rising edge that samples start.
+  function automatic logic [8:0] expected_after(int k);
+    logic e_en, e_sense, e_strobe, e_busy, e_done;
+    logic [3:0] e_addr;
+    int sense_edge;
+    e_en = 1'b1;
+    e_sense = 1'b0;
+    e_strobe = 1'b0;
+    e_addr = 4'd0;
+    e_busy = 1'b1;
+    e_done = 1'b0;
+    if (k >= POWER_DOWN_EDGE) begin
+      e_en = 1'b0;
+      e_busy = 1'b0;
+      e_done = 1'b1;
+    end else begin
+      for (int b = 0; b < BITS; b++) begin
+        sense_edge = WAKE + b * BIT_CYCLES;
+        if (b > 0 && k >= sense_edge - 1) e_addr = 4'(b);
+        if (k >= sense_edge && k < sense_edge + SETTLE + 2) e_sense = 1'b1;
+        if (k >= sense_edge + SETTLE && k < sense_edge + SETTLE + 2) e_strobe = 1'b1;
+      end
+    end
+    return {e_en, e_sense, e_strobe, e_addr, e_busy, e_done};
+  endfunction
+
+  // Check outputs change only on a rising clock edge
+  realtime last_posedge = 0;
+  always @(posedge clk) last_posedge = $realtime;
+
+  always @(en or sense or strobe or addr or busy or done or shadow) begin
+    if (monitors_on) check($realtime == last_posedge, "output changed away from a rising clock edge");
+  end
+
+  // Check order and address changes once a cycle
+  logic previous_en = 1'b0;
+  logic previous_sense = 1'b0;
+  logic previous_strobe = 1'b0;
+  logic [3:0] previous_addr = 4'd0;
+  int cycles_since_en_rise = 0;
+  int cycles_since_sense_rise = 0;
+  int cycles_since_sense_fall = 0;
+  int cycles_since_address_change = 0;
+  bit first_sense = 1'b0;
+  int captures = 0;
+
+  always @(negedge clk) begin
+    if (monitors_on) begin
+      cycles_since_en_rise++;
+      cycles_since_sense_rise++;
+      cycles_since_sense_fall++;
+      cycles_since_address_change++;
+
+      check(sense !== 1'b1 || en === 1'b1, "sense high while en is low");
+      check(strobe !== 1'b1 || sense === 1'b1, "strobe high while sense is low");
+      check(busy === en, "busy differs from en");
+
+      if (en === 1'b1 && previous_en !== 1'b1) begin
+        cycles_since_en_rise = 0;
+        first_sense = 1'b1;
+        captures = 0;
+        check(sense === 1'b0 && strobe === 1'b0, "en rose with sense or strobe high");
+        check(addr === 4'd0, "en rose with an address other than 0");
+      end
+
+      if (addr !== previous_addr) begin
+        cycles_since_address_change = 0;
+        check(previous_sense === 1'b0 && sense === 1'b0,
+              $sformatf("address %0d to %0d without a full cycle of sense low on each side",
+                        previous_addr, addr));
+        check(strobe === 1'b0 && previous_strobe === 1'b0, "address changed with strobe high");
+      end
+
+      if (sense === 1'b1 && previous_sense !== 1'b1) begin
+        cycles_since_sense_rise = 0;
+        if (first_sense)
+          check(cycles_since_en_rise == WAKE,
+                $sformatf("first sense %0d cycles after en, expected %0d", cycles_since_en_rise, WAKE));
+        else
+          check(cycles_since_address_change == 1 && cycles_since_sense_fall == 2,
+                $sformatf("sense rose %0d cycles after the address change and %0d after it fell",
+                          cycles_since_address_change, cycles_since_sense_fall));
+        first_sense = 1'b0;
+      end
+
+      if (sense !== 1'b1 && previous_sense === 1'b1) begin
+        cycles_since_sense_fall = 0;
+        check(previous_strobe === 1'b1 && strobe === 1'b0, "sense fell without strobe falling with it");
+      end
+
+      if (strobe === 1'b1 && previous_strobe !== 1'b1)
+        check(cycles_since_sense_rise == SETTLE,
+              $sformatf("strobe %0d cycles after sense, expected %0d", cycles_since_sense_rise, SETTLE));
+
+      if (en !== 1'b1 && previous_en === 1'b1) begin
+        check(cycles_since_sense_fall == 1, "en did not fall one cycle after sense");
+        check(done === 1'b1, "done did not rise with the power-down");
+        check(captures == BITS, $sformatf("%0d captures in the read, expected %0d", captures, BITS));
+      end
+    end
+
+    previous_en = en;
+    previous_sense = sense;
+    previous_strobe = strobe;
+    previous_addr = addr;
+  end
+
+  // Check the capture edge
+  int strobe_edges = 0;
+  bit capture_pending = 1'b0;
+  logic [15:0] expected_shadow;
+
+  always @(posedge clk) begin
+    if (strobe === 1'b1) strobe_edges++;
+    else strobe_edges = 0;
+
+    if (monitors_on && strobe_edges == 1) begin
+      captures++;
+      check((q === 1'b1 && qb === 1'b0) || (q === 1'b0 && qb === 1'b1),
+            $sformatf("q and qb are %b and %b at capture of bit %0d", q, qb, addr));
+      expected_shadow = shadow;
+      expected_shadow[addr] = fuses[addr];
+      capture_pending = 1'b1;
+    end
+  end
+
+  always @(negedge clk) begin
+    if (capture_pending) begin
+      check(shadow === expected_shadow,
+            $sformatf("shadow %h after capture, expected %h", shadow, expected_shadow));
+      capture_pending = 1'b0;
+    end
+  end
+
+  // Follow one read against the expected trace
+  task automatic follow_read(input string name, input int start_cycles, input int restart_edge);
+    logic [8:0] expected;
+    logic [8:0] actual;
+    fork
+      begin
+        start = 1'b1;
+        repeat (start_cycles) @(negedge clk);
+        start = 1'b0;
+        if (restart_edge > 0) begin
+          repeat (restart_edge - start_cycles) @(negedge clk);
+          start = 1'b1;
+          @(negedge clk);
+          start = 1'b0;
+        end
+      end
+      begin
+        for (int k = 0; k <= POWER_DOWN_EDGE + IDLE_CYCLES; k++) begin
+          @(negedge clk);
+          expected = expected_after(k);
+          actual = {en, sense, strobe, addr, busy, done};
+          check(actual === expected,
+                $sformatf("%s after edge %0d: en sense strobe addr busy done = %b %b %b %0d %b %b, expected %b %b %b %0d %b %b",
+                          name, k, actual[8], actual[7], actual[6], actual[5:2], actual[1], actual[0],
+                          expected[8], expected[7], expected[6], expected[5:2], expected[1], expected[0]));
+        end
+      end
+    join
+  endtask
+
+  // Read one pattern and compare the shadow register
+  task automatic read_pattern(input string name, input logic [15:0] pattern, input int start_cycles = 1,
+                              input int restart_edge = 0);
+    int failures_before;
+    failures_before = failures;
+    fuses = pattern;
+    follow_read(name, start_cycles, restart_edge);
+    check(shadow === pattern, $sformatf("%s: shadow %h, expected %h", name, shadow, pattern));
+    check(en === 1'b0 && sense === 1'b0 && strobe === 1'b0 && done === 1'b1,
+          $sformatf("%s: path not powered down at the end", name));
+    $display("read %-16s fuses %h shadow %h  %s", name, pattern, shadow,
+             (failures == failures_before) ? "ok" : "FAILED");
+  endtask
+
+  // Assert reset in the middle of a read
+  realtime reset_time;
+  realtime en_fall = 0;
+  realtime sense_fall = 0;
+  realtime strobe_fall = 0;
+  always @(negedge en) en_fall = $realtime;
+  always @(negedge sense) sense_fall = $realtime;
+  always @(negedge strobe) strobe_fall = $realtime;
+
+  task automatic reset_mid_read(input string name, input int cut_edge, input realtime offset,
+                                input bit expect_strobe);
+    int unknown;
+    fuses = 16'hc3a5;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (cut_edge) @(posedge clk);
+    #(offset);
+    check(en === 1'b1 && sense === 1'b1 && strobe === expect_strobe,
+          $sformatf("%s: the read was not at the intended step when reset was asserted", name));
+
+    monitors_on = 1'b0;
+    rst_n = 1'b0;
+    reset_time = $realtime;
+    #1ps;
+    check(en === 1'b0 && sense === 1'b0 && strobe === 1'b0,
+          $sformatf("%s: en sense strobe = %b %b %b just after reset", name, en, sense, strobe));
+    check(en_fall == reset_time && sense_fall == reset_time &&
+          (!expect_strobe || strobe_fall == reset_time),
+          $sformatf("%s: en, sense and strobe did not fall together with reset", name));
+    check(busy === 1'b0, $sformatf("%s: busy is %b after reset", name, busy));
+    unknown = unknown_count();
+    if (unknown > unknown_outputs) unknown_outputs = unknown;
+    $display("reset %-15s at %0t ns: en sense strobe = %b %b %b, %0d outputs unknown", name, reset_time,
+             en, sense, strobe, unknown);
+
+    repeat (3) @(posedge clk);
+    #1ns;
+    check(en === 1'b0 && sense === 1'b0 && strobe === 1'b0 && busy === 1'b0,
+          $sformatf("%s: path woke while reset was held", name));
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    monitors_on = 1'b1;
+  endtask
+
+  // Run the tests
+  logic [15:0] pattern;
+
+  initial begin
+    $timeformat(-9, 3, "", 0);
+    $display("sequencer bench, WAKE = %0d, SETTLE = %0d, %0d edges to power-down", WAKE, SETTLE,
+             POWER_DOWN_EDGE);
+
+    // Reset from power-up before any clock edge
+    #1ns;
+    rst_n = 1'b0;
+    #1ns;
+    unknown_outputs = unknown_count();
+    check(en === 1'b0 && sense === 1'b0 && strobe === 1'b0, "path powered after the first reset");
+    $display("reset %-15s at 1.000 ns: %0d outputs unknown", "power-up", unknown_outputs);
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    monitors_on = 1'b1;
+
+    // Read fixed patterns
+    read_pattern("all ones", 16'hffff);
+    read_pattern("all zeros", 16'h0000);
+    read_pattern("alternating 1010", 16'haaaa);
+    read_pattern("alternating 0101", 16'h5555);
+    for (int i = 0; i < BITS; i++) read_pattern($sformatf("walking one %0d", i), 16'(1 << i));
+    for (int i = 0; i < BITS; i++) read_pattern($sformatf("walking zero %0d", i), ~16'(1 << i));
+
+    // Read random patterns from a fixed seed
+    for (int i = 0; i < 8; i++) begin
+      pattern = 16'($random(seed));
+      read_pattern($sformatf("random %0d", i), pattern);
+    end
+
+    // Hold start high, then pulse it again during a read
+    read_pattern("long start", 16'h1234, 20);
+    read_pattern("start while busy", 16'hfedc, 1, POWER_DOWN_EDGE / 2);
+
+    // Reset during settling and during the strobe, then read again
+    reset_mid_read("while settling", WAKE + 6 * BIT_CYCLES + SETTLE / 2, 3.3ns, 1'b0);
+    read_pattern("after reset 1", 16'h9b6d);
+    reset_mid_read("while strobed", WAKE + 9 * BIT_CYCLES + SETTLE, 1.7ns, 1'b1);
+    read_pattern("after reset 2", 16'h2cb1);
+
+    $display("RESULT failures=%0d checks=%0d unknown_outputs=%0d", failures, checks, unknown_outputs);
+    $finish;
+  end
+
+endmodule
