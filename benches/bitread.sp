@@ -53,11 +53,11 @@ tran 0.05n 170n
 let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
 let half = 0.5*v(vdd)[0]
 meas tran dstrobe find idiff at=$&tstrobe
-if rfuse >= 5000
+if rfuse ge 5000
   meas tran tright when v(q)=$&half rise=1 from=$&tstrobe
   meas tran wrongmax max v(qb) from=$&tstrobe to=$&tend
 end
-if rfuse <= 1000
+if rfuse le 1000
   meas tran tright when v(qb)=$&half rise=1 from=$&tstrobe
   meas tran wrongmax max v(q) from=$&tstrobe to=$&tend
 end
@@ -84,7 +84,7 @@ let early = tran2.qearly + tran2.qbearly
 
 * report only a read that went the right way
 * An output that rose before the late strobe means the strobe did not move.
-if wrong < half and early < half
+if wrong lt half and early lt half
   echo "read_ns = $&read_ns"
   echo "settled_pct = $&settled_pct"
 else

@@ -85,20 +85,20 @@ let fuse_v_max = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran shadow_end find v(shadow$k) at=3.59u
   meas tran fuse_peak max v(fuse$k)
-  let bit = shadow_end > half
+  let bit = shadow_end gt half
   let want = expected[$k]
   let rk = ohms[$k]
   echo "bit $k fuse $&rk ohm reads $&bit expected $&want"
-  if bit <> want
+  if bit ne want
     let bit_errors = bit_errors + 1
   end
-  if fuse_peak > fuse_v_max
+  if fuse_peak gt fuse_v_max
     let fuse_v_max = fuse_peak
   end
 end
 
 * A read that never finished counts every bit as wrong.
-if done_end < half
+if done_end lt half
   echo "readout: done never rose"
   let bit_errors = 16
 end

@@ -48,35 +48,35 @@ let tcapture = 160e-9
 let pass = 0
 let bad = 0
 
-while pass < passes
+while pass lt passes
 
   * check the end points read 0 and 1
   let ends = vector(2)
   let k = 0
-  while k < 2
+  while k lt 2
     let rtry = 1000 + 4000*k
     alter rf0 = $&rtry
-    tran 0.1n 162n
+    tran 0.5n 162n
     meas tran qnow find v(q) at=$&tcapture
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]
     setplot const
-    if tran.qnow > tran.half and tran.qbnow < tran.half
+    if tran.qnow gt tran.half and tran.qbnow lt tran.half
       let ends[k] = 1
     end
-    if tran.qbnow > tran.half and tran.qnow < tran.half
+    if tran.qbnow gt tran.half and tran.qnow lt tran.half
       let ends[k] = 0
     end
-    if tran.qnow > tran.half and tran.qbnow > tran.half
+    if tran.qnow gt tran.half and tran.qbnow gt tran.half
       let bad = 1
     end
-    if tran.qnow < tran.half and tran.qbnow < tran.half
+    if tran.qnow lt tran.half and tran.qbnow lt tran.half
       let bad = 1
     end
     destroy all
     let k = k + 1
   end
-  if ends[0] <> 0 or ends[1] <> 1
+  if ends[0] ne 0 or ends[1] ne 1
     let bad = 1
   end
 
@@ -84,18 +84,18 @@ while pass < passes
   let lo = 1000
   let hi = 5000
   let step = 0
-  while step < 11
+  while step lt 11
     let mid = (lo + hi)/2
     alter rf0 = $&mid
-    tran 0.1n 162n
+    tran 0.5n 162n
     meas tran qnow find v(q) at=$&tcapture
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]
     setplot const
-    if tran.qnow > tran.half and tran.qbnow < tran.half
+    if tran.qnow gt tran.half and tran.qbnow lt tran.half
       let hi = mid
     else
-      if tran.qbnow > tran.half and tran.qnow < tran.half
+      if tran.qbnow gt tran.half and tran.qnow lt tran.half
         let lo = mid
       else
         let bad = 1
@@ -115,8 +115,10 @@ end
 * print only a clean bisection
 if bad = 0
   echo "trip_kohm = $&trip"
-  if passes > 1
+  if passes gt 1
+    let repeat_error_pct = 100*abs(trip_repeat - trip)/trip
     echo "trip_repeat_kohm = $&trip_repeat"
+    echo "repeat_error_pct = $&repeat_error_pct"
   end
 else
   echo "trip bisection invalid: an output was undecided or both rose"

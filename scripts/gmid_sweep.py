@@ -113,10 +113,11 @@ def main():
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="gmid_") as workdir:
         header = os.path.abspath(args.header) if args.header else typical_header(workdir)
+        source = header if args.header else "tt, 27 C, built from PDK_ROOT"
         lines = [
             "# gm/ID table, nfet_01v8 and pfet_01v8",
             "",
-            f"W = {WIDTH} um, |Vds| = {VDS} V, source at the body. Corner header {header}.",
+            f"W = {WIDTH} um, |Vds| = {VDS} V, source at the body. Corner: {source}.",
             "Each cell gives ID/W in uA/um, gm/gds and |Vgs| in V.",
             "",
         ]

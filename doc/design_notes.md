@@ -1,0 +1,102 @@
+# Design notes
+
+Each failure met while building the read path is listed here with its cause and fix.
+The runs named are standalone block decks or `signoff sim` runs at the corner given.
+
+## Circuits
+
+### Slew rate against crossover in the OTA
+A plain differential pair has a slew rate over crossover of 4 pi / (gm/ID), so 30 V/us
+at a 10 MHz crossover asks for gm/ID near 4. At ss, 1.62 V, -40 C the pair's sources
+then rise into the tail's headroom. The tail is split in two with 12 kOhm of
+res_high_po between the pair's sources, which sets the transconductance near 2/R
+with no DC drop, and keeps the pair at gm/ID 15.
+
+### bl overshoot at the start of a read
+The first OTA let bl overshoot to 0.353 V with a 1 kOhm fuse at ss, -40 C. While vg
+was parked, the first-stage output sat at vss, so vg rose freely on the second-stage
+load until that output recovered. A source follower now holds the first-stage output
+where the second stage carries 2 uA, so vg slews under Miller control from the start.
+Tying the first-stage output to vg while parked was tried first and failed, because
+the saturated first stage then pulled vg to vss.
+
+### Second-stage load switch starved at slow corner
+The power-down switch of the second-stage load sat on the drain side, where its
+source was near 1.1 V at ss, 1.62 V, so it had little gate drive and dropped 84 mV.
+It was moved to the source side, where its gate sees the full supply.
+
+### Right-half-plane zero of the Miller compensation
+With a 1.9 kOhm nulling resistor the zero stayed in the right half plane, and the
+phase margin fell to 54.6 degrees at ff, 125 C with a 50 kOhm fuse. An 8 kOhm
+resistor moves the zero into the left half plane, and the margin is now 74 degrees
+or more at every corner and fuse (loop bench, whole `signoff run`).
+
+### Open fuse overshoot at fast and hot
+The first whole `signoff run` gave fuse_voltage 0.313 V at ff, 1.98 V, 125 C, on the
+two 10 MOhm fuses of the readout pattern (limit 0.3 V). With an open fuse the clamp
+carries only the bleed, 4 uA at first, but while vg slews at 72 V/us it must also
+charge bl, about 25 uA. bl therefore lags vg by the extra Vgs of the clamp, and when
+bl reaches 0.2 V vg is already about 70 mV past its final level. On the sense-step
+deck of the clamp loop the peak was 0.290 V. A larger Miller capacitor (0.65 pF) gave
+0.275 V but slowed the 200 Ohm settling at ss, -40 C from 57 to 96 ns. The fix takes one
+of the three second-stage load units out (vg slews at 49 V/us at ff and 27 V/us at ss)
+and raises each bleed from 4 to 12 uA, which gives 0.250 V on the step deck with the
+200 Ohm settling at ss unchanged at 58 ns. The bleeds still cancel at the trip point.
+
+### Latch too slow at slow and cold
+The first latch took 5.05 ns to resolve a 2 % current difference at 20 uA at
+ss, 1.62 V, -40 C, against a 5 ns target. Its output gates used stacked 0.65/0.15
+NMOS, so their threshold was near 1.4 V and a 20 uA input needed a long time to get
+there. The gate NMOS were widened to 2/0.15, a separate low detector near 0.6 V on
+the other input now blocks the losing side, and the cross-coupled pair went from 2/1
+to 4/0.5 (same area, twice the gm). The same case now resolves in 2.9 ns at ss,
+-40 C.
+
+### Switch resistance is worst hot, not cold
+The 9/0.15 pass switch measures 103 Ohm at ss, 1.62 V, -40 C but 112 Ohm at ff,
+1.98 V, 125 C with bl at 0.2 V, because mobility falls with temperature faster than
+the threshold does. The replica switch tracks it (111 Ohm at ff, 125 C), so the trip
+is not moved, but any model of the trip must take R_sw at the hot corner from a run,
+not from the cold one.
+
+## Benches
+
+### Comparison written as output redirection
+In an ngspice `.control` block, `let bit = shadow_end > half` redirects the output of
+`let` into a file named `half` instead of comparing. The first readout at typical
+therefore counted 8 errors on a read whose 16 bits were all right. Every comparison
+in the benches now uses `gt`, `lt`, `ge`, `le` and `ne`.
+
+### Device currents lost after reset
+The settling run of the bitread bench reruns the transient after `alterparam` and
+`reset`. The reset drops the `save` list, so the latch hold-switch currents were
+evaluated as a single operating-point value and the measure failed with "out of
+interval". The `save` line is repeated after the reset. The deck also requires that
+no latch output rises before the late strobe, so a strobe that did not move gives no
+figure.
+
+### Trip sample time set by the output step
+One trip sample (13 transients of 162 ns) first took 80 s, because `tran 0.1n` also
+caps the internal time step at 0.1 ns. With `tran 0.5n` the nominal trip at typical
+is 2.3994 kOhm, the same to five digits as with 0.1 ns, in 32 s. With `tran 1n` it
+moved to 2.4268 kOhm (1.1 %), so 0.5 ns is kept.
+
+## Logic and co-simulation
+
+### Icarus and Yosys front ends
+Icarus rejected a conditional operator between enum constants without a cast, so the
+next-state logic uses if and else. Yosys's read_slang does not accept `$fatal` in an
+initial block, so the parameter check is an elaboration-time `$error` in a generate
+branch, which both tools honour.
+
+### Co-simulation path is lowercased
+ngspice lowercases the quoted `sim_args` path of d_cosim. A project folder with capital
+letters made Icarus fail to open the compiled sequencer, and ngspice still exited 0
+with every sequencer output low. The readout bench counts all 16 bits as wrong unless
+done rises, so such a run can never pass, and the co-simulation build refuses a project path with
+capital letters.
+
+### Slack by corner in OpenROAD
+OpenROAD 26Q2 has no command for the worst slack of a named corner. The flow script
+times each Liberty corner in its own OpenROAD session on the final database and
+parasitics, with one corner loaded at a time.
