@@ -93,7 +93,7 @@ XQ5 catch enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XS1 vg o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2 vg o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Second stage load, 2 units of 5/0.5 for about 15 uA (27 V/us into vg at ss)
+* Second stage load, 2 units of 5/0.5 for about 15 uA (29 V/us into vg at ss)
 * A third unit slewed vg at 72 V/us at ff, and bl then overshot past 0.29 V with an open fuse.
 XS3 vg pload loads vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XS4 vg pload loads vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -33,13 +33,17 @@ covers it. Rows 8 and 9 come from the second reading.
      - The latch has two outputs, both low in reset, and exactly one rises.
        read_ns runs from en to the first output that rises after the strobe, and
        the run gives no figure if the wrong one rises or none does.
-     - bitread at 1 kOhm and 5 kOhm, row read_time at every corner.
+     - bitread at 1 kOhm and 5 kOhm, row read_time at every corner. A test moves
+       the strobe 10 ns later and requires read_ns to move by 10 ns.
    * - 3
      - vg slewed from vss on every bit, so at the first-cut strobe both legs still
        carried under 1 uA at ss, -40 C.
      - Serious
-     - vg is parked just below clamp turn-on while sense is low, the OTA slews at
-       30 V/us or more, and SETTLE comes from bitread at slow-cold and slow-hot.
+     - vg is parked just below clamp turn-on while sense is low, a follower keeps
+       the first-stage output ready so vg slews from the first cycle (29 V/us at
+       ss, -40 C in the step bench, chosen against open-fuse overshoot at ff), and the mirror
+       outputs are 99.9 % settled at the first-cut strobe at every corner. SETTLE
+       still has to be checked at slow and hot outside CI.
      - bitread read_ns and settled_pct, readout at every corner.
    * - 4
      - The mirror matching term is 2.0 to 2.9 %, not 1.5 %, so the 3-sigma trip at
@@ -74,11 +78,14 @@ covers it. Rows 8 and 9 come from the second reading.
        starves the replica leg as well, so the latch compares two near-zero
        currents and can store 0.
      - Serious
-     - Matched bleeds of about 4 uA on bl and sref conduct while en and sense are
+     - Matched bleeds of 12 uA on bl and sref conduct while en and sense are
        high, so both clamps stay on and the loop stays in regulation. The bleeds
-       cancel at the trip point.
+       cancel at the trip point. clamp_pair takes the bias for them from the OTA
+       on a new port, nbias. Without them the readout at typical misread both
+       10 MOhm fuses.
      - readout pattern with a 10 MOhm fuse read after a 200 Ohm fuse, at every
-       corner.
+       corner, and a planted fault that leaves the bleeds out and must fail the
+       readout row.
    * - 9
      - The trip bisection changed the fuse with alterparam and reset, which
        evaluates the mismatch expressions again, so each step could test another
@@ -86,5 +93,6 @@ covers it. Rows 8 and 9 come from the second reading.
      - Serious
      - Within a sample the fuse resistor is changed with alter and the transient
        is rerun without reset.
-     - trip bench. A test runs one mismatch sample's bisection twice in one
-       session and requires the same trip.
+     - trip bench. The project row trip_repeatable runs the bisection twice on
+       three mismatch samples at typical and allows 0.1 % between them, and a
+       test does the same on one sample.

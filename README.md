@@ -23,7 +23,35 @@ and powers the path down.
 
 ## Results
 
-RESULTS_TABLE
+The table below is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
+of 2026-12-25 in the work tree, whose verdict was SIGNOFF OPEN. Every analog figure
+comes from the schematic netlists with estimated wire loads, because no block is drawn
+yet. The trip rows are the mean and 3 sigma of 30 fixed-seed mismatch samples at each
+corner. The one open row, model_agreement, waits for the model, and `signoff/pending`
+lists it with every other part not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8653 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 1.8653 | 3.1918 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 3.1918 | kOhm | ss_n40C_1v62, 3sigma of 30 samples | 1.8653 | 3.1918 | missed on the schematic (stretch) |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.27109 | V | ff_125C_1v98 | 0.24382 | 0.27109 | met on the schematic |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 74.026 | deg | ff_125C_1v98 rfuse=50000 | 74.026 | 89.338 | met on the schematic |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 74.026 | deg | ff_125C_1v98 rfuse=50000 | 74.026 | 89.338 | met on the schematic |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 133.1 | ns | ss_n40C_1v62 rfuse=5000 | 131.29 | 133.1 | met on the schematic |
+| One bit read, enable to latched output (stretch) | at most 100 | 133.1 | ns | ss_n40C_1v62 rfuse=5000 | 131.29 | 133.1 | missed on the schematic (stretch) |
+| Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | 444.46 | uA | tt_27C_1v80 | 444.46 | 444.46 | met on the schematic |
+| Supply current of the analog path in power-down | at most 5 | 0.013485 | uA | ff_125C_1v98 | 0.013485 | 0.013485 | met on the schematic |
+| Model trip resistance against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 4.542 | ns | tt_27C_1v80 | 4.542 | 4.542 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.094 | ns | tt_27C_1v80 | 0.094 | 0.094 | met |
+| Sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
+| On-chip variation derate used for the slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
+| Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
 
 ## Using it
 
@@ -50,7 +78,7 @@ lowercases the path that it hands to Icarus.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block, and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches and the shared bench rig |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, and `step.sp`, a sense step of the clamp loop run outside sign-off (`python3 scripts/spice_deck.py step CORNER`) |
 | rtl | The sequencer and its co-simulation wrapper |
 | tests | pytest tests of the bench measurements, the sequencer's Icarus bench and its planted faults |
 | flow | The stock OpenROAD flow for the sequencer on sky130hd |
@@ -60,4 +88,12 @@ lowercases the path that it hands to Icarus.
 
 ## Run times
 
-RUN_TIMES
+One trip sample is 13 transients of 162 ns (two end-point reads and 11 bisection
+steps), and took 21 s on one thread of an idle 8-core machine in
+`signoff sim signoff/culfuse.toml trip --corner tt_27C_1v80 --samples 0`. The output
+step of `tran` caps ngspice's internal step, and 0.5 ns is the largest that leaves the
+trip unchanged to four digits.
+
+On the same machine the whole `signoff run` above took 9.0 min (56 CPU minutes, with
+the two planted faults) and `make test` took 3.3 min, so a CI run with its installs
+takes about 14 min on 8 cores. The 90 trip samples are most of the sign-off time.

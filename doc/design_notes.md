@@ -1,7 +1,9 @@
 # Design notes
 
 Each failure met while building the read path is listed here with its cause and fix.
-The runs named are standalone block decks or `signoff sim` runs at the corner given.
+Figures of the read path name the bench or `signoff run` that made them. Figures of a
+single block (latch, mirror, switch, OTA sizing steps) come from standalone block decks
+that were run while sizing and are not kept in the project.
 
 ## Circuits
 
@@ -34,14 +36,16 @@ or more at every corner and fuse (loop bench, whole `signoff run`).
 ### Open fuse overshoot at fast and hot
 The first whole `signoff run` gave fuse_voltage 0.313 V at ff, 1.98 V, 125 C, on the
 two 10 MOhm fuses of the readout pattern (limit 0.3 V). With an open fuse the clamp
-carries only the bleed, 4 uA at first, but while vg slews at 72 V/us it must also
-charge bl, about 25 uA. bl therefore lags vg by the extra Vgs of the clamp, and when
-bl reaches 0.2 V vg is already about 70 mV past its final level. On the sense-step
-deck of the clamp loop the peak was 0.290 V. A larger Miller capacitor (0.65 pF) gave
-0.275 V but slowed the 200 Ohm settling at ss, -40 C from 57 to 96 ns. The fix takes one
-of the three second-stage load units out (vg slews at 49 V/us at ff and 27 V/us at ss)
-and raises each bleed from 4 to 12 uA, which gives 0.250 V on the step deck with the
-200 Ohm settling at ss unchanged at 58 ns. The bleeds still cancel at the trip point.
+carries only the bleed, 4 uA at first, but while vg slews it must also charge bl, about
+25 uA. bl therefore lags vg by the extra Vgs of the clamp, and when bl reaches 0.2 V vg
+is already about 70 mV past its final level. A sense-step deck of the clamp loop (as
+`benches/step.sp`, with 50 fF on bl, vg, dfuse and dref) showed a 0.290 V peak with vg
+slewing at 72 V/us. A larger Miller capacitor (0.65 pF) gave 0.275 V but slowed the
+200 Ohm settling at ss, -40 C from 57 to 96 ns. The fix takes one of the three
+second-stage load units out and raises each bleed from 4 to 12 uA. `benches/step.sp`
+now gives a 0.250 V peak at ff, 125 C with 10 MOhm (vg slewing at 54 V/us) and 58 ns of
+settling at ss, -40 C with 200 Ohm (29 V/us), and the whole `signoff run` gives
+fuse_voltage 0.271 V at ff, 125 C. The bleeds still cancel at the trip point.
 
 ### Latch too slow at slow and cold
 The first latch took 5.05 ns to resolve a 2 % current difference at 20 uA at
@@ -58,6 +62,15 @@ The 9/0.15 pass switch measures 103 Ohm at ss, 1.62 V, -40 C but 112 Ohm at ff,
 the threshold does. The replica switch tracks it (111 Ohm at ff, 125 C), so the trip
 is not moved, but any model of the trip must take R_sw at the hot corner from a run,
 not from the cold one.
+
+### Trip spread above its budget
+The plan budgets one sigma of trip resistance at 3 %. The whole `signoff run` of
+2026-12-25 gave 3-sigma bounds of 2.023 to 2.810 kOhm at typical, 5.4 % one sigma, and
+1.865 to 3.192 kOhm across the three corners. The binding window of 1.7 to 3.5 kOhm
+holds with about 9 % to spare at each end, not the 15 % planned. The run before the
+open-fuse fix, with 4 uA bleeds, gave 4.0 % at typical. The mirror alone accounts for
+2.3 % (30 fixed-seed samples of the mirror block at 80 uA, typical) and the latch for
+0.85 %. The rest is not yet split by block, which the model's block runs will do.
 
 ## Benches
 
