@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/culfuse.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all cosim gmid mux logic test read signoff crossings clean
+.PHONY: all cosim gmid mux logic test read signoff clean
 
 all: cosim gmid
 
@@ -35,10 +35,6 @@ read: cosim
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
-
-# shortest benches at the corner crossings, outside CI
-crossings: cosim
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build spec

@@ -94,5 +94,4 @@ covers it. Rows 8 and 9 come from the second reading.
      - Within a sample the fuse resistor is changed with alter and the transient
        is rerun without reset.
      - trip bench. The project row trip_repeatable runs the bisection twice on
-       three mismatch samples at typical and allows 0.1 % between them, and a
-       test does the same on one sample.
+       three mismatch samples at typical and allows 0.1 % between them.

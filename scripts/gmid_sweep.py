@@ -9,40 +9,26 @@ import tempfile
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice_deck  # noqa: E402
+
 LENGTHS = [0.15, 0.25, 0.5, 1.0, 2.0]
 GMID_POINTS = [5, 8, 10, 12, 15, 18, 20]
 WIDTH = 5.0
 VDS = 0.9
 VDD = 1.8
 
-CORNER_FILES = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-]
 
 
 def typical_header(workdir):
-    """Write a typical-corner header from the kit, as the sign-off headers do."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("gmid_sweep: give --header or set PDK_ROOT")
-    combined = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
-    lines = ["* tt, 27 C"]
-    for name in ["MC_MM_SWITCH", "MC_PR_SWITCH"]:
-        lines.append(f".param {name}=0")
-    for name in ["corner_factor", "process_mc_factor", "mismatch_factor"]:
-        lines.append(f".param {name}=1")
-    for relative in CORNER_FILES:
-        lines.append(f".include {os.path.join(combined, relative)}")
-    lines.append(".temp 27")
+    """Write the typical-corner header that the standalone bench runs use."""
+    try:
+        text = spice_deck.header("tt_27C_1v80")
+    except RuntimeError as error:
+        sys.exit(f"gmid_sweep: give --header or fix the kit: {error}")
     path = os.path.join(workdir, "header.spice")
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text)
     return path
 
 

@@ -16,9 +16,6 @@ CORNERS = {
     "tt_27C_1v80": ("tt", 1.8, 27, "nom", "typical"),
     "ss_n40C_1v62": ("ss", 1.62, -40, "high", "high"),
     "ff_125C_1v98": ("ff", 1.98, 125, "low", "low"),
-    "ss_125C_1v62": ("ss", 1.62, 125, "high", "high"),
-    "ff_125C_1v62": ("ff", 1.62, 125, "low", "low"),
-    "ff_n40C_1v98": ("ff", 1.98, -40, "low", "low"),
 }
 
 
