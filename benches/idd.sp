@@ -1,5 +1,4 @@
 * supply current during read and in power-down
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/rig.spice
 .include $ROOT/cells/culfuse.spice
 

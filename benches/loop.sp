@@ -1,5 +1,4 @@
 Clamp loop gain, broken at the OTA feedback input
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param rfuse=1000
 

@@ -1,5 +1,4 @@
 * 16-bit readout with the sequencer in co-simulation
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/rig.spice
 .include $ROOT/cells/culfuse.spice
 
@@ -46,22 +45,23 @@ xa3 a3_b a3 vio 0 drive
 xload q qb vio 0 output_load
 
 * fuse pattern
+* An open fuse comes first, where a bias or park that is not ready shows.
 * 200 Ohm comes before 50 kOhm and before a blown 10 MOhm fuse, 1 kOhm before 5 kOhm.
-rf0 fuse0 0 200
-rf1 fuse1 0 50k
-rf2 fuse2 0 1k
-rf3 fuse3 0 5k
-rf4 fuse4 0 200
-rf5 fuse5 0 10meg
-rf6 fuse6 0 5k
-rf7 fuse7 0 1k
+rf0 fuse0 0 1g
+rf1 fuse1 0 200
+rf2 fuse2 0 50k
+rf3 fuse3 0 1k
+rf4 fuse4 0 5k
+rf5 fuse5 0 200
+rf6 fuse6 0 10meg
+rf7 fuse7 0 5k
 rf8 fuse8 0 1k
-rf9 fuse9 0 5k
-rf10 fuse10 0 200
-rf11 fuse11 0 50k
+rf9 fuse9 0 1k
+rf10 fuse10 0 5k
+rf11 fuse11 0 200
 rf12 fuse12 0 50k
-rf13 fuse13 0 200
-rf14 fuse14 0 10meg
+rf13 fuse13 0 50k
+rf14 fuse14 0 200
 rf15 fuse15 0 1k
 
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
@@ -77,8 +77,8 @@ tran 0.1n 3.6u
 let half = 0.5*v(vdd)[0]
 
 * compare the final shadow word with the fuses
-compose expected values 0 1 0 1 0 1 1 0 0 1 0 1 1 0 1 0
-compose ohms values 200 50e3 1e3 5e3 200 10e6 5e3 1e3 1e3 5e3 200 50e3 50e3 200 10e6 1e3
+compose expected values 1 0 1 0 1 0 1 1 0 0 1 0 1 1 0 0
+compose ohms values 1e9 200 50e3 1e3 5e3 200 10e6 5e3 1e3 1e3 5e3 200 50e3 50e3 200 1e3
 meas tran done_end find v(done) at=3.59u
 let bit_errors = 0
 let fuse_v_max = 0

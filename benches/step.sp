@@ -1,5 +1,4 @@
 * sense step of the clamp loop
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/rig.spice
 
 .param rfuse=1000

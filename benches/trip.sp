@@ -1,5 +1,4 @@
 * trip resistance by bisection on fuse 0
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/rig.spice
 .include $ROOT/cells/culfuse.spice
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch", "clamp_loop"]
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # process, supply, temperature and resistor-capacitor corner
@@ -60,7 +61,8 @@ def compose(bench, corner, seed=None, params=None):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = text.split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
-    cells = "".join(f".include {ROOT / 'cells' / (name + '.spice')}\n" for name in CELLS)
+    cells = f".include {Path(os.environ['PDK_ROOT']) / STANDARD_CELLS}\n"
+    cells += "".join(f".include {ROOT / 'cells' / (name + '.spice')}\n" for name in CELLS)
     tail = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
 
     # Parameters go after the bench, so they override its defaults.

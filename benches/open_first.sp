@@ -1,0 +1,59 @@
+* open fuse read first after power-up
+.include $ROOT/benches/rig.spice
+.include $ROOT/cells/culfuse.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+xbias ibias vio 0 bias_sink
+xvref vref 0 vref_source
+
+* sequence and loads
+xread en sense strobe vio 0 first_read
+xaddr a0 a1 a2 a3 vio 0 address_zero
+xload q qb vio 0 output_load
+
+* fuses
+rf0 fuse0 0 1g
+rf1 fuse1 0 5k
+rf2 fuse2 0 5k
+rf3 fuse3 0 5k
+rf4 fuse4 0 5k
+rf5 fuse5 0 5k
+rf6 fuse6 0 5k
+rf7 fuse7 0 5k
+rf8 fuse8 0 5k
+rf9 fuse9 0 5k
+rf10 fuse10 0 5k
+rf11 fuse11 0 5k
+rf12 fuse12 0 5k
+rf13 fuse13 0 5k
+rf14 fuse14 0 5k
+rf15 fuse15 0 5k
+
+xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
+
+.control
+set num_threads=1
+save v(fuse0) v(q) v(qb) v(vdd) v(xdut.vg) v(xdut.xota.o1)
+
+* Sense rises 30 ns after en, as the first bit of the sequencer.
+tran 0.05n 170n
+let half = 0.5*v(vdd)[0]
+meas tran fuse_v_max max v(fuse0)
+meas tran vg_at_sense find v(xdut.vg) at=49.5n
+meas tran o1_at_sense find v(xdut.xota.o1) at=49.5n
+meas tran qend find v(q) at=169n
+meas tran qbend find v(qb) at=169n
+
+* report only an open fuse that read 1
+if qend gt half and qbend lt half
+  echo "fuse_v_max = $&fuse_v_max"
+  echo "vg_at_sense = $&vg_at_sense"
+  echo "o1_at_sense = $&o1_at_sense"
+else
+  echo "open_first: the open fuse did not read 1"
+end
+.endc
+.end
