@@ -5,13 +5,17 @@ SIGNOFF ?= signoff
 CONFIG := signoff/culfuse.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all cosim gmid mux logic test read signoff clean
+.PHONY: all cosim gmid layout mux logic test read signoff clean
 
-all: cosim gmid
+all: cosim gmid layout
 
 # sequencer for ngspice co-simulation
 cosim:
 	sh scripts/cosim_build.sh
+
+# drawn core, one GDS a cell in build/gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 # gm/ID table at the typical corner
 gmid:

@@ -8,23 +8,25 @@ XMPenbar enbar en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XMNenbar enbar en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * Fuse mirror diode
-* 4 units of 62.5/0.5 for 2 % matching, one instance each for the common-centroid array
-XMfusediode1 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMfusediode2 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMfusediode3 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMfusediode4 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
+* 4 units of 62.5/1, one instance each for the common-centroid array
+* The ratio is the largest term of the trip spread. At 0.5 um the two mirrors gave 2.5 %
+* one sigma at typical and 3.1 % at ss, -40 C; 1 um halves the area term and lowers gm/ID.
+XMfusediode1 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMfusediode2 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMfusediode3 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMfusediode4 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
 
 * Reference mirror diode
-* 4 units of 62.5/0.5, same as the fuse side
-XMrefdiode1 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMrefdiode2 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMrefdiode3 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMrefdiode4 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
+* 4 units of 62.5/1, same as the fuse side
+XMrefdiode1 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMrefdiode2 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMrefdiode3 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMrefdiode4 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
 
 * Output units
 * 1 unit each gives the 4:1 ratio
-XMfuseout ofuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
-XMrefout oref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMfuseout ofuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
+XMrefout oref dref vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
 
 * Pull gates to vdd in power-down
 * 1/0.5 holds the gates against leakage, and its length keeps it from leaking during a read
