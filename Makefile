@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/culfuse.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all cosim gmid layout mux logic test read signoff clean
+.PHONY: all cosim gmid layout mux logic test read signoff crossings trip200 sigma-split clean
 
 all: cosim gmid layout
 
@@ -39,6 +39,32 @@ read: cosim
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# Runs outside CI, recorded in doc/design_notes.md
+JOBS ?= 4
+CROSSINGS := ss_125C_1v62 ff_n40C_1v98 tt_125C_1v80_rhigh tt_n40C_1v80_rlow
+MAIN_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
+
+# shortest bench of each block once at each crossing of the ranges
+crossings: all
+	status=0; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml open_first bitread loop loop_schematic readout trip \
+	    --corner $$corner --samples 0 -j $(JOBS) --out build/crossings/$$corner || status=1; \
+	done; exit $$status
+
+# 200 trip samples at each main corner
+trip200: all
+	status=0; for corner in $(MAIN_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) trip --corner $$corner --samples 200 -j $(JOBS) \
+	    --out build/trip200/$$corner || status=1; \
+	done; exit $$status
+
+# trip spread split by block, 200 samples of each block alone
+sigma-split: all
+	$(SIGNOFF) sim signoff/core.toml cell_mirror cell_clamp_pair --samples 200 -j $(JOBS) \
+	  --out build/split/core
+	$(SIGNOFF) sim benches/split.toml split_latch split_bleed cell_ref_res --samples 200 \
+	  -j $(JOBS) --out build/split/path
 
 clean:
 	rm -rf build spec

@@ -3,7 +3,9 @@
 .include $ROOT/cells/culfuse.spice
 
 .param passes=1
+.param tsettle=100n
 .csparam passes={passes}
+.csparam tsettle={tsettle}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -12,7 +14,7 @@ xbias ibias vio 0 bias_sink
 xvref vref 0 vref_source
 
 * sequence and loads
-xread en sense strobe vio 0 first_read
+xread en sense strobe vio 0 first_read tsettle={tsettle}
 xaddr a0 a1 a2 a3 vio 0 address_zero
 xload q qb vio 0 output_load
 
@@ -43,7 +45,9 @@ save v(q) v(qb) v(vdd)
 
 * The fuse is changed with alter and the transient rerun without reset, so every
 * step of one sample reads the same mismatch draw.
-let tcapture = 160e-9
+* The outputs are read 10 ns after the strobe, which first_read raises at 50 ns + tsettle.
+let tcapture = 60e-9 + tsettle
+let tstop = tcapture + 2e-9
 let pass = 0
 let bad = 0
 
@@ -55,7 +59,7 @@ while pass lt passes
   while k lt 2
     let rtry = 1000 + 4000*k
     alter rf0 = $&rtry
-    tran 0.5n 162n
+    tran 0.5n $&tstop
     meas tran qnow find v(q) at=$&tcapture
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]
@@ -86,7 +90,7 @@ while pass lt passes
   while step lt 11
     let mid = (lo + hi)/2
     alter rf0 = $&mid
-    tran 0.5n 162n
+    tran 0.5n $&tstop
     meas tran qnow find v(q) at=$&tcapture
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]

@@ -114,7 +114,7 @@ proc draw_ota {} {
     set size(park_switch) {1 0.15 1}
     set size(park_sink) {2 1 1}
     # replica park switch and diode
-    set size(replica_switch) {2 0.15 1}
+    set size(replica_switch) {4 0.15 1}
     set size(replica_diode) {5 0.5 6}
     # power-down pull-down on vg
     set size(park_off) {2 0.15 1}
@@ -189,8 +189,8 @@ proc draw_ota {} {
     lappend items(D) [list xn3 nfet switch_n {o1 vss} enb]
     lappend items(D) [list xs1 nfet stage [apply $alternate vss vg [lindex $size(stage) 2]] o1]
     lappend items(D) [list xk12 nfet park_off {vg vss} enb]
-    lappend items(D) [list xk5 nfet replica_switch {vg parkr} park]
-    lappend items(D) [list xk6 nfet replica_diode [apply $alternate parkr vss [lindex $size(replica_diode) 2]] parkr]
+    lappend items(D) [list xk5 nfet replica_switch {parkr vss} park]
+    lappend items(D) [list xk6 nfet replica_diode [apply $alternate vg parkr [lindex $size(replica_diode) 2]] vg]
     lappend items(D) [list xk3 nfet park_switch {vg parks} park]
     lappend items(D) [list xk4 nfet park_sink {parks vss} nbias]
     lappend items(D) [list xk2 nfet park_follower [apply $alternate vg parkd [lindex $size(park_follower) 2]] catch]
