@@ -55,7 +55,7 @@ crossings: all
 # 200 trip samples at each main corner
 trip200: all
 	status=0; for corner in $(MAIN_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) trip --corner $$corner --samples 200 -j $(JOBS) \
+	  $(SIGNOFF) sim $(CONFIG) trip --corner $$corner --samples 200 --at passes=1 -j $(JOBS) \
 	    --out build/trip200/$$corner || status=1; \
 	done; exit $$status
 

@@ -9,11 +9,11 @@ xbias ibias vio 0 bias_sink
 xvref vref 0 vref_source
 
 * clock, reset and start
-* Reset is asserted at 1103 ns, in the middle of bit 7, and a second read starts at 1152 ns.
+* Reset is asserted at 823 ns, in the middle of bit 7, and a second read starts at 872 ns.
 vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
-vrst rst_n 0 pwl(0 0 22n 0 22.2n {vdd} 1103n {vdd} 1103.2n 0 1123n 0 1123.2n {vdd})
+vrst rst_n 0 pwl(0 0 22n 0 22.2n {vdd} 823n {vdd} 823.2n 0 843n 0 843.2n {vdd})
 vstart start 0 pwl(0 0 52n 0 52.2n {vdd} 72n {vdd} 72.2n 0
-+ 1152n 0 1152.2n {vdd} 1172n {vdd} 1172.2n 0)
++ 872n 0 872.2n {vdd} 892n {vdd} 892.2n 0)
 
 * sequencer in Icarus
 * Bridges and d_cosim default to 1 ns of delay, so each is set explicitly.
@@ -73,17 +73,17 @@ save v(vdd) v(done) v(shadow0) v(shadow1) v(shadow2) v(shadow3) v(shadow4) v(sha
 + v(shadow8) v(shadow9) v(shadow10) v(shadow11) v(shadow12) v(shadow13) v(shadow14) v(shadow15)
 + v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 + v(fuse8) v(fuse9) v(fuse10) v(fuse11) v(fuse12) v(fuse13) v(fuse14) v(fuse15)
-tran 0.1n 3.6u
+tran 0.1n 2.8u
 let half = 0.5*v(vdd)[0]
 
 * compare the final shadow word with the fuses
 compose expected values 1 0 1 0 1 0 1 1 0 0 1 0 1 1 0 0
 compose ohms values 1e9 200 50e3 1e3 5e3 200 10e6 5e3 1e3 1e3 5e3 200 50e3 50e3 200 1e3
-meas tran done_end find v(done) at=3.59u
+meas tran done_end find v(done) at=2.79u
 let bit_errors = 0
 let fuse_v_max = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran shadow_end find v(shadow$k) at=3.59u
+  meas tran shadow_end find v(shadow$k) at=2.79u
   meas tran fuse_peak max v(fuse$k)
   let bit = shadow_end gt half
   let want = expected[$k]

@@ -3,7 +3,7 @@
 .include $ROOT/cells/culfuse.spice
 
 .param passes=1
-.param tsettle=100n
+.param tsettle=60n
 .csparam passes={passes}
 .csparam tsettle={tsettle}
 

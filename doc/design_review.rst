@@ -4,7 +4,9 @@ Design review
 The plan of the read path was reviewed before any circuit work, and once more
 afterwards from the plan and the specification alone. Each row gives the case that
 failed, how serious it was, what was changed, and the bench, row or test that now
-covers it. Rows 8 and 9 come from the second reading.
+covers it. Rows 8 and 9 come from the second reading, and rows 10 to 13 from a review of
+the first cut, whose benches were run with other inputs, at the crossings and with another
+mismatch draw.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +97,44 @@ covers it. Rows 8 and 9 come from the second reading.
        is rerun without reset.
      - trip bench. The project row trip_repeatable runs the bisection twice on
        three mismatch samples at typical and allows 0.1 % between them.
+   * - 10
+     - An open fuse read as the first bit after en overshoots: 0.373 V on the
+       fuse in the bitread deck with fuse 0 at 1 GOhm at ff, 125 C, and 0.41 V
+       in a 16-bit read whose first fuse is open. The tail bias ptail still
+       settled 70 ns after en, so the catch follower was off and vg sat at vss
+       when sense rose 30 ns after en.
+     - Serious
+     - Every bias node now starts from the side where its devices are strongly
+       on: ptail and pload are held at vss in power-down with their PMOS on a
+       switched supply, and nbias is held at vdd with its diode's source open.
+       The tail diode carries 20 uA, the catch stack is 8/0.5 at 2 uA, and vg is
+       parked by a follower from the catch stack with the clamp replica pulling
+       it down. Bias, catch and park are ready within 25 ns of en at every
+       corner.
+     - readout pattern that starts with a 1 GOhm fuse, row fuse_voltage at
+       every corner. Project row fuse_voltage_open_first on the short bench
+       open_first at every corner, which also prints vg and o1 at the sense.
+   * - 11
+     - Trip sigma was 5.4 % at typical with seed 1 and 3.4 % with seed 7,
+       against the 3 % budget, and 30 samples at typical process with the low
+       resistor corner at -40 C gave a 3-sigma bound of 1.64 kOhm.
+     - Serious
+     - The spread was split by block with mismatch runs of each block alone.
+       The mirror ratio was the largest term, 2.5 % at typical and 3.1 % at
+       ss, -40 C, and its units went from 62.5/0.5 to 62.5/1.
+     - rows mirror_ratio_mismatch and clamp_pair_offset of the core
+       configuration, trip rows at the three corners and the project row
+       trip_resistance_crossings at the two resistor and temperature crossings,
+       all with 30 samples. make sigma-split and make trip200 outside CI.
+   * - 12
+     - The read time of 131 to 133 ns came from the sequencer's fixed 3 + 10
+       cycles, not from the circuit.
+     - Moderate
+     - SETTLE_FIX
+     - bitread with strobe_shift at every corner and crossing, rows read_time
+       and read_time_fast.
+   * - 13
+     - The benches included the standard-cell netlist by a fixed machine path.
+     - Moderate
+     - The configuration includes it from PDK_ROOT, and no deck names a path.
+     - every bench run through signoff.

@@ -4,7 +4,7 @@
 
 module culfuse_seq #(
     parameter int WAKE = 3,
-    parameter int SETTLE = 10
+    parameter int SETTLE = 6
 ) (
     input  logic        clk,
     input  logic        rst_n,

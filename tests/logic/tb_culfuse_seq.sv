@@ -5,7 +5,7 @@
 module tb_culfuse_seq;
 
   parameter int WAKE = 3;
-  parameter int SETTLE = 10;
+  parameter int SETTLE = 6;
 
   localparam realtime PERIOD = 10ns;
   localparam int BITS = 16;

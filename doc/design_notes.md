@@ -63,6 +63,51 @@ the threshold does. The replica switch tracks it (111 Ohm at ff, 125 C), so the 
 is not moved, but any model of the trip must take R_sw at the hot corner from a run,
 not from the cold one.
 
+### First bit read before the bias was ready
+With fuse 0 open, the bitread deck put 0.373 V on the fuse at ff, 125 C, and a 16-bit
+read whose first fuse was open put 0.407 V on it (readout deck, schematic). ptail was
+held at vdd in power-down and had to fall about 1 V on the 2 uA of its diode feed, which
+took until about 70 ns after en. The catch stack and the park source hang from ptail,
+so when sense rose 30 ns after en o1 was not caught and vg sat near vss. Every bias node
+now starts from the side where its devices are strongly on. ptail and pload are held at
+vss in power-down with their PMOS on a supply that en switches, and nbias is held at vdd
+with its diode's source open. The tail diode carries 20 uA, the catch stack is 8/0.5 at
+2 uA (a quarter of the gate area of the 4/1 stack it replaces, at the same level), and
+vg is parked by a follower from the catch stack. On the extracted core the open_first
+bench now gives 0.199 to 0.226 V over the five corners, with vg within 10 % of its parked
+level at the first sense (`signoff sim signoff/culfuse.toml open_first`, run x2_all of
+the work tree).
+
+### A faster tail bias alone moved the overshoot to ss
+Giving the tail diode 20 uA, with nothing else changed, brought the open first bit at
+ff down to 0.233 V but raised it at ss, -40 C from 0.199 to 0.303 V (scratch copies of
+the bitread deck with fuse 0 open, not kept). At ss the OTA had been too weak at the
+first sense to overshoot at all. With a working tail and a catch stack that still took
+about 100 ns to charge on 1 uA, vg slewed from vss with o1 uncaught. The catch stack and
+the park had to be made fast together with the bias.
+
+### Park follower could not pull vg down
+The first fast park was the follower alone, with a 2 uA sink on vg. A 200 Ohm fuse
+leaves vg near 1.2 V, and the follower cannot pull it down, so the next fuse started
+from there. The readout at typical put 0.373 V on a 10 MOhm fuse and 0.360 V on a
+50 kOhm fuse read after 200 Ohm. The 60/0.5 clamp replica of the first cut was put back
+on vg beside the follower, and pulls vg down to the same level.
+
+### Park replica starved at slow and cold
+On the extracted core the readout at ss, -40 C still put 0.333 V on the fuses read after
+200 Ohm. With the new mirror units the 200 Ohm read leaves vg at 1.26 V there, and the
+replica's NMOS switch sat at its drain, where it passed vg only while its gate led the
+replica's node by a threshold. vg came down only to 0.79 V in the two cycles before the
+next sense. The switch now sits at the replica's source, with the full supply on its
+gate, and the same readout gives 0.219 V.
+
+### Power-down current through the load bias
+The first nbias held at vdd in power-down gave 101 uA of power-down current at ff,
+125 C (idd bench). The load-bias sinks had been moved onto the diode's switched source
+node, and with nbias high they conducted backwards into pload, which is held at vss. The
+sinks went back to vss, where pload held at vss leaves them with no drain voltage, and
+the power-down current fell to 0.017 uA.
+
 ### Trip spread above its budget
 The plan budgets one sigma of trip resistance at 3 %. The whole `signoff run` of
 2026-12-25 gave 3-sigma bounds of 2.023 to 2.810 kOhm at typical, 5.4 % one sigma, and
@@ -94,6 +139,12 @@ caps the internal time step at 0.1 ns. With `tran 0.5n` the nominal trip at typi
 is 2.3994 kOhm, the same to five digits as with 0.1 ns, in 32 s. With `tran 1n` it
 moved to 2.4268 kOhm (1.1 %), so 0.5 ns is kept.
 
+### Latch bisection on an exact tie
+The latch offset bench bisects the difference of its two input currents. Its first
+nominal run started the bisection at exactly zero, where the latch stayed undecided
+past the sample time and the run gave no figure. The window is now off-centre, and
+inside it the sign of q - qb decides, which is exact to one bisection step.
+
 ## Logic and co-simulation
 
 ### Icarus and Yosys front ends
@@ -113,3 +164,19 @@ capital letters.
 OpenROAD 26Q2 has no command for the worst slack of a named corner. The flow script
 times each Liberty corner in its own OpenROAD session on the final database and
 parasitics, with one corner loaded at a time.
+
+## Layout
+
+### Generator placement
+The kit's MOS generator centres its cell on the poly, so a device with its gate contact
+on one end only has its channel off the cell origin by half the difference of the two
+poly ends, and the script places it by the channel. The res_high_po cell carries a fixed
+bounding box, which puts an instance placed at the origin 0.265 um off, so resistors are
+placed by their bounding box. Below a length of about 0.33 um the generator staggers the
+gate contacts of a multi-finger device, so the short switches of the OTA are drawn as
+separate fingers.
+
+### Latch-up distance in the mirror row
+The mirror's common-centroid row of 25 slots first failed the 15 um latch-up rule
+(LU.3) at its middle pieces. An n-well tap column with a dummy on each side now sits at
+the centre of the row, and a larger unit is drawn taller rather than in more fingers.
