@@ -9,8 +9,9 @@ XMNenbar enbar en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.1885 as=0.18
 
 * Fuse mirror diode
 * 4 units of 62.5/1, one instance each for the common-centroid array
-* The ratio is the largest term of the trip spread. At 0.5 um the two mirrors gave 2.5 %
-* one sigma at typical and 3.1 % at ss, -40 C; 1 um halves the area term and lowers gm/ID.
+* The ratio is the largest term of the trip spread. Units of 62.5/0.5 gave 2.5 % one sigma
+* at typical and 3.1 % at ss, -40 C, and 62.5/1 gives 1.6 and 1.9 %. Wider units load
+* the latch inputs, which then missed the capture near the trip point.
 XMfusediode1 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
 XMfusediode2 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
 XMfusediode3 dfuse dfuse vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=1 ad=18.12 as=18.12 pd=125.6 ps=125.6
