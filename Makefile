@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/culfuse.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all cosim gmid layout mux logic test read signoff crossings trip200 sigma-split clean
+.PHONY: all cosim gmid layout pictures mux logic test read signoff crossings trip200 sigma-split clean
 
 all: cosim gmid layout
 
@@ -16,6 +16,13 @@ cosim:
 # drawn core, one GDS a cell in build/gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+# layout pictures for the docs, from the GDS
+PYTHON_EXE ?= python3
+pictures: layout
+	for cell in ota clamp_pair mirror ref_res; do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 # gm/ID table at the typical corner
 gmid:

@@ -86,8 +86,8 @@ mismatch draw.
        on a new port, nbias. Without them the readout at typical misread both
        10 MOhm fuses.
      - readout pattern with a 10 MOhm fuse read after a 200 Ohm fuse, at every
-       corner, and a planted fault that leaves the bleeds out and must fail the
-       readout row.
+       corner, and a planted fault that leaves the bleed switches' gate contacts
+       out of the drawn clamp_pair and must fail the readout row.
    * - 9
      - The trip bisection changed the fuse with alterparam and reset, which
        evaluates the mismatch expressions again, so each step could test another
@@ -109,8 +109,9 @@ mismatch draw.
        switched supply, and nbias is held at vdd with its diode's source open.
        The tail diode carries 20 uA, the catch stack is 8/0.5 at 2 uA, and vg is
        parked by a follower from the catch stack with the clamp replica pulling
-       it down. Bias, catch and park are ready within 25 ns of en at every
-       corner.
+       it down. At the first sense bias and catch are settled at every corner,
+       and vg is within 5 mV of its parked level except at ss, -40 C, where it
+       is 50 mV short.
      - readout pattern that starts with a 1 GOhm fuse, row fuse_voltage at
        every corner. Project row fuse_voltage_open_first on the short bench
        open_first at every corner, which also prints vg and o1 at the sense.
@@ -130,7 +131,10 @@ mismatch draw.
      - The read time of 131 to 133 ns came from the sequencer's fixed 3 + 10
        cycles, not from the circuit.
      - Moderate
-     - SETTLE_FIX
+     - The strobe was moved earlier at every corner and crossing. The trip held
+       to 0.1 % with the strobe 30 ns after sense, and the mirror outputs were
+       99 % settled after 60 ns. SETTLE went from 10 to 6 cycles, which keeps
+       30 ns of margin, and a first bit reads in 92 to 94 ns.
      - bitread with strobe_shift at every corner and crossing, rows read_time
        and read_time_fast.
    * - 13

@@ -1029,6 +1029,17 @@ proc draw_mirror {} {
         mirror_paint m2 $left [expr {$bus($net) - 0.2}] $right [expr {$bus($net) + 0.2}]
     }
 
+    # Shield the outer tracks with vdd
+    # The latch compares the rates at which ofuse and oref charge, so their capacitance
+    # must match. ofuse and dfuse lie beside the vdd band and oref and dref did not, which
+    # left ofuse 1.6 fF heavier and moved the trip by 2.5 %.
+    set strap_left [expr {$ring_left - 0.2}]
+    set strap_right [expr {$left - 0.6}]
+    foreach {track_y edge} [list [expr {$track(oref) + 0.8}] $band_high [expr {$track(dref) - 0.8}] $band_low] {
+        mirror_paint m2 $strap_left [expr {$track_y - 0.2}] $right [expr {$track_y + 0.2}]
+        mirror_paint m2 $strap_left [expr {min($track_y, $edge)}] $strap_right [expr {max($track_y, $edge)}]
+    }
+
     # Set the small device rows and tracks
     set channel_top [expr {$bottom - 0.9}]
     set row_p [expr {$bottom - 4.5}]

@@ -23,8 +23,11 @@ def main():
 
     # Size the picture to the cell's aspect
     box = view.active_cellview().cell.dbbox()
-    width = 900
-    height = max(200, int(width * box.height() / box.width()))
+    longest = 800
+    if box.width() >= box.height():
+        width, height = longest, max(200, int(longest * box.height() / box.width()))
+    else:
+        width, height = max(200, int(longest * box.width() / box.height())), longest
     view.save_image(png, width, height)
     print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
 

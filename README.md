@@ -9,7 +9,10 @@ res_high_po reference leg behind a replica switch and a replica clamp on the sam
 At the trip point both legs carry the same current, so switch resistance and clamp drop
 cancel to first order. Both currents are mirrored at 1:4 into a current-input latch.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
-and powers the path down.
+and powers the path down. The core of the read path (ota, clamp_pair, mirror and ref_res)
+is drawn in Magic from the kit's device generators, and every bench simulates its
+extracted netlists. The mux and the latch stay schematic, with estimated wire loads
+between the blocks.
 
 ```
  vdd ──┬──────────────── mirror (4:1 fuse side, 4:1 reference side) ──────────────┐
@@ -70,6 +73,14 @@ Build everything and run the tests (this is what `.ci/run` calls before `signoff
 
     make test
 
+`make layout` draws the core into `build/gds`, one GDS a cell, and
+`signoff run signoff/core.toml` checks its DRC, LVS and extraction and holds each drawn
+cell to its own row. Three longer runs are kept outside CI, and their results are in
+the design notes: `make crossings` runs the shortest bench of each block at the four
+crossings of the supply, temperature and resistor ranges, `make trip200` bisects the trip
+of 200 mismatch samples at each main corner, and `make sigma-split` runs 200 mismatch
+samples of each block alone. Each takes `JOBS` cores (default 4).
+
 The co-simulation build refuses a project path with capital letters, because ngspice
 lowercases the path that it hands to Icarus.
 
@@ -78,13 +89,14 @@ lowercases the path that it hands to Icarus.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block, and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches, the shared bench rig, and `step.sp`, a sense step of the clamp loop run outside sign-off (`python3 scripts/spice_deck.py step CORNER`) |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, `step.sp`, a sense step of the clamp loop run outside sign-off (`python3 scripts/spice_deck.py step CORNER`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`) with their decks |
+| layout | `core.tcl`, the Magic script that draws the four core cells |
 | rtl | The sequencer and its co-simulation wrapper |
 | tests | pytest tests of the bench measurements, the sequencer's Icarus bench and its planted faults |
 | flow | The stock OpenROAD flow for the sequencer on sky130hd |
-| scripts | The gm/ID sweep, the co-simulation build and standalone deck runs |
-| signoff | The sign-off configuration, the locked limits and the pending list |
-| doc | The design review, the design notes |
+| scripts | The gm/ID sweep, the co-simulation build, standalone deck runs and the layout pictures |
+| signoff | The sign-off configurations (`culfuse.toml` for the read path, `core.toml` for the drawn cells), the locked limits and the pending list |
+| doc | The design review, the design notes and a picture of each drawn cell |
 
 ## Run times
 

@@ -74,9 +74,10 @@ vss in power-down with their PMOS on a supply that en switches, and nbias is hel
 with its diode's source open. The tail diode carries 20 uA, the catch stack is 8/0.5 at
 2 uA (a quarter of the gate area of the 4/1 stack it replaces, at the same level), and
 vg is parked by a follower from the catch stack. On the extracted core the open_first
-bench now gives 0.199 to 0.226 V over the five corners, with vg within 10 % of its parked
-level at the first sense (`signoff sim signoff/culfuse.toml open_first`, run x2_all of
-the work tree).
+bench gives 0.201 to 0.226 V over the five corners of `signoff/culfuse.toml`
+(`signoff sim signoff/culfuse.toml open_first`, work tree). At the first sense vg is within
+5 mV of the level it parks at when sense comes 200 ns after en, except at ss, -40 C,
+where it is 50 mV (8 %) short (scratch copies of the open_first deck, not kept).
 
 ### A faster tail bias alone moved the overshoot to ss
 Giving the tail diode 20 uA, with nothing else changed, brought the open first bit at
@@ -107,6 +108,16 @@ The first nbias held at vdd in power-down gave 101 uA of power-down current at f
 node, and with nbias high they conducted backwards into pload, which is held at vss. The
 sinks went back to vss, where pload held at vss leaves them with no drain voltage, and
 the power-down current fell to 0.017 uA.
+
+### Wider mirror units slowed the latch near the trip
+Mirror units of 125/1 gave 1.3 % one sigma at typical and 1.6 % at ss, -40 C in the
+mirror row on the schematic, against 1.6 and 1.9 % for 62.5/1. With them, 4 of 40 trip
+samples at typical gave no figure (`signoff sim signoff/culfuse.toml trip --corner
+tt_27C_1v80 --samples 40 --at passes=1`, work tree). In the last bisection steps the two
+currents differ by under 0.1 %, and the latch had not resolved at the capture 10 ns
+after the strobe (qb at 0.59 V), because the wider output units add drain capacitance
+to its inputs. The units went back to 62.5/1, whose output units load the latch as in
+the first cut.
 
 ### Trip spread above its budget
 The plan budgets one sigma of trip resistance at 3 %. The whole `signoff run` of
@@ -145,6 +156,29 @@ nominal run started the bisection at exactly zero, where the latch stayed undeci
 past the sample time and the run gave no figure. The window is now off-centre, and
 inside it the sign of q - qb decides, which is exact to one bisection step.
 
+### Planted bleed fault no longer reached the netlist
+The first planted circuit fault removed the bleeds from the clamp_pair schematic. Once
+clamp_pair was drawn, every bench simulated its extracted netlist, so the patch changed
+nothing that was simulated and the readout row still passed (whole `signoff run`, work
+tree). The fault is now the same slip made in the layout: the gate contacts of the two
+bleed switches are not drawn. Its extracted netlist misreads both open fuses of the
+readout pattern at typical and at ff, 125 C.
+
+## Timing
+
+### Strobe margin
+The first cut strobed the latch 10 cycles after sense. bitread with the strobe moved
+earlier, at every main corner and at the four crossings (`signoff sim
+benches/crossings.toml bitread --at strobe_shift=-40n,-60n,-75n`, extracted core), gave
+settled_pct of 99.0 % or more 60 ns after sense and 96.0 % or more after 40 ns, the
+lowest each time at tt, 125 C with the high resistor corner. After 25 ns it ranged from
+88.5 to 229 %, so the mirror outputs were still moving.
+The nominal trip bisected with the strobe 60 ns and 30 ns after sense (`--at
+tsettle=60n,30n`) equals the one with 100 ns to the bisection's 0.1 % at all seven
+corners. SETTLE is now 6 cycles, which keeps 30 ns over the earliest strobe at which the
+trip still held, and the first bit reads in 92 to 94 ns, inside the 100 ns stretch row.
+WAKE stays at 3 cycles, since bias, catch and park are ready within 25 ns of en.
+
 ## Logic and co-simulation
 
 ### Icarus and Yosys front ends
@@ -166,6 +200,19 @@ times each Liberty corner in its own OpenROAD session on the final database and
 parasitics, with one corner loaded at a time.
 
 ## Layout
+
+### Output track capacitance moved the trip
+With the mirror drawn, the nominal trip at typical fell from 2.399 kOhm on the schematic
+to 2.339 kOhm, and extracting the mirror alone made the whole 2.5 % of it (trip bench
+with one drawn cell at a time on the schematic, scratch configurations not kept). The
+mirror row saw no error, because its bench holds ofuse and oref at a fixed voltage. The
+latch compares the rates at which ofuse and oref charge after the strobe, so it compares
+current over capacitance, and the extracted ofuse carried 27.2 fF of wiring against
+25.5 fF on oref. The ofuse and dfuse tracks lay beside the vdd band of the array and
+the oref and dref tracks did not. A vdd shield track now runs outside oref and dref at
+the same spacing, the two outputs carry 27.4 and 27.8 fF, and the extracted trip is
+2.413 kOhm, 0.6 % from the schematic (`signoff sim signoff/culfuse.toml trip --corner
+tt_27C_1v80 --samples 0`, work tree).
 
 ### Generator placement
 The kit's MOS generator centres its cell on the poly, so a device with its gate contact
