@@ -26,40 +26,64 @@ between the blocks.
 
 ## Results
 
-The table below is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-25 in the work tree, whose verdict was SIGNOFF OPEN. Every analog figure
-comes from the schematic netlists with estimated wire loads, because no block is drawn
-yet. The trip rows are the mean and 3 sigma of 30 fixed-seed mismatch samples at each
-corner. The one open row, model_agreement, waits for the model, and `signoff/pending`
-lists it with every other part not built yet.
+The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
+of 2026-12-25 in the work tree, whose verdict was SIGNOFF OPEN. Its analog figures come
+from the extracted netlists of the drawn core (ota, clamp_pair, mirror, ref_res), with
+the mux, the latch and the kit's inverters simulated from their schematics, which is why
+signoff marks them "on the schematic". The schematic phase-margin row holds the clamp
+loop on its schematic on purpose. The rows without corners of their own run at the three
+main corners and at two crossings, typical process at 1.8 V with the resistor corner high
+at 125 C and low at -40 C. The trip rows are the mean and 3 sigma of 30 fixed-seed
+mismatch samples. The one open row, model_agreement, waits for the model, and
+`signoff/pending` lists it with every other part not built yet. Both planted faults of
+this configuration were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8653 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 1.8653 | 3.1918 | met on the schematic |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 3.1918 | kOhm | ss_n40C_1v62, 3sigma of 30 samples | 1.8653 | 3.1918 | missed on the schematic (stretch) |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.27109 | V | ff_125C_1v98 | 0.24382 | 0.27109 | met on the schematic |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 74.026 | deg | ff_125C_1v98 rfuse=50000 | 74.026 | 89.338 | met on the schematic |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 74.026 | deg | ff_125C_1v98 rfuse=50000 | 74.026 | 89.338 | met on the schematic |
-| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 133.1 | ns | ss_n40C_1v62 rfuse=5000 | 131.29 | 133.1 | met on the schematic |
-| One bit read, enable to latched output (stretch) | at most 100 | 133.1 | ns | ss_n40C_1v62 rfuse=5000 | 131.29 | 133.1 | missed on the schematic (stretch) |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9853 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 1.9853 | 2.9785 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 1.9853 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 1.9853 | 2.9785 | missed on the schematic (stretch) |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.27038 | V | tt_125C_1v80_rhigh | 0.21682 | 0.27038 | met on the schematic |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 77.654 | deg | ff_125C_1v98 rfuse=50000 | 77.654 | 96.728 | met on the schematic |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 76.218 | deg | ff_125C_1v98 rfuse=50000 | 76.218 | 93.515 | met on the schematic |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 94.202 | ns | ss_n40C_1v62 rfuse=5000 | 91.756 | 94.202 | met on the schematic |
+| One bit read, enable to latched output (stretch) | at most 100 | 94.202 | ns | ss_n40C_1v62 rfuse=5000 | 91.756 | 94.202 | met on the schematic (stretch) |
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Supply current during read, 1 kOhm fuse selected | at most 900 | 444.46 | uA | tt_27C_1v80 | 444.46 | 444.46 | met on the schematic |
-| Supply current of the analog path in power-down | at most 5 | 0.013485 | uA | ff_125C_1v98 | 0.013485 | 0.013485 | met on the schematic |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | 467.47 | uA | tt_27C_1v80 | 467.47 | 467.47 | met on the schematic |
+| Supply current of the analog path in power-down | at most 5 | 0.01707 | uA | ff_125C_1v98 | 0.01707 | 0.01707 | met on the schematic |
 | Model trip resistance against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 4.542 | ns | tt_27C_1v80 | 4.542 | 4.542 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.094 | ns | tt_27C_1v80 | 0.094 | 0.094 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 4.889 | ns | tt_27C_1v80 | 4.889 | 4.889 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.157 | ns | tt_27C_1v80 | 0.157 | 0.157 | met |
 | Sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
 | On-chip variation derate used for the slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22622 | V | ff_125C_1v98 | 0.20124 | 0.22622 | met on the schematic |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8061 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8061 | 3.1578 | met on the schematic |
+
+The second table is that of `signoff run signoff/core.toml` of the same day, whose
+verdict was SIGNOFF PASS. Each drawn cell has no DRC error, matches its schematic and is
+held to one row of its own on its extracted netlist, and the planted layout fault (a
+dummy of the clamp row left floating) was caught by LVS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA open-loop DC gain at the read operating point | at least 60 | 62.281 | dB | ff_125C_1v98 | 62.281 | 64.77 | met |
+| Clamp pair bl to sref offset at 90 uA a leg, 3 sigma of mismatch | at least -3, at most 3 | 2.2184 | mV | ss_n40C_1v62, 3sigma of 30 samples | -2.2051 | 2.2184 | met |
+| Reference resistance at the read current | at least 1.9, at most 3.2 | 2.1658 | kOhm | ff_125C_1v98 | 2.1658 | 2.6529 | met |
+| Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -7.5, at most 7.5 | 6.1495 | % | ss_n40C_1v62, 3sigma of 30 samples | -5.7852 | 6.1495 | met |
+| Fuse to reference mirror ratio error at the trip current, mean of mismatch | at least -1.5, at most 1.5 | 0.18216 | % | ss_n40C_1v62, mean of 30 samples | 0.12006 | 0.18216 | met (stretch) |
+
+![OTA](doc/layout_ota.png) ![clamp pair](doc/layout_clamp_pair.png)
+![mirror](doc/layout_mirror.png) ![reference resistor](doc/layout_ref_res.png)
 
 ## Using it
 
-You need ngspice 45 with its XSPICE code models, Icarus Verilog 13, Python 3 with numpy,
-scipy and pytest, the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
+You need ngspice 45 with its XSPICE code models, Icarus Verilog 13, Magic 8.3 for the
+layout, Python 3 with numpy, scipy and pytest (and the klayout module for the layout
+pictures), the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
 `$FLOW_HOME` for the sequencer's flow, and `signoff`, the project's sign-off tool.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
@@ -79,7 +103,8 @@ cell to its own row. Three longer runs are kept outside CI, and their results ar
 the design notes: `make crossings` runs the shortest bench of each block at the four
 crossings of the supply, temperature and resistor ranges, `make trip200` bisects the trip
 of 200 mismatch samples at each main corner, and `make sigma-split` runs 200 mismatch
-samples of each block alone. Each takes `JOBS` cores (default 4).
+samples of each block alone. Each takes `JOBS` cores (default 4). `make pictures`
+renders the layout pictures in doc from the GDS.
 
 The co-simulation build refuses a project path with capital letters, because ngspice
 lowercases the path that it hands to Icarus.
@@ -100,12 +125,12 @@ lowercases the path that it hands to Icarus.
 
 ## Run times
 
-One trip sample is 13 transients of 162 ns (two end-point reads and 11 bisection
-steps), and took 21 s on one thread of an idle 8-core machine in
-`signoff sim signoff/culfuse.toml trip --corner tt_27C_1v80 --samples 0`. The output
-step of `tran` caps ngspice's internal step, and 0.5 ns is the largest that leaves the
-trip unchanged to four digits.
+One trip sample is 13 transients of 122 ns (two end-point reads and 11 bisection
+steps). On the extracted core it took 20 s at the median, each on one thread with eight
+running at once on the 8-core machine, in `make trip200` (19 to 21 s at the three
+corners). The output step of `tran` caps ngspice's internal step, and 0.5 ns is the
+largest that leaves the trip unchanged to four digits.
 
-On the same machine the whole `signoff run` above took 9.0 min (56 CPU minutes, with
-the two planted faults) and `make test` took 3.3 min, so a CI run with its installs
-takes about 14 min on 8 cores. The 90 trip samples are most of the sign-off time.
+The whole `signoff run signoff/culfuse.toml` above took 15 min on 8 cores, with its two
+planted faults, and `signoff run signoff/core.toml` 15 s. The 150 trip samples are most
+of the sign-off time. CI_TIME

@@ -119,14 +119,79 @@ after the strobe (qb at 0.59 V), because the wider output units add drain capaci
 to its inputs. The units went back to 62.5/1, whose output units load the latch as in
 the first cut.
 
+### Longer mirror units starved the 200 Ohm read
+Mirror units of 62.5/1.5 keep the output drain capacitance of 62.5/1 and gave 1.2 % one
+sigma at typical and 1.4 % at ss, -40 C in the mirror row on the schematic, and 2.7 %
+trip sigma over 30 samples at ss, -40 C (`signoff sim signoff/culfuse.toml trip --corner
+ss_n40C_1v62 --samples 30 --at passes=1`, work tree). But at ss, -40 C they found no
+unity-gain crossing in the loop bench with a 200 Ohm fuse, so the phase margin row could
+not be met. At 0.67 mA the longer diode's drop leaves the clamp too little headroom to
+hold bl at 0.2 V, and the OTA's output saturates. The units stayed at 62.5/1.
+
 ### Trip spread above its budget
-The plan budgets one sigma of trip resistance at 3 %. The whole `signoff run` of
-2026-12-25 gave 3-sigma bounds of 2.023 to 2.810 kOhm at typical, 5.4 % one sigma, and
-1.865 to 3.192 kOhm across the three corners. The binding window of 1.7 to 3.5 kOhm
-holds with about 9 % to spare at each end, not the 15 % planned. The run before the
-open-fuse fix, with 4 uA bleeds, gave 4.0 % at typical. The mirror alone accounts for
-2.3 % (30 fixed-seed samples of the mirror block at 80 uA, typical) and the latch for
-0.85 %. The rest is not yet split by block, which the model's block runs will do.
+The plan budgets one sigma of trip resistance at 3 %. The first cut gave 5.4 % at
+typical with seed 1 and 3.4 % with seed 7, and 200 samples of it gave 4.26 % (30-sample
+slices of the same run ranged from 3.1 to 5.1 %), so 30 samples alone do not place a
+design to better than about a quarter of its sigma (`signoff sim signoff/culfuse.toml
+trip --corner tt_27C_1v80 --samples 200`, work tree, on the schematic with the first
+cut's mirror, clamp pair and latch).
+
+The spread was split with mismatch runs of each block alone, 200 samples at each main
+corner (`make sigma-split`, work tree, extracted core). The mirror ratio and the latch
+offset move the trip by 1.30 times their own size, because the bleeds and the keep-alive
+sinks add to the currents that the latch compares (a 1 % wider fuse-side output unit
+moved the nominal trip by 1.30 %). The clamp pair offset is taken against the 0.2 V read
+level and the bleed difference against the 80 uA reference current.
+
+| Block, one sigma | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|
+| Mirror ratio, 62.5/1 units | 1.60 % | 1.93 % | 1.33 % |
+| Latch offset | 0.59 % | 0.53 % | 0.60 % |
+| Clamp pair offset | 0.85 mV (0.42 %) | 0.85 mV (0.42 %) | 0.84 mV (0.42 %) |
+| Bleed difference | 0.37 % | 0.43 % | 0.32 % |
+| Reference resistor | 0.49 % | 0.49 % | 0.48 % |
+| Blocks in quadrature, with their weights | 2.34 % | 2.72 % | 2.03 % |
+| Whole path, 200 samples (`make trip200`) | 2.89 % | 3.36 % | 2.56 % |
+
+The mirror was the largest term. With the first cut's 62.5/0.5 units its ratio was
+2.5 % at typical and 3.1 % at ss, -40 C, and the units went to 62.5/1. Two larger units
+were tried and dropped, for the reasons in the two notes above.
+
+The blocks account for about two thirds of the variance of the whole path. The rest,
+1.6 to 2.0 % in quadrature, is not attributed to a block run. With the mirror's devices
+made free of mismatch and everything else as drawn, the whole path gave 1.33 % at
+typical over 40 samples (scratch copies of the trip decks with a mismatch-free copy of
+the kit's pfet, not kept), so the mirror's part of the whole path is about 2.6 %, more
+than the 2.1 % that its own row and weight predict. Without the mirror the other blocks
+predict 1.06 %, against the 1.33 % measured, which is close to the sampling error of a
+40-sample run.
+
+After the resize the 200-sample 3-sigma bounds are 2.211 to 2.631 kOhm at typical, 2.408
+to 2.948 kOhm at ss, -40 C and 2.016 to 2.352 kOhm at ff, 125 C, inside both the 1.7 to
+3.5 kOhm window and the 2.0 to 3.0 kOhm stretch window. The 3 % aim is met at typical
+and at ff, 125 C, and missed at ss, -40 C by 0.36 %. The whole `signoff run` gives 3.0 to
+3.8 % over its 30 samples at the five corners, and the trip row at the low resistor
+crossing is the closest to its limit, 1.806 kOhm against 1.7.
+
+### Crossings of the ranges
+`make crossings` (work tree, extracted core) ran open_first, bitread, loop,
+loop_schematic, readout and a nominal trip once at each crossing of the specification's
+ranges. Every row held at every crossing, and no block stopped working.
+
+| Crossing | Trip | Fuse voltage | Open first bit | Phase margin | Read time | Bits misread |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 2.866 kOhm | 0.274 V | 0.222 V | 86.98 deg | 94.17 ns | 0 |
+| ff, 1.98 V, -40 C | 2.026 kOhm | 0.260 V | 0.216 V | 80.20 deg | 93.10 ns | 0 |
+| tt, 1.8 V, 125 C, resistor high | 2.878 kOhm | 0.270 V | 0.219 V | 88.13 deg | 94.07 ns | 0 |
+| tt, 1.8 V, -40 C, resistor low | 2.019 kOhm | 0.225 V | 0.209 V | 78.69 deg | 93.27 ns | 0 |
+
+The phase margin is the lowest of the extracted and schematic loops over the four fuses.
+The nominal trip is highest with the resistor high at 125 C and lowest with it low at
+-40 C, so those two crossings are corners of `signoff/culfuse.toml`, where every row
+without corners of its own runs and the project row trip_resistance_crossings takes
+30 samples. The first cut had put the low crossing's 3-sigma bound at 1.64 kOhm. The
+whole `signoff run` now gives 1.806 kOhm there, the closest of all trip figures to the
+1.7 kOhm limit.
 
 ## Benches
 
