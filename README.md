@@ -133,7 +133,6 @@ largest that leaves the trip unchanged to four digits.
 
 The whole `signoff run signoff/culfuse.toml` above took 15 min on 8 cores, with its two
 planted faults, and `signoff run signoff/core.toml` 15 s. The 150 trip samples are most
-of the sign-off time. `.ci/run` on a fresh clone of the
-commit before this text was added, with an empty HOME, took 17.4 min on the same
-machine with its installs, `make test` and both sign-off runs, and its tables were those
-above to the last digit.
+of the sign-off time. `.ci/run` on a fresh clone of the commit before this text was
+added, with an empty HOME, took 17.4 min on the same machine with its installs, `make
+test` and both sign-off runs, and its tables were those above to the last digit.
