@@ -53,21 +53,21 @@ CROSSINGS := ss_125C_1v62 ff_n40C_1v98 tt_125C_1v80_rhigh tt_n40C_1v80_rlow
 MAIN_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
 
 # shortest bench of each block once at each crossing of the ranges
-crossings: all
+crossings: cosim layout
 	status=0; for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings.toml open_first bitread loop loop_schematic readout trip \
 	    --corner $$corner --samples 0 -j $(JOBS) --out build/crossings/$$corner || status=1; \
 	done; exit $$status
 
 # 200 trip samples at each main corner
-trip200: all
+trip200: layout
 	status=0; for corner in $(MAIN_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) trip --corner $$corner --samples 200 --at passes=1 -j $(JOBS) \
+	  $(SIGNOFF) sim $(CONFIG) trip --corner $$corner --samples 200 -j $(JOBS) \
 	    --out build/trip200/$$corner || status=1; \
 	done; exit $$status
 
 # trip spread split by block, 200 samples of each block alone
-sigma-split: all
+sigma-split: layout
 	$(SIGNOFF) sim signoff/core.toml cell_mirror cell_clamp_pair --samples 200 -j $(JOBS) \
 	  --out build/split/core
 	$(SIGNOFF) sim benches/split.toml split_latch split_bleed cell_ref_res --samples 200 \

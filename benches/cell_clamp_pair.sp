@@ -1,4 +1,6 @@
 * clamp pair offset at the trip current
+.include $ROOT/benches/rig.spice
+
 .param itrip=90u
 .param vdrain=1.2
 
@@ -11,13 +13,8 @@ ren en_in en 1k
 vsense sense_in 0 {vdd}
 rsense sense_in sense 1k
 
-* nbias diode of the OTA, 5 units of 2/1 at 10 uA
-ibias vdd nbias 10u
-xnb1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb3 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb4 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb5 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nbias diode of the OTA
+xnbias nbias vdd 0 nbias_diode
 
 * OTA holding bl at the 0.2 V read reference through its output resistance
 eota vgo 0 vref bl 1000

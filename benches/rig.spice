@@ -48,3 +48,13 @@ xa3 vss a3 vio vss drive
 xq q vss vss vio vio q_out sky130_fd_sc_hd__inv_1
 xqb qb vss vss vio vio qb_out sky130_fd_sc_hd__inv_1
 .ends output_load
+
+* nbias diode of the OTA, 5 units of 2/1 fed 10 uA from vdd
+.subckt nbias_diode nbias vdd vss
+ibias vdd nbias 10u
+xnb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends nbias_diode

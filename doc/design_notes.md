@@ -166,6 +166,11 @@ than the 2.1 % that its own row and weight predict. Without the mirror the other
 predict 1.06 %, against the 1.33 % measured, which is close to the sampling error of a
 40-sample run.
 
+The 200-sample runs were made with `--at passes=1` added to `make trip200`, to spare the
+second bisection that the row trip_repeatable runs at typical. That left the row without
+a figure and the target exiting with an error although every trip row was met, so the
+target now keeps the second pass. The trip samples are the same either way.
+
 After the resize the 200-sample 3-sigma bounds are 2.211 to 2.631 kOhm at typical, 2.408
 to 2.948 kOhm at ss, -40 C and 2.016 to 2.352 kOhm at ff, 125 C, inside both the 1.7 to
 3.5 kOhm window and the 2.0 to 3.0 kOhm stretch window. The 3 % aim is met at typical
