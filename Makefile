@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/culfuse.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all cosim gmid layout pictures mux logic test read signoff crossings trip200 sigma-split clean
+.PHONY: all cosim gmid layout pictures plots mux logic test read step signoff crossings trip200 sigma-split clean
 
 all: cosim gmid layout
 
@@ -24,9 +24,15 @@ pictures: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-# gm/ID table at the typical corner
+# datasheet plots in doc, from the last sign-off run and runs of benches/plots.toml
+PLOTS_DOC ?= doc
+plots:
+	mkdir -p $(PLOTS_DOC)
+	$(PYTHON) scripts/datasheet_plots.py --doc $(PLOTS_DOC)
+
+# gm/ID table at the typical corner, in build/gmid/table.md
 gmid:
-	$(PYTHON) scripts/gmid_sweep.py --out build/gmid/table.md
+	$(SIGNOFF) sim benches/design.toml gmid --corner tt_27C_1v80 --samples 0 --out build/gmid/sim
 
 # regular netlists typed out by script
 mux:
@@ -43,6 +49,12 @@ test: all logic
 read: cosim
 	$(SIGNOFF) sim $(CONFIG) readout --corner $(CORNER) --samples 0
 	@grep -h '^bit ' build/signoff/culfuse.sim.readout/spec/readout/$(CORNER)/run.log
+
+# sense step of the clamp loop at one corner and fuse
+RFUSE ?= 1000
+step:
+	$(SIGNOFF) sim benches/design.toml step --corner $(CORNER) --samples 0 --at rfuse=$(RFUSE) \
+	  --out build/step/$(CORNER)_$(RFUSE)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -4,7 +4,7 @@ Design review
 The plan of the read path was reviewed before any circuit work, and once more
 afterwards from the plan and the specification alone. Each row gives the case that
 failed, how serious it was, what was changed, and the bench, row or test that now
-covers it. Rows 8 and 9 come from the second reading, and rows 10 to 13 from a review of
+covers it. Rows 8 and 9 come from the second reading, and rows 10 to 15 from reviews of
 the first cut, whose benches were run with other inputs, at the crossings and with another
 mismatch draw.
 
@@ -66,14 +66,15 @@ mismatch draw.
        shifted the trip by about 2 %.
      - Moderate
      - sref carries 15 off dummy switches, so it matches bl.
-     - bitread settled_pct. The model comparison (row model_agreement) waits for
-       the model.
+     - bitread settled_pct, and the row model_agreement at every corner, where the
+       model's DC block runs and the transistor trip agree within 0.7 %.
    * - 7
      - The model's signed error meets a lone maximum only by its sign when the
        model is low.
      - Moderate
      - The model bench prints the magnitude of the error.
-     - Waits for the model and its unit test.
+     - row model_agreement, and a test of the model bench's error with the model
+       above and below the transistors.
    * - 8
      - A fully blown fuse (10 MOhm) after sense rises: bl overshoots, discharges
        with a time constant near 3 us, the OTA pulls vg down and the shared gate
@@ -142,3 +143,21 @@ mismatch draw.
      - Moderate
      - The configuration includes it from PDK_ROOT, and no deck names a path.
      - every bench run through signoff.
+   * - 14
+     - A standalone script rebuilt signoff's corner header and read the figures of
+       the strobe test, the step deck and the gm/ID sweep itself, so those runs could
+       use other models than the ones signed off.
+     - Moderate
+     - The script is retired. The strobe test runs bitread through ``signoff sim``
+       with ``--at``, and the step deck and the gm/ID sweep are benches of a design
+       configuration, the sweep a command bench that takes signoff's header.
+     - the strobe test in pytest, ``make step`` and ``make gmid`` (part of every
+       build).
+   * - 15
+     - The planted sequencer bugs were run by a project runner and its pytest, which
+       repeat what signoff's fault check does.
+     - Moderate
+     - Each planted bug is a fault entry on the sequencer bench, and the runner is
+       gone.
+     - signoff's fault check, which must see the sequencer bench or the reset row
+       fail under each patch.

@@ -67,10 +67,16 @@ def route_drc_count():
     report = REPORTS / "5_route_drc.rpt"
     if not report.is_file():
         fail(f"{report} not found")
-    markers = len(re.findall(r"^\s*violation type:", report.read_text(), re.MULTILINE))
+    report_text = report.read_text()
+    log = (WORK / "logs" / "sky130hd" / "culfuse_seq" / "base" / "5_2_route.log").read_text()
+    return drc_markers(report_text, log)
+
+
+def drc_markers(report, log):
+    """Violation markers of the routing DRC report, checked against the router's log."""
+    markers = len(re.findall(r"^\s*violation type:", report, re.MULTILINE))
 
     # Cross-check the router's own closing count
-    log = (WORK / "logs" / "sky130hd" / "culfuse_seq" / "base" / "5_2_route.log").read_text()
     counts = re.findall(r"Number of violations = (\d+)", log)
     if not counts:
         fail("no violation count in the detailed routing log")
@@ -89,27 +95,52 @@ def read_corner(env, corner, liberty):
     log_path.write_text(report.stdout + report.stderr)
     if report.returncode != 0:
         fail(f"openroad failed with exit {report.returncode}, see {log_path}")
+    figures = corner_figures(report.stdout, corner, log_path)
+    print(f"  {corner}: setup slack {figures['setup_slack']:.3f} ns, "
+          f"hold slack {figures['hold_slack']:.3f} ns", flush=True)
+    return figures
+
+
+def corner_figures(text, corner, log_path):
+    """Figures that report.tcl printed at one corner."""
     figures = {}
-    for line in report.stdout.splitlines():
+    for line in text.splitlines():
         match = re.match(r"^figure (\w+) (-?[\d.]+)$", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     for name in ("setup_slack", "hold_slack", "period", "antenna_nets"):
         if name not in figures:
             fail(f"no {name} figure from openroad at the {corner} corner, see {log_path}")
-    print(f"  {corner}: setup slack {figures['setup_slack']:.3f} ns, "
-          f"hold slack {figures['hold_slack']:.3f} ns", flush=True)
     return figures
 
 
 def derate_pct():
     # Take the derate from the constraints that the flow timed
-    text = (FLOW / "constraint.sdc").read_text()
-    late = re.findall(r"^set_timing_derate -late -\w+ ([\d.]+)", text, re.MULTILINE)
-    early = re.findall(r"^set_timing_derate -early -\w+ ([\d.]+)", text, re.MULTILINE)
+    return sdc_derate_pct((FLOW / "constraint.sdc").read_text())
+
+
+def sdc_derate_pct(text):
+    """Smallest early or late derate of cells and nets in the SDC, in percent."""
+    # Anchor the value at the line end, so that a garbled value is not read as its leading digits
+    late = re.findall(r"^set_timing_derate -late -\w+ ([\d.]+)\s*$", text, re.MULTILINE)
+    early = re.findall(r"^set_timing_derate -early -\w+ ([\d.]+)\s*$", text, re.MULTILINE)
     if len(late) != 2 or len(early) != 2:
         fail("the SDC does not derate cells and nets early and late")
     return min(min(float(value) - 1 for value in late), min(1 - float(value) for value in early)) * 100
+
+
+def summary(drc, corners):
+    """Printed figures of the routed block, the slacks the worst of its corners."""
+    antenna = int(corners["slow"]["antenna_nets"])
+    periods = {figures["period"] for figures in corners.values()}
+    if len(periods) != 1:
+        fail("the corners were timed at different clock periods")
+    return [
+        f"violations = {drc + antenna}",
+        f"setup_slack_ns = {min(figures['setup_slack'] for figures in corners.values()):.3f}",
+        f"hold_slack_ns = {min(figures['hold_slack'] for figures in corners.values()):.3f}",
+        f"period_ns = {periods.pop():g}",
+    ]
 
 
 def main():
@@ -121,14 +152,8 @@ def main():
                "fast": read_corner(env, "fast", env["FAST_LIB"])}
     antenna = int(corners["slow"]["antenna_nets"])
     print(f"  antenna check: {antenna} nets in violation", flush=True)
-    periods = {figures["period"] for figures in corners.values()}
-    if len(periods) != 1:
-        fail("the corners were timed at different clock periods")
-
-    print(f"violations = {drc + antenna}")
-    print(f"setup_slack_ns = {min(figures['setup_slack'] for figures in corners.values()):.3f}")
-    print(f"hold_slack_ns = {min(figures['hold_slack'] for figures in corners.values()):.3f}")
-    print(f"period_ns = {periods.pop():g}")
+    for line in summary(drc, corners):
+        print(line)
     print(f"derate_pct = {derate_pct():g}")
 
 

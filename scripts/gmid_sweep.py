@@ -5,31 +5,14 @@ import argparse
 import os
 import subprocess
 import sys
-import tempfile
 
 import numpy as np
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import spice_deck  # noqa: E402
 
 LENGTHS = [0.15, 0.25, 0.5, 1.0, 2.0]
 GMID_POINTS = [5, 8, 10, 12, 15, 18, 20]
 WIDTH = 5.0
 VDS = 0.9
 VDD = 1.8
-
-
-
-def typical_header(workdir):
-    """Write the typical-corner header that the standalone bench runs use."""
-    try:
-        text = spice_deck.header("tt_27C_1v80")
-    except RuntimeError as error:
-        sys.exit(f"gmid_sweep: give --header or fix the kit: {error}")
-    path = os.path.join(workdir, "header.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
 
 
 def sweep(header, device, length, workdir):
@@ -92,36 +75,49 @@ def tabulate(vgs, drain_current, gm, gds):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", help="corner header (default: typical, built from PDK_ROOT)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="corner header (default: the one that signoff sim gives)")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder for the decks (default: the run folder of signoff sim)")
     parser.add_argument("--out", default="build/gmid/table.md")
     args = parser.parse_args()
-
+    if not args.header or not os.path.isfile(args.header):
+        sys.exit("gmid_sweep: no corner header, run it through `make gmid` or give --header")
+    if not args.workdir:
+        sys.exit("gmid_sweep: no folder for the decks, run it through `make gmid` or give --workdir")
+    header = os.path.abspath(args.header)
+    workdir = os.path.abspath(args.workdir)
+    os.makedirs(workdir, exist_ok=True)
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix="gmid_") as workdir:
-        header = os.path.abspath(args.header) if args.header else typical_header(workdir)
-        source = header if args.header else "tt, 27 C, built from PDK_ROOT"
-        lines = [
-            "# gm/ID table, nfet_01v8 and pfet_01v8",
-            "",
-            f"W = {WIDTH} um, |Vds| = {VDS} V, source at the body. Corner: {source}.",
-            "Each cell gives ID/W in uA/um, gm/gds and |Vgs| in V.",
-            "",
-        ]
-        for device in ["nfet", "pfet"]:
-            lines.append(f"## {device}_01v8")
-            lines.append("")
-            lines.append("| L (um) | " + " | ".join(f"gm/ID {g}" for g in GMID_POINTS) + " |")
-            lines.append("|---" * (len(GMID_POINTS) + 1) + "|")
-            for length in LENGTHS:
-                print(f"gmid_sweep: {device} L={length} um", flush=True)
-                rows = tabulate(*sweep(header, device, length, workdir))
-                cells = ["-" if row is None else f"{row[0]:.3g} / {row[1]:.0f} / {row[2]:.2f}"
-                         for row in rows]
-                lines.append(f"| {length} | " + " | ".join(cells) + " |")
-            lines.append("")
+
+    # Sweep each device and length
+    corner = os.environ.get("SIGNOFF_CORNER", header)
+    lines = [
+        "# gm/ID table, nfet_01v8 and pfet_01v8",
+        "",
+        f"W = {WIDTH} um, |Vds| = {VDS} V, source at the body. Corner: {corner}.",
+        "Each cell gives ID/W in uA/um, gm/gds and |Vgs| in V.",
+        "",
+    ]
+    filled = 0
+    for device in ["nfet", "pfet"]:
+        lines.append(f"## {device}_01v8")
+        lines.append("")
+        lines.append("| L (um) | " + " | ".join(f"gm/ID {g}" for g in GMID_POINTS) + " |")
+        lines.append("|---" * (len(GMID_POINTS) + 1) + "|")
+        for length in LENGTHS:
+            print(f"gmid_sweep: {device} L {length} um", flush=True)
+            rows = tabulate(*sweep(header, device, length, workdir))
+            filled += sum(row is not None for row in rows)
+            cells = ["-" if row is None else f"{row[0]:.3g} / {row[1]:.0f} / {row[2]:.2f}"
+                     for row in rows]
+            lines.append(f"| {length} | " + " | ".join(cells) + " |")
+        lines.append("")
+
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines))
     print(f"gmid_sweep: wrote {args.out}")
+    print(f"tabulated_points = {filled}")
 
 
 if __name__ == "__main__":

@@ -1,21 +1,60 @@
 """Bench measurements on short runs"""
 
-import sys
+import csv
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import spice_deck  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "tests"
+CONFIG = "signoff/culfuse.toml"
+CORNER = "tt_27C_1v80"
 
-BUILD = Path(__file__).resolve().parents[1] / "build" / "tests"
+
+def simulate(bench, folder, **settings):
+    """Run one bench through signoff sim and return its rows from values.csv."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        pytest.fail("signoff is not on PATH")
+    command = [signoff, "sim", CONFIG, bench, "--corner", CORNER, "--samples", "0",
+               "--out", str(BUILD / folder)]
+    for name, value in settings.items():
+        command += ["--at", f"{name}={value}"]
+
+    print("running " + " ".join(command[1:]), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(done.stdout + done.stderr, flush=True)
+    if done.returncode != 0:
+        pytest.fail(f"signoff sim {bench} exited with {done.returncode}")
+
+    # Collect the rows of this corner
+    values = BUILD / folder / "spec" / "values.csv"
+    if not values.is_file():
+        pytest.fail(f"signoff sim {bench} left no {values}")
+    rows = {}
+    with values.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["where"].split()[0] == CORNER:
+                rows.setdefault(record["row"], []).append(record["value"])
+    return rows
+
+
+def read_ns(rows, label):
+    """Take the single read_time figure of a run, in ns."""
+    figures = rows.get("read_time", [])
+    if len(figures) != 1:
+        pytest.fail(f"{label} run gave {len(figures)} read_time figures, expected one")
+    try:
+        return float(figures[0])
+    except ValueError:
+        pytest.fail(f"{label} run gave an unreadable read_time figure {figures[0]!r}")
 
 
 def test_read_time_follows_the_strobe():
     """Moving the strobe 10 ns later must move read_ns 10 ns later."""
-    early = spice_deck.run("bitread", "tt_27C_1v80", BUILD / "bitread_early",
-                           params={"rfuse": 5000})
-    late = spice_deck.run("bitread", "tt_27C_1v80", BUILD / "bitread_late",
-                          params={"rfuse": 5000, "strobe_shift": "10n"})
-    print(early, late)
-    assert late["read_ns"] - early["read_ns"] == pytest.approx(10, abs=0.5)
+    early = read_ns(simulate("bitread", "bitread_early", rfuse=5000), "early")
+    late = read_ns(simulate("bitread", "bitread_late", rfuse=5000, strobe_shift="10n"), "late")
+    print(f"read_ns {early} early, {late} late", flush=True)
+    assert late - early == pytest.approx(10, abs=0.5)

@@ -39,25 +39,41 @@ def run_setting(name, parameters, rtl, build):
 
     # Stream the bench output so that progress shows as it runs
     print(f"running {name}", flush=True)
-    result = None
+    lines = []
     with subprocess.Popen(["vvp", "-n", str(image)], stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
             line = line.rstrip("\n")
             print(f"  {line}", flush=True)
-            match = RESULT.match(line.strip())
-            if match:
-                result = tuple(int(group) for group in match.groups())
+            lines.append(line)
         process.wait()
     if process.returncode != 0:
         fail(f"vvp exited with {process.returncode} for {name}")
+    failures, checks, unknown = read_result(lines, name)
+    print(f"{name}: {failures} failures in {checks} checks, {unknown} outputs unknown after reset",
+          flush=True)
+    return failures, unknown
+
+
+def read_result(lines, name):
+    """Failures, checks and unknown outputs from the last RESULT line of the bench."""
+    result = None
+    for line in lines:
+        match = RESULT.match(line.strip())
+        if match:
+            result = tuple(int(group) for group in match.groups())
     if result is None:
         fail(f"no RESULT line from the bench for {name}")
     failures, checks, unknown = result
     if checks == 0:
         fail(f"the bench made no checks for {name}")
-    print(f"{name}: {failures} failures in {checks} checks, {unknown} outputs unknown after reset",
-          flush=True)
+    return failures, checks, unknown
+
+
+def totals(results):
+    """Failures summed over the settings, and the most outputs unknown in any one."""
+    failures = sum(setting_failures for setting_failures, _ in results)
+    unknown = max((setting_unknown for _, setting_unknown in results), default=0)
     return failures, unknown
 
 
@@ -73,13 +89,9 @@ def main():
         fail(f"{args.rtl} not found")
     args.build.mkdir(parents=True, exist_ok=True)
 
-    failures = 0
-    unknown = 0
-    for name, parameters in SETTINGS:
-        setting_failures, setting_unknown = run_setting(name, parameters, args.rtl.resolve(),
-                                                        args.build.resolve())
-        failures += setting_failures
-        unknown = max(unknown, setting_unknown)
+    results = [run_setting(name, parameters, args.rtl.resolve(), args.build.resolve())
+               for name, parameters in SETTINGS]
+    failures, unknown = totals(results)
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

@@ -1,0 +1,1 @@
+"""culfuse trip model"""

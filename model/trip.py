@@ -1,0 +1,163 @@
+"""Trip resistance and misread model"""
+
+import math
+
+import numpy as np
+from scipy.special import log_ndtr, ndtri
+
+MICRO = 1e-6
+
+# Fuse population
+# Intact fuses are log-normal around 150 Ohm and never above 1 kOhm; blown fuses are
+# log-uniform from 5 kOhm to 1 MOhm, and a fifth of them are open.
+INTACT_MEDIAN_OHM = 150.0
+INTACT_SIGMA_LN = 0.6
+INTACT_MAX_OHM = 1000.0
+BLOWN_MIN_OHM = 5000.0
+BLOWN_MAX_OHM = 1e6
+OPEN_SHARE = 0.2
+OPEN_OHM = 1e12
+
+# Misread probability that sets the guaranteed read levels
+GUARD_PROBABILITY = 1e-9
+
+# Mismatch terms: name, sigma entry, and the nominal entry that it moves
+TERMS = [
+    ("mirror ratio", "ratio_sigma_pct"),
+    ("clamp pair offset", "clamp_offset_sigma_mv"),
+    ("bleeds", "bleed_sigma_ua"),
+    ("keep-alive sinks", "keepalive_sigma_ua"),
+    ("latch offset", "latch_offset_sigma_ua"),
+    ("reference resistor", "reference_sigma_pct"),
+    ("switches", "switch_sigma_ohm"),
+]
+
+
+def trip_resistance(p, ratio=0.0, clamp_mv=0.0, bleed_ua=0.0, keepalive_ua=0.0,
+                    latch_ua=0.0, reference=0.0, switch_ohm=0.0):
+    """Fuse resistance at which the two latch inputs carry equal current.
+
+    The keyword arguments are mismatch deviations (scalars or arrays): a relative change
+    of k_r / k_f and of R_ref, a drop of V_r against V_bl, extra current on the reference
+    side's bleed and keep-alive sink, extra latch offset and extra replica switch resistance.
+
+        k_f (V_bl / (R_trip + R_sw) + I_bf + I_kf) = k_r (V_r / (R_ref + R_swr) + I_br + I_kr) + I_os
+    """
+    k_f = p["fuse_ratio"]
+    k_r = p["reference_ratio"] * (1.0 + ratio)
+    v_bl = p["bitline_v"]
+    v_r = p["replica_v"] - clamp_mv * 1e-3
+    r_ref = p["reference_ohm"] * (1.0 + reference)
+    r_swr = p["replica_switch_ohm"] + switch_ohm
+    r_sw = p["switch_ohm"]
+    i_bf = p["fuse_bleed_ua"] * MICRO
+    i_kf = p["fuse_keepalive_ua"] * MICRO
+    i_br = (p["reference_bleed_ua"] + bleed_ua) * MICRO
+    i_kr = (p["reference_keepalive_ua"] + keepalive_ua) * MICRO
+    i_os = (p["latch_offset_ua"] + latch_ua) * MICRO
+
+    reference_input = k_r * (v_r / (r_ref + r_swr) + i_br + i_kr) + i_os
+    fuse_current = reference_input / k_f - i_bf - i_kf
+    return v_bl / fuse_current - r_sw
+
+
+def _deviation(p, name, sigma):
+    """Keyword argument of trip_resistance for one mismatch term at the given sigma."""
+    return {
+        "ratio_sigma_pct": {"ratio": sigma / 100.0},
+        "clamp_offset_sigma_mv": {"clamp_mv": sigma},
+        "bleed_sigma_ua": {"bleed_ua": sigma},
+        "keepalive_sigma_ua": {"keepalive_ua": sigma},
+        "latch_offset_sigma_ua": {"latch_ua": sigma},
+        "reference_sigma_pct": {"reference": sigma / 100.0},
+        "switch_sigma_ohm": {"switch_ohm": sigma},
+    }[name]
+
+
+def sigma_terms(p):
+    """One sigma of trip resistance from each mismatch term, in Ohm, by central difference."""
+    terms = {}
+    for label, name in TERMS:
+        sigma = p[name]
+        if sigma == 0.0:
+            terms[label] = 0.0
+            continue
+        high = trip_resistance(p, **_deviation(p, name, sigma))
+        low = trip_resistance(p, **_deviation(p, name, -sigma))
+        terms[label] = abs(high - low) / 2.0
+    return terms
+
+
+def trip_sigma(p):
+    """One sigma of trip resistance in Ohm, the terms taken as independent."""
+    return math.sqrt(sum(value ** 2 for value in sigma_terms(p).values()))
+
+
+def draw_trip(p, count, seed):
+    """Trip resistance of count dice, every term drawn from its own normal distribution."""
+    generator = np.random.default_rng(seed)
+    deviations = {}
+    for _, name in TERMS:
+        (key, scale), = _deviation(p, name, p[name]).items()
+        deviations[key] = generator.standard_normal(count) * scale
+    return trip_resistance(p, **deviations)
+
+
+def fuse_current(p, r_fuse):
+    """Fuse leg current in A for a fuse of r_fuse Ohm."""
+    return p["bitline_v"] / (np.asarray(r_fuse, dtype=float) + p["switch_ohm"])
+
+
+def current_sigma(p):
+    """One sigma of the decision, referred to the fuse current, in A: mismatch and noise."""
+    trip = trip_resistance(p)
+    slope = p["bitline_v"] / (trip + p["switch_ohm"]) ** 2
+    mismatch = slope * trip_sigma(p)
+    return math.hypot(mismatch, p["noise_ua"] * MICRO)
+
+
+def log10_misread(p, r_fuse, noise_only=False):
+    """log10 of the probability that a fuse of r_fuse Ohm reads the wrong way.
+
+    A fuse below the trip must read 0 and one above it must read 1; the decision is
+    a normal variable in fuse current around the nominal trip current.
+    """
+    trip_current = fuse_current(p, trip_resistance(p))
+    if noise_only:
+        sigma = p["noise_ua"] * MICRO
+    else:
+        sigma = current_sigma(p)
+    margin = np.abs(fuse_current(p, r_fuse) - trip_current) / sigma
+    return log_ndtr(-margin) / math.log(10.0)
+
+
+def read_levels(p, probability=GUARD_PROBABILITY):
+    """Largest fuse that reads 0 and smallest that reads 1, each with the given misread probability."""
+    z = -float(ndtri(probability))
+    trip_current = fuse_current(p, trip_resistance(p))
+    sigma = current_sigma(p)
+    read0 = p["bitline_v"] / (trip_current + z * sigma) - p["switch_ohm"]
+    low_current = trip_current - z * sigma
+    read1 = math.inf if low_current <= 0 else p["bitline_v"] / low_current - p["switch_ohm"]
+    return read0, read1
+
+
+def draw_population(count, seed):
+    """Fuse resistances of a bank population, half intact and half blown."""
+    generator = np.random.default_rng(seed)
+    intact = count // 2
+    blown = count - intact
+    r_intact = INTACT_MEDIAN_OHM * np.exp(INTACT_SIGMA_LN * generator.standard_normal(intact))
+    r_intact = np.minimum(r_intact, INTACT_MAX_OHM)
+    r_blown = np.exp(generator.uniform(math.log(BLOWN_MIN_OHM), math.log(BLOWN_MAX_OHM), blown))
+    r_blown[generator.uniform(size=blown) < OPEN_SHARE] = OPEN_OHM
+    return np.concatenate([r_intact, r_blown])
+
+
+def log10_misread_rate(p, count=1_000_000, seed=1):
+    """log10 of the mean misread probability over a drawn fuse population."""
+    log10_each = log10_misread(p, draw_population(count, seed))
+    natural = log10_each * math.log(10.0)
+    peak = natural.max()
+    return (peak + math.log(np.mean(np.exp(natural - peak)))) / math.log(10.0)
+

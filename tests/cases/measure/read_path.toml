@@ -1,0 +1,72 @@
+# Read path benches on a stand-in top level
+kind = "analog"
+kit = "sky130"
+
+[spice]
+include = ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+
+[[corner]]
+name = "tt_27C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 2700, peakfuse = 0}
+
+# Extremes that an analog configuration must list, never run here
+[[corner]]
+name = "ss_n40C_1v62"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+params = {rtrip = 2700, peakfuse = 0}
+
+[[corner]]
+name = "ff_125C_1v98"
+process = "ff"
+vdd = 1.98
+temp = 125
+res = "low"
+cap = "low"
+params = {rtrip = 2700, peakfuse = 0}
+
+# stand-in cases at the typical corner
+[[corner]]
+name = "tt_trip500_peak3"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 500, peakfuse = 3}
+
+[[corner]]
+name = "tt_trip7000_peak12"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 7000, peakfuse = 12}
+
+[[cell]]
+name = "culfuse"
+layout = ""
+schematic = "tests/cases/measure/read_path/culfuse.spice"
+
+[[bench]]
+name = "trip"
+deck = "benches/trip.sp"
+
+[[bench]]
+name = "bitread"
+deck = "benches/bitread.sp"
+
+[[bench]]
+name = "idd"
+deck = "benches/idd.sp"
+
+[[bench]]
+name = "open_first"
+deck = "benches/open_first.sp"
+
+[[bench]]
+name = "readout"
+deck = "benches/readout.sp"

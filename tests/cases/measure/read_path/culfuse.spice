@@ -1,0 +1,96 @@
+* Read path stand-in
+
+.subckt culfuse vdd vss en sense strobe a0 a1 a2 a3 ibias vref q qb
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15
+
+* hold the bias and reference pins
+vbias ibias vss 0.9
+rvref vref vss 1meg
+
+* nets that open_first probes
+vvg vg vss 1
+xota vss ota_nets
+
+* supply current, 3 uA plus 100 uA with en high and 300 uA with sense high
+bsupply vdd vss i = 3u + 100u*0.5*(1 + tanh(50*(v(en,vss) - 0.5*v(vdd,vss))))
++ + 300u*0.5*(1 + tanh(50*(v(sense,vss) - 0.5*v(vdd,vss))))
+
+* sense edge into a 2 ns bit-line rise and a 30 ns mirror settling
+bsense senseon vss v = 0.5*(1 + tanh(50*(v(sense,vss) - 0.5*v(vdd,vss))))
+rrise senseon rise 2k
+crise rise vss 1p
+rsettle senseon settle 30k
+csettle settle vss 1p
+
+* address decode
+baddr addr vss v = (v(a0,vss) > 0.5*v(vdd,vss)) + 2*(v(a1,vss) > 0.5*v(vdd,vss))
++ + 4*(v(a2,vss) > 0.5*v(vdd,vss)) + 8*(v(a3,vss) > 0.5*v(vdd,vss))
+
+* bit line at 0.2 V with an overshoot of 4*vo*s*(1 - s) as the rise s goes to 1
+* Its peak is (0.2 + 4*vo)**2/(16*vo), 0.26667 V on fuse peakfuse and 0.225 V on the others.
+bovershoot vo vss v = 0.1 + 0.05*(abs(v(addr,vss) - peakfuse) < 0.5)
+bbl bl vss v = 0.2*v(rise,vss) + 4*v(vo,vss)*v(rise,vss)*(1 - v(rise,vss))
+
+* selected fuse on the bit line, the others at 0 V
+bf0 d0 vss v = v(bl,vss)*(abs(v(addr,vss) - 0) < 0.5)
+vf0 d0 fuse0 0
+bf1 d1 vss v = v(bl,vss)*(abs(v(addr,vss) - 1) < 0.5)
+vf1 d1 fuse1 0
+bf2 d2 vss v = v(bl,vss)*(abs(v(addr,vss) - 2) < 0.5)
+vf2 d2 fuse2 0
+bf3 d3 vss v = v(bl,vss)*(abs(v(addr,vss) - 3) < 0.5)
+vf3 d3 fuse3 0
+bf4 d4 vss v = v(bl,vss)*(abs(v(addr,vss) - 4) < 0.5)
+vf4 d4 fuse4 0
+bf5 d5 vss v = v(bl,vss)*(abs(v(addr,vss) - 5) < 0.5)
+vf5 d5 fuse5 0
+bf6 d6 vss v = v(bl,vss)*(abs(v(addr,vss) - 6) < 0.5)
+vf6 d6 fuse6 0
+bf7 d7 vss v = v(bl,vss)*(abs(v(addr,vss) - 7) < 0.5)
+vf7 d7 fuse7 0
+bf8 d8 vss v = v(bl,vss)*(abs(v(addr,vss) - 8) < 0.5)
+vf8 d8 fuse8 0
+bf9 d9 vss v = v(bl,vss)*(abs(v(addr,vss) - 9) < 0.5)
+vf9 d9 fuse9 0
+bf10 d10 vss v = v(bl,vss)*(abs(v(addr,vss) - 10) < 0.5)
+vf10 d10 fuse10 0
+bf11 d11 vss v = v(bl,vss)*(abs(v(addr,vss) - 11) < 0.5)
+vf11 d11 fuse11 0
+bf12 d12 vss v = v(bl,vss)*(abs(v(addr,vss) - 12) < 0.5)
+vf12 d12 fuse12 0
+bf13 d13 vss v = v(bl,vss)*(abs(v(addr,vss) - 13) < 0.5)
+vf13 d13 fuse13 0
+bf14 d14 vss v = v(bl,vss)*(abs(v(addr,vss) - 14) < 0.5)
+vf14 d14 fuse14 0
+bf15 d15 vss v = v(bl,vss)*(abs(v(addr,vss) - 15) < 0.5)
+vf15 d15 fuse15 0
+
+* compare the fuse current with 0.2 V / rtrip
+bmargin margin vss v = v(bl,vss) - rtrip*(i(vf0) + i(vf1) + i(vf2) + i(vf3) + i(vf4) + i(vf5) + i(vf6) + i(vf7)
++ + i(vf8) + i(vf9) + i(vf10) + i(vf11) + i(vf12) + i(vf13) + i(vf14) + i(vf15))
+
+* outputs while the strobe is high, q with 2 ns and qb with 1 ns
+bstrobe strobeon vss v = 0.5*(1 + tanh(50*(v(strobe,vss) - 0.5*v(vdd,vss))))
+bq qdrive vss v = v(vdd,vss)*v(strobeon,vss)*(v(margin,vss) > 0)
+bqb qbdrive vss v = v(vdd,vss)*v(strobeon,vss)*(v(margin,vss) < 0)
+rq qdrive q 2k
+cq q vss 1p
+rqb qbdrive qb 1k
+cqb qb vss 1p
+
+* hold switches carrying the mirror currents, 4 uA apart once settled
+xlatch vss settle hold_pair
+.ends culfuse
+
+* Force the hold switch currents, so that the probes of bitread read them exactly.
+.subckt hold_pair vss settle
+vhold hold vss 1
+ifuse hold fusein 20u
+bref hold refin i = 20u + 4u*v(settle,vss)
+xmfusereset fusein hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrefreset refin hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends hold_pair
+
+.subckt ota_nets vss
+vo1 o1 vss 0.5
+.ends ota_nets

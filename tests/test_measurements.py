@@ -1,0 +1,211 @@
+"""Bench measurements on stand-ins"""
+
+import functools
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path("tests") / "cases" / "measure"
+BUILD = Path("build") / "mt_measure"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# The kit inverters of the rig delay en, sense and strobe by up to this much.
+DRIVE_NS = 0.15
+
+
+@functools.lru_cache(maxsize=None)
+def simulate(config, bench, corners, at=None):
+    """Run one bench on the stand-ins of a configuration, and return its logs and figures by corner."""
+    out = BUILD / "_".join([config, bench, *corners] + ([at.replace("=", "_")] if at else []))
+    command = ["signoff", "sim", str(CASES / f"{config}.toml"), bench, "--corner", ",".join(corners),
+               "--samples", "0", "-j", "1", "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    print(f"simulating {bench} on the {config} stand-ins at {', '.join(corners)}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    print(done.stdout + done.stderr, flush=True)
+
+    runs = {}
+    for corner in corners:
+        logs = [log for log in (ROOT / out / "spec" / bench).glob("*/run.log")
+                if log.parent.name == corner or log.parent.name.startswith(corner + "_")]
+        assert len(logs) == 1, f"expected one run of {bench} at {corner}, found {len(logs)}"
+        text = logs[0].read_text()
+        runs[corner] = (text, figures(text))
+    return done.returncode, runs
+
+
+def figures(text):
+    """Every value that the deck printed as "name = value"."""
+    printed = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            printed.setdefault(match.group(1), []).append(float(match.group(2)))
+    return printed
+
+
+def figure(config, bench, corner, name, at=None, corners=None):
+    """The one value of name from a clean run."""
+    returncode, runs = simulate(config, bench, corners or (corner,), at)
+    assert returncode == 0, f"signoff sim of {bench} failed"
+    values = runs[corner][1].get(name, [])
+    assert len(values) == 1, f"{bench} printed {name} {len(values)} times at {corner}"
+    print(f"{bench} {corner}: {name} = {values[0]}", flush=True)
+    return values[0]
+
+
+# Trip bench
+# The stand-in trips at 2.7 kOhm, off the grid of 11 halvings of 1 to 5 kOhm.
+TRIP_STEP_KOHM = 4.0 / 2 ** 11
+
+
+def trip_figure(name):
+    return figure("read_path", "trip", "tt_27C_1v80", name, at="passes=2")
+
+
+def test_trip_kohm_bisects_to_the_stand_in_trip():
+    assert trip_figure("trip_kohm") == pytest.approx(2.7, abs=TRIP_STEP_KOHM / 2 + 1e-4)
+
+
+def test_repeat_error_pct_is_zero_for_a_repeatable_trip():
+    # A netlist cannot tell the two passes apart, so only a zero error is known.
+    assert trip_figure("trip_repeat_kohm") == pytest.approx(trip_figure("trip_kohm"), abs=1e-9)
+    assert trip_figure("repeat_error_pct") == pytest.approx(0, abs=1e-9)
+
+
+# Bit read bench
+# The strobe rises at 110.1 ns and en at 20 ns. Then q rises in 2 ns or qb in 1 ns.
+def test_read_ns_follows_q_for_a_blown_fuse():
+    read = figure("read_path", "bitread", "tt_27C_1v80", "read_ns", at="rfuse=5000")
+    expected = 110.1 - 20 + 2 * math.log(2)
+    assert expected <= read <= expected + DRIVE_NS
+
+
+def test_read_ns_follows_qb_for_an_intact_fuse():
+    read = figure("read_path", "bitread", "tt_27C_1v80", "read_ns", at="rfuse=1000")
+    expected = 110.1 - 20 + 1 * math.log(2)
+    assert expected <= read <= expected + DRIVE_NS
+
+
+def test_settled_pct_of_a_30_ns_settling():
+    # Sense rises at 50.1 ns, and the hold currents are read at 110 ns and 1.109 us.
+    settled = figure("read_path", "bitread", "tt_27C_1v80", "settled_pct", at="rfuse=5000")
+    latest = 100 * (1 - math.exp(-(110 - 50.1) / 30))
+    earliest = 100 * (1 - math.exp(-(110 - 50.1 - DRIVE_NS) / 30))
+    assert earliest <= settled <= latest
+
+
+# Supply current bench
+# The stand-in draws 3 uA, 100 uA more with en high and 300 uA more with sense high.
+def test_read_ua_with_en_and_sense_high():
+    assert figure("read_path", "idd", "tt_27C_1v80", "read_ua") == pytest.approx(403, rel=1e-4)
+
+
+def test_off_ua_after_power_down():
+    assert figure("read_path", "idd", "tt_27C_1v80", "off_ua") == pytest.approx(3, rel=1e-4)
+
+
+# Fuse voltage
+def overshoot_peak(overshoot):
+    return (0.2 + 4 * overshoot) ** 2 / (16 * overshoot)
+
+
+def test_fuse_v_max_of_open_first_is_the_overshoot():
+    peak = figure("read_path", "open_first", "tt_27C_1v80", "fuse_v_max")
+    assert peak == pytest.approx(overshoot_peak(0.15), abs=1e-4)
+
+
+# Readout bench
+# Fuse 3 overshoots most in the first case and fuse 12 in the second.
+READOUT_CORNERS = ("tt_trip500_peak3", "tt_trip7000_peak12")
+
+
+def readout_figure(corner, name):
+    return figure("read_path", "readout", corner, name, corners=READOUT_CORNERS)
+
+
+def test_bit_errors_for_intact_fuses_read_as_blown():
+    # At a 500 Ohm trip the four 1 kOhm fuses read 1.
+    assert readout_figure("tt_trip500_peak3", "bit_errors") == 4
+
+
+def test_bit_errors_for_blown_fuses_read_as_intact():
+    # At a 7 kOhm trip the three 5 kOhm fuses read 0.
+    assert readout_figure("tt_trip7000_peak12", "bit_errors") == 3
+
+
+@pytest.mark.parametrize("corner", READOUT_CORNERS)
+def test_fuse_v_max_of_readout_is_the_highest_fuse(corner):
+    assert readout_figure(corner, "fuse_v_max") == pytest.approx(overshoot_peak(0.15), abs=1e-4)
+
+
+# Loop benches
+# The loop gain also crosses 0 dB rising near 100 Hz, where the margin would be 269 deg.
+def loop_gain(omega):
+    s = 1j * omega
+    return 100 * s * 16e-6 / (1 + s * 16e-6) / (1 + s * 160e-9) / (1 + s * 800e-12)
+
+
+def expected_phase_margin():
+    crossing = brentq(lambda omega: abs(loop_gain(omega)) - 1, 2 * math.pi * 1e5, 2 * math.pi * 1e10)
+    gain = loop_gain(crossing)
+    return 180 + math.degrees(math.atan2(gain.imag, gain.real))
+
+
+@pytest.mark.parametrize("bench", ["loop", "loop_schematic"])
+def test_pm_deg_at_the_falling_crossing(bench):
+    margin = figure("loop", bench, "tt_27C_1v80", "pm_deg")
+    assert margin == pytest.approx(expected_phase_margin(), abs=0.1)
+
+
+@pytest.mark.parametrize("bench", ["loop", "loop_schematic"])
+def test_pm_deg_is_not_printed_without_a_crossing(bench):
+    # A loop gain of 0.5 at most never reaches 0 dB.
+    _, runs = simulate("loop", bench, ("tt_gain_half",))
+    log, printed = runs["tt_gain_half"]
+    assert "No. of Data Rows" in log
+    assert "pm_deg" not in printed
+
+
+# Drawn-cell benches
+def test_gain_db_at_the_first_point():
+    gain = figure("cells", "cell_ota", "tt_27C_1v80", "gain_db")
+    expected = 20 * math.log10(2000 / abs(1 + 2j * math.pi * 1 * 16e-6))
+    assert gain == pytest.approx(expected, abs=0.01)
+
+
+def test_offset_mv_is_bl_above_sref():
+    assert figure("cells", "cell_clamp_pair", "tt_27C_1v80", "offset_mv") == pytest.approx(1.5, abs=1e-3)
+
+
+def test_ratio_error_pct_of_fuse_over_reference():
+    ratio = figure("cells", "cell_mirror", "tt_27C_1v80", "ratio_error_pct")
+    assert ratio == pytest.approx(100 * (0.2575 / 0.25 - 1), abs=1e-3)
+
+
+def test_r_kohm_leaves_out_the_switch():
+    assert figure("cells", "cell_ref_res", "tt_27C_1v80", "r_kohm") == pytest.approx(2.4, abs=1e-4)
+
+
+# Trip split benches
+# The latch bench halves -3 to 3.1 uA 10 times around 24 uA.
+LATCH_CORNERS = ("tt_27C_1v80", "tt_offset_negative")
+LATCH_STEP_PCT = 100 * 6.1e-6 / 2 ** 10 / 24e-6
+
+
+@pytest.mark.parametrize("corner, offset_ua", [("tt_27C_1v80", 0.6), ("tt_offset_negative", -0.9)])
+def test_latch_offset_pct_of_the_stand_in(corner, offset_ua):
+    offset = figure("split", "split_latch", corner, "latch_offset_pct", corners=LATCH_CORNERS)
+    assert offset == pytest.approx(100 * offset_ua / 24, abs=LATCH_STEP_PCT / 2 + 1e-4)
+
+
+def test_bleed_error_pct_of_fuse_over_reference_leak():
+    # bl leaks 10 uA and sref 7 uA, against 0.2 V across 2.5 kOhm.
+    error = figure("split", "split_bleed", "tt_27C_1v80", "bleed_error_pct")
+    assert error == pytest.approx(100 * (10 - 7) / 80, abs=1e-4)

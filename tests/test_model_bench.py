@@ -1,0 +1,265 @@
+"""Trip model block runs on stand-ins"""
+
+import functools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = Path("tests") / "cases" / "model_bench" / "blocks.toml"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Stand-in cells
+READ_V = 0.2
+OTA_GAIN = 100
+THRESHOLD_V = 0.5
+CLAMP_OFFSET_V = 1.5e-3
+CLAMP_OHM = 100
+FUSE_BLEED = 10e-6
+REFERENCE_BLEED = 12e-6
+SWITCH_OHM = 100
+REPLICA_OHM = 130
+REFERENCE_OHM = 2400
+FUSE_RATIO = 0.25
+FUSE_KEEPALIVE = 3e-6
+REFERENCE_RATIO = 0.26
+REFERENCE_KEEPALIVE = 2e-6
+
+# The reference input exceeds the fuse input by this much at the decision.
+LATCH_OFFSET = 0.5e-6
+
+# Noise band and temperature of the noise run
+NOISE_START_HZ = 1e3
+NOISE_STOP_HZ = 250e6
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15 + 27
+
+
+@functools.lru_cache(maxsize=None)
+def simulate(bench, corner):
+    """Run one block bench on the stand-ins, and return signoff's exit status and output and the bench's log."""
+    out = Path("build") / f"mb_{bench}_{corner}"
+    shutil.rmtree(ROOT / out, ignore_errors=True)
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out)]
+    print(f"simulating {bench} on the stand-ins at {corner}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    print(output, flush=True)
+
+    log = ROOT / out / "spec" / bench / corner / "command.log"
+    assert log.is_file(), f"{bench} left no command log at {corner}"
+    return done.returncode, output, log.read_text()
+
+
+def figures(text):
+    """Every value that the bench printed as "name = value"."""
+    printed = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            printed.setdefault(match.group(1), []).append(float(match.group(2)))
+    return printed
+
+
+def figure(bench, name, corner="tt_27C_1v80"):
+    """The one value of name from a clean run."""
+    returncode, _, log = simulate(bench, corner)
+    assert returncode == 0, f"signoff sim of {bench} failed:\n{log}"
+    values = figures(log).get(name, [])
+    assert len(values) == 1, f"{bench} printed {name} {len(values)} times at {corner}"
+    print(f"{bench} {corner}: {name} = {values[0]}", flush=True)
+    return values[0]
+
+
+# Read path of the stand-ins
+def clamp_sources(fuse_clamp, replica_clamp):
+    """bl and sref with the OTA closing the loop on bl and both clamps carrying the given currents."""
+    bitline = (OTA_GAIN * READ_V - THRESHOLD_V + CLAMP_OFFSET_V - CLAMP_OHM * fuse_clamp) / (OTA_GAIN + 1)
+    gate = OTA_GAIN * (READ_V - bitline)
+    return bitline, gate - THRESHOLD_V - CLAMP_OHM * replica_clamp
+
+
+def latch_margin(rfuse):
+    """Reference less fuse latch input, less the latch offset, with the fuse on the bit line."""
+    # Solve bl with the fuse leg on it, then sref with the reference leg on it
+    bitline = (OTA_GAIN * READ_V - THRESHOLD_V + CLAMP_OFFSET_V - CLAMP_OHM * FUSE_BLEED) / (
+        OTA_GAIN + 1 + CLAMP_OHM / (SWITCH_OHM + rfuse))
+    gate = OTA_GAIN * (READ_V - bitline)
+    replica = (gate - THRESHOLD_V - CLAMP_OHM * REFERENCE_BLEED) / (
+        1 + CLAMP_OHM / (REPLICA_OHM + REFERENCE_OHM))
+
+    # Mirror both clamp currents into the latch
+    fuse_input = FUSE_RATIO * (bitline / (SWITCH_OHM + rfuse) + FUSE_BLEED + FUSE_KEEPALIVE)
+    reference_input = REFERENCE_RATIO * (replica / (REPLICA_OHM + REFERENCE_OHM) + REFERENCE_BLEED
+                                         + REFERENCE_KEEPALIVE)
+    return reference_input - fuse_input - LATCH_OFFSET
+
+
+def read_noise(rfuse, switch_ohm, replica_ohm):
+    """Fuse leg noise in uA and the reference resistor's share in percent.
+
+    Only the fuse and the reference resistor make noise. A current at the fuse node moves bl
+    and, through vg, the replica leg, so the reference side takes part in the fuse's gain.
+    """
+    thermal = 4 * BOLTZMANN * KELVIN
+    replica_leg = CLAMP_OHM + replica_ohm + REFERENCE_OHM
+    crosstalk = OTA_GAIN * CLAMP_OHM / ((OTA_GAIN + 1) * replica_leg)
+    fuse_gain = rfuse / (rfuse + SWITCH_OHM + CLAMP_OHM / (OTA_GAIN + 1)) * (
+        FUSE_RATIO - REFERENCE_RATIO * crosstalk)
+
+    # Refer both sources to the fuse node
+    fuse = thermal / rfuse
+    reference = thermal * REFERENCE_OHM / replica_leg ** 2 * (REFERENCE_RATIO / fuse_gain) ** 2
+    total = math.sqrt((fuse + reference) * (NOISE_STOP_HZ - NOISE_START_HZ))
+    return 1e6 * total * rfuse / (rfuse + switch_ohm), 100 * reference / (fuse + reference)
+
+
+# Switches
+@pytest.mark.parametrize("name, expected", [("switch_ohm", SWITCH_OHM), ("replica_switch_ohm", REPLICA_OHM),
+                                            ("reference_ohm", REFERENCE_OHM)])
+def test_switches_give_the_stand_in_resistances(name, expected):
+    assert figure("switches", name) == pytest.approx(expected, rel=1e-6)
+
+
+# Front end at 60 uA a leg
+# bl is vg - 0.5 V + 1.5 mV less 100 Ohm times its clamp current, and vg is 100 (0.2 V - bl).
+def test_frontend_bitline_v():
+    bitline, _ = clamp_sources(60e-6 + FUSE_BLEED, 60e-6 + REFERENCE_BLEED)
+    assert figure("frontend", "bitline_v") == pytest.approx(bitline, abs=1e-7)
+
+
+def test_frontend_replica_v():
+    _, replica = clamp_sources(60e-6 + FUSE_BLEED, 60e-6 + REFERENCE_BLEED)
+    assert figure("frontend", "replica_v") == pytest.approx(replica, abs=1e-7)
+
+
+# Clamp pair
+def test_clamp_offset_mv_is_bl_above_sref():
+    # sref carries 2 uA more bleed through its 100 Ohm, so it sits 0.2 mV lower still.
+    expected = 1e3 * (CLAMP_OFFSET_V + CLAMP_OHM * (REFERENCE_BLEED - FUSE_BLEED))
+    assert figure("clamp", "clamp_offset_mv") == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, expected", [("fuse_bleed_ua", 1e6 * FUSE_BLEED),
+                                            ("reference_bleed_ua", 1e6 * REFERENCE_BLEED)])
+def test_clamp_bleeds(name, expected):
+    assert figure("clamp", name) == pytest.approx(expected, abs=1e-4)
+
+
+# Mirror
+@pytest.mark.parametrize("name, expected", [("fuse_ratio", FUSE_RATIO), ("reference_ratio", REFERENCE_RATIO)])
+def test_mirror_ratios(name, expected):
+    assert figure("mirror", name) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, expected", [("fuse_keepalive_ua", 1e6 * FUSE_KEEPALIVE),
+                                            ("reference_keepalive_ua", 1e6 * REFERENCE_KEEPALIVE)])
+def test_mirror_keepalive_ua(name, expected):
+    assert figure("mirror", name) == pytest.approx(expected, abs=1e-4)
+
+
+# Latch at 24 uA
+# The bench brackets -3.6 to 3.708 uA and halves that 8 times.
+LATCH_STEP_UA = 2.03 * 0.15 * 24 / 2 ** 8
+
+
+def test_latch_offset_ua_is_fuse_less_reference():
+    offset = figure("latch", "latch_offset_ua")
+    assert offset == pytest.approx(-1e6 * LATCH_OFFSET, abs=LATCH_STEP_UA / 2 + 1e-6)
+
+
+# Whole path
+# The bisection halves 1 to 5 kOhm 11 times, and its result is printed to 0.01 Ohm.
+TRIP_STEP_OHM = 4000 / 2 ** 11
+
+
+def test_trip_ohm_where_the_latch_inputs_differ_by_the_offset():
+    expected = brentq(latch_margin, 1000, 5000, xtol=1e-6)
+    print(f"stand-in trip {expected:.3f} Ohm", flush=True)
+    assert figure("trip", "trip_ohm") == pytest.approx(expected, abs=TRIP_STEP_OHM / 2 + 0.01)
+
+
+def test_trip_out_of_the_bisection_fails():
+    # A 50 uA latch offset puts the trip above 5 kOhm, so the trip deck prints no trip_kohm.
+    returncode, output, log = simulate("trip", "tt_offset_50ua")
+    assert returncode != 0
+    assert re.search(r"exited with [1-9]", output), "the bench did not exit non-zero"
+    assert "error: trip: no value for trip_kohm" in log
+    assert "trip_ohm" not in figures(log)
+
+
+# Noise
+def test_noise_ua_of_the_fuse_alone():
+    # The replica leg is 1 MOhm, so 4kT/R of the 1.2 kOhm fuse is all but the whole noise.
+    thermal = math.sqrt(4 * BOLTZMANN * KELVIN / 1200 * (NOISE_STOP_HZ - NOISE_START_HZ))
+    noise = figure("noise_fuse", "noise_ua", corner="tt_replica_1meg")
+    assert noise == pytest.approx(1e6 * thermal * 1200 / (1200 + 300), rel=1e-3)
+
+
+def test_noise_resistor_share_pct_of_the_fuse_alone():
+    _, share = read_noise(1200, 300, 1e6)
+    assert figure("noise_fuse", "noise_resistor_share_pct", corner="tt_replica_1meg") == pytest.approx(
+        share, rel=1e-2)
+
+
+def test_noise_ua_of_fuse_and_reference():
+    noise, _ = read_noise(2400, 100, REPLICA_OHM)
+    assert figure("noise", "noise_ua") == pytest.approx(noise, rel=1e-3)
+
+
+def test_noise_resistor_share_pct_of_fuse_and_reference():
+    _, share = read_noise(2400, 100, REPLICA_OHM)
+    assert figure("noise", "noise_resistor_share_pct") == pytest.approx(share, rel=1e-3)
+
+
+# Outside signoff
+def bench_alone(environment):
+    """Run the switches block straight from the shell, with the given environment."""
+    print("running the bench without signoff", flush=True)
+    done = subprocess.run([sys.executable, "model/bench.py", "--block", "switches"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr, flush=True)
+    return done
+
+
+def plain_environment():
+    """This process's environment without any SIGNOFF_ variable."""
+    return {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+
+
+def test_bench_fails_without_signoff():
+    done = bench_alone(plain_environment())
+    assert done.returncode != 0
+    assert "error: not run by signoff" in done.stdout
+    assert "SIGNOFF_HEADER" in done.stdout
+
+
+def test_bench_fails_without_the_header_alone(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = plain_environment()
+    environment.update(SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt_27C_1v80")
+    done = bench_alone(environment)
+    assert done.returncode != 0
+    assert "error: not run by signoff: SIGNOFF_HEADER not set" in done.stdout
+    assert not (tmp_path / ".spiceinit").exists(), "the bench wrote into its folder"
+
+
+def test_bench_fails_on_a_missing_header_file(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = plain_environment()
+    environment.update(SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt_27C_1v80")
+    done = bench_alone(environment)
+    assert done.returncode != 0
+    assert "error: SIGNOFF_HEADER names a missing file" in done.stdout
+    assert not (tmp_path / ".spiceinit").exists(), "the bench wrote into its folder"

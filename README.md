@@ -24,19 +24,29 @@ between the blocks.
   mux 16:1 (decoder, 16 switches) ── fuse0 … fuse15 ── fuses ── vss
 ```
 
+The [datasheet](doc/datasheet.md) gives every row at each corner, the pins and timing
+of the sequencer, the power-down state, the trip model, the noise estimate and the
+misread rate.
+
 ## Results
 
 The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-25 in the work tree, whose verdict was SIGNOFF OPEN. Its analog figures come
+of 2026-12-25 in the work tree, whose verdict was SIGNOFF PASS. Its analog figures come
 from the extracted netlists of the drawn core (ota, clamp_pair, mirror, ref_res), with
 the mux, the latch and the kit's inverters simulated from their schematics, which is why
 signoff marks them "on the schematic". The schematic phase-margin row holds the clamp
 loop on its schematic on purpose. The rows without corners of their own run at the three
 main corners and at two crossings, typical process at 1.8 V with the resistor corner high
 at 125 C and low at -40 C. The trip rows are the mean and 3 sigma of 30 fixed-seed
-mismatch samples. The one open row, model_agreement, waits for the model, and
-`signoff/pending` lists it with every other part not built yet. Both planted faults of
-this configuration were caught.
+mismatch samples. The model rows come from the model bench, which takes the trip
+model's parameters from block runs at each corner and compares the model with a
+nominal bisection of the whole path. Its trip window rows use the model's own sigma,
+which is smaller than that of the transistor trip rows.
+
+All five planted faults of this configuration were caught: a layout slip that leaves the
+bleed switches' gate contacts out of clamp_pair (readout row), a mux slip that gives the
+replica switch the decoder's NMOS width (model_trip_high row, whose figure rose to 3.56
+to 5.29 kOhm over the five corners), and three sequencer bugs (sequencer rows).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +61,7 @@ this configuration were caught.
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | 467.47 | uA | tt_27C_1v80 | 467.47 | 467.47 | met on the schematic |
 | Supply current of the analog path in power-down | at most 5 | 0.01707 | uA | ff_125C_1v98 | 0.01707 | 0.01707 | met on the schematic |
-| Model trip resistance against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Model trip resistance against the transistors | at most 10 | 0.6591 | % | tt_125C_1v80_rhigh | 0.43 | 0.6591 | met on the schematic |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
@@ -62,6 +72,8 @@ this configuration were caught.
 | Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
 | Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22622 | V | ff_125C_1v98 | 0.20124 | 0.22622 | met on the schematic |
 | Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8061 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8061 | 3.1578 | met on the schematic |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.8782 | kOhm | tt_n40C_1v80_rlow | 1.8782 | 2.6941 | met on the schematic |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 3.0238 | kOhm | tt_125C_1v80_rhigh | 2.1415 | 3.0238 | met on the schematic |
 
 The second table is that of `signoff run signoff/core.toml` of the same day, whose
 verdict was SIGNOFF PASS. Each drawn cell has no DRC error, matches its schematic and is
@@ -82,8 +94,8 @@ dummy of the clamp row left floating) was caught by LVS.
 ## Using it
 
 You need ngspice 45 with its XSPICE code models, Icarus Verilog 13, Magic 8.3 for the
-layout, Python 3 with numpy, scipy and pytest (and the klayout module for the layout
-pictures), the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
+layout, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout module for the
+layout pictures), the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
 `$FLOW_HOME` for the sequencer's flow, and `signoff`, the project's sign-off tool.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
@@ -97,14 +109,28 @@ Build everything and run the tests (this is what `.ci/run` calls before `signoff
 
     make test
 
+Run the trip model bench at one corner. It writes the model's parameter file into its
+run folder, and `model/report.py` prints the model's figures and worst cases over the
+parameter files of several corners:
+
+    signoff sim signoff/culfuse.toml model --corner tt_27C_1v80 --samples 0
+    python3 model/report.py build/signoff/culfuse/spec/model/*/parameters.toml
+
 `make layout` draws the core into `build/gds`, one GDS a cell, and
 `signoff run signoff/core.toml` checks its DRC, LVS and extraction and holds each drawn
-cell to its own row. Three longer runs are kept outside CI, and their results are in
-the design notes: `make crossings` runs the shortest bench of each block at the four
-crossings of the supply, temperature and resistor ranges, `make trip200` bisects the trip
-of 200 mismatch samples at each main corner, and `make sigma-split` runs 200 mismatch
-samples of each block alone. Each takes `JOBS` cores (default 4). `make pictures`
-renders the layout pictures in doc from the GDS.
+cell to its own row. `make plots` draws the datasheet's plots into doc from the last
+whole `signoff run signoff/culfuse.toml` and from runs of `benches/plots.toml`, and
+`scripts/datasheet_tables.py` prints the datasheet's tables from the same run. `make
+pictures` renders the layout pictures in doc from the GDS.
+
+Three longer runs are kept outside CI, and their results are in the design notes: `make
+crossings` runs the shortest bench of each block at the four crossings of the supply,
+temperature and resistor ranges, `make trip200` bisects the trip of 200 mismatch samples
+at each main corner, and `make sigma-split` runs 200 mismatch samples of each block
+alone. Each takes `JOBS` cores (default 4). Two design benches run through
+`benches/design.toml`: `make step` steps sense on the clamp loop at `CORNER` with a fuse
+of `RFUSE`, and `make gmid` writes the gm/ID table of both devices at the typical corner
+to `build/gmid/table.md`.
 
 The co-simulation build refuses a project path with capital letters, because ngspice
 lowercases the path that it hands to Icarus.
@@ -114,14 +140,15 @@ lowercases the path that it hands to Icarus.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block, and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches, the shared bench rig, `step.sp`, a sense step of the clamp loop run outside sign-off (`python3 scripts/spice_deck.py step CORNER`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`) with their decks |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `design.toml`, `plots.toml`) with their decks |
+| model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | `core.tcl`, the Magic script that draws the four core cells |
 | rtl | The sequencer and its co-simulation wrapper |
-| tests | pytest tests of the bench measurements, the sequencer's Icarus bench and its planted faults |
+| tests | pytest tests of the model, of every measurement that the benches and scripts make (against stand-in cells of known behaviour), the sequencer's Icarus bench, and the planted faults; their inputs are in `cases` |
 | flow | The stock OpenROAD flow for the sequencer on sky130hd |
-| scripts | The gm/ID sweep, the co-simulation build, standalone deck runs and the layout pictures |
+| scripts | The gm/ID sweep, the co-simulation build, the layout pictures, and the datasheet's plots and tables |
 | signoff | The sign-off configurations (`culfuse.toml` for the read path, `core.toml` for the drawn cells), the locked limits and the pending list |
-| doc | The design review, the design notes and a picture of each drawn cell |
+| doc | The datasheet, the design review, the design notes, the datasheet's plots and a picture of each drawn cell |
 
 ## Run times
 
@@ -129,10 +156,12 @@ One trip sample is 13 transients of 122 ns (two end-point reads and 11 bisection
 steps). On the extracted core it took 20 s at the median, each on one thread with eight
 running at once on the 8-core machine, in `make trip200` (19 to 21 s at the three
 corners). The output step of `tran` caps ngspice's internal step, and 0.5 ns is the
-largest that leaves the trip unchanged to four digits.
+largest that leaves the trip unchanged to four digits. The model bench takes about
+3.5 min a corner on one thread, most of it in the latch bisection of 30 mismatched
+copies.
 
-The whole `signoff run signoff/culfuse.toml` above took 15 min on 8 cores, with its two
-planted faults, and `signoff run signoff/core.toml` 15 s. The 150 trip samples are most
-of the sign-off time. `.ci/run` on a fresh clone of the commit before this text was
-added, with an empty HOME, took 17.4 min on the same machine with its installs, `make
-test` and both sign-off runs, and its tables were those above to the last digit.
+The whole `signoff run signoff/culfuse.toml` above took 21.5 min on 8 cores, 11.6 min
+of it for the rows and 9.5 min for the five planted faults, and `signoff run
+signoff/core.toml` 15 s. Under a fault signoff runs the fault's benches one after
+another, so the layout fault (readout at five corners) and the replica switch fault
+(the model bench at five corners) set the fault time.

@@ -200,6 +200,38 @@ whole `signoff run` now gives 1.806 kOhm there, the closest of all trip figures 
 
 ## Benches
 
+### Mismatch copies in one deck
+The model bench takes each block's sigma from one deck that holds many copies of the
+block, since every device instance draws its own mismatch. Separate decks would each
+draw the same values, because the `.option seed` of signoff's header is read first and
+a later one is ignored with a warning. Turning the kit's mismatch on after signoff's header
+(`.param MC_MM_SWITCH=1`) works, since the last `.param` of a name holds. Parsing grows
+faster than the number of copies: 10 muxes took 7.6 s and 40 took 108 s, so the mux
+and reference resistor get 16 copies and the other blocks 30.
+
+### Model bench time
+The model bench first read each latch copy 38 ns after the strobe, like the latch split
+bench, and its bisection of 30 copies took 103 s of the 160 s that the bench took at
+tt_27C_1v80. Under the planted replica switch fault, signoff runs the bench at the five
+corners one after another, which made that fault the longest part of the sign-off.
+The copies are now read 10 ns after the strobe, where the sequencer captures q, and the
+bench gave the same offsets to the last printed digit in 88 s at tt_27C_1v80 (`signoff
+sim signoff/culfuse.toml model`, scratch copy of the work tree). At tt, 125 C with the
+high resistor corner the nominal offset moved from -0.010 to +0.015 uA (0.1 % of the
+latch input), because near a tie the latch is still deciding 10 ns after the strobe, and
+the model's error there went from 0.51 to 0.66 % in the whole `signoff run`.
+
+### Vector elements in alter
+ngspice does not substitute `$&now[3]` in an `alter` line, and a vector of one element
+is a scalar that cannot be indexed. The latch bisection of the model bench copies each
+element to a scalar before its `alter`, and keeps at least two elements in its vectors.
+
+### Repeat error tested at zero only
+The stand-in tests give trip_repeat_kohm and repeat_error_pct a known answer of zero
+alone. A stand-in cannot make the second bisection differ from the first without a
+noise source, and trnoise is not seeded, so a doubled or sign-swapped repeat error
+would not be caught by these tests.
+
 ### Comparison written as output redirection
 In an ngspice `.control` block, `let bit = shadow_end > half` redirects the output of
 `let` into a file named `half` instead of comparing. The first readout at typical
@@ -234,6 +266,56 @@ tree). The fault is now the same slip made in the layout: the gate contacts of t
 bleed switches are not drawn. Its extracted netlist misreads both open fuses of the
 readout pattern at typical and at ff, 125 C.
 
+## Trip model
+
+### Model against the transistors
+The model bench (`model/bench.py`) takes every parameter of the trip equation from
+nominal block runs at the corner and bisects the whole path's nominal trip with the trip
+bench's own deck. Over the five corners of the whole `signoff run` (work tree, extracted
+core) the model was 0.43 to 0.66 % below the transistors, always on the same side,
+against the 10 % of the row model_agreement.
+
+| Corner | Model (kOhm) | Transistors (kOhm) | Error (%) | Model sigma (%) |
+|---|---|---|---|---|
+| tt_27C_1v80 | 2.401 | 2.413 | 0.49 | 2.06 |
+| ss_n40C_1v62 | 2.654 | 2.667 | 0.47 | 2.44 |
+| ff_125C_1v98 | 2.167 | 2.177 | 0.45 | 1.77 |
+| tt_125C_1v80_rhigh | 2.859 | 2.878 | 0.66 | 1.92 |
+| tt_n40C_1v80_rlow | 2.010 | 2.019 | 0.43 | 2.18 |
+
+The block runs are DC operating points except the latch, which is bisected in transient
+with ideal input currents and 100 fF on each input. The whole path strobes 60 ns after
+sense, so its currents are not exactly those of the DC runs, and the latch compares
+them as they charge the extracted mirror outputs. The remaining 0.5 % was not traced
+further.
+
+### Model sigma below the whole path's
+The model's sigma is 1.77 to 2.44 % at the five corners, against 2.56 to 3.36 % from
+200 whole-path samples at the three main corners (`make trip200`). The terms at
+tt_27C_1v80 are, in % of the trip: mirror ratio 1.75, latch offset 0.70, keep-alive
+sinks 0.54, bleeds 0.41, reference resistor 0.41, clamp pair 0.34 and switches 0.03.
+The keep-alive sinks were inside the mirror row of the earlier split. The model
+explains about half of the whole path's variance at typical; the rest is the
+unattributed part already seen in the split by block, and the model's trip window rows
+are therefore narrower than the binding transistor rows.
+
+### Noise estimate dominated by the latch reset devices
+The .noise run of the read path is taken with strobe low, because the latch has no
+operating point while it regenerates. A scratch copy of the model bench's noise deck at
+tt_27C_1v80 that wrote every device's part of the output noise (not kept) showed the
+latch's two reset devices making 89 % of the output noise power in the band, and the
+mirror's output and diode devices most of the rest. The reset devices are off while the
+latch decides, so the estimate (about 1.1 uA rms in the fuse leg) is an upper bound, and
+the decision noise is nearer a third of it. Even the upper bound leaves the 1 kOhm and
+5 kOhm fuses hundreds of sigma from the trip current.
+
+### Noise band cut short by the sweep
+The first noise run swept 20 points a decade from 1 kHz to 250 MHz. An ngspice decade
+sweep stops at its last grid point below the stop frequency, here 223.9 MHz, so the
+noise came out 5.4 % low. A stand-in test with one ideal resistor as the only noise
+source found it against 4kT/R. The sweep now starts five decades below 250 MHz, so its
+last point is the band's end, and the bench refuses a sweep that ends anywhere else.
+
 ## Timing
 
 ### Strobe margin
@@ -263,6 +345,11 @@ letters made Icarus fail to open the compiled sequencer, and ngspice still exite
 with every sequencer output low. The readout bench counts all 16 bits as wrong unless
 done rises, so such a run can never pass, and the co-simulation build refuses a project path with
 capital letters.
+
+### Garbled derate read as its leading digits
+The flow script read the derate of each `set_timing_derate` line up to its first
+character that was not a digit, so a garbled `1.o5` became 1 and the derate figure 0.
+The value now has to end the line, and a garbled line fails the bench.
 
 ### Slack by corner in OpenROAD
 OpenROAD 26Q2 has no command for the worst slack of a named corner. The flow script

@@ -1,0 +1,269 @@
+# culfuse datasheet
+
+culfuse reads a bank of 16 one-time-programmable fuses at power-up, one fuse at a time,
+on SKY130 at 1.62 to 1.98 V and -40 to 125 C. A fuse of 1 kOhm or less reads 0 and a
+fuse of 5 kOhm or more reads 1. The selected fuse is held at a 0.2 V read reference by a
+two-stage OTA and an NMOS clamp, and its current is compared with the current of a
+res_high_po reference leg of about 2.4 kOhm behind a replica switch and a replica clamp on
+the same gate. Both currents are mirrored at 1:4 into a current-input latch. The nominal
+trip resistance therefore follows the reference resistor, and switch resistance and clamp
+drop cancel to first order. The path has no trim, so every offset below is untrimmed.
+
+A SystemVerilog sequencer (culfuse_seq) runs the read from a 100 MHz clock and fills a
+16-bit shadow register. The core of the analog path (ota, clamp_pair, mirror and ref_res)
+is drawn and extracted; the mux and the latch are simulated from their schematics with
+estimated wire loads.
+
+## Pins
+
+### Analog macro (culfuse)
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | Powers the path up; low is power-down |
+| sense | input | Releases bl and sref and lets the clamp loop regulate; low holds both at vss |
+| strobe | input | Releases the latch; q and qb are valid while it is high |
+| a0 to a3 | input | Fuse address, a0 is the least significant bit |
+| ibias | input | 10 uA bias current sunk by the host through an NMOS mirror output |
+| vref | input | 0.2 V read reference (simulated through 1 kOhm) |
+| q | output | High when the fuse current is the smaller, so the fuse reads 1 |
+| qb | output | High when the fuse current is the larger, so the fuse reads 0 |
+| fuse0 to fuse15 | analog | Fuse terminals; the other end of each fuse is at vss |
+
+Both q and qb are low while strobe is low, and exactly one of them rises after strobe.
+
+### Sequencer (culfuse_seq)
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 100 MHz |
+| rst_n | input | Asynchronous reset, active low; powers the path down at once |
+| start | input | A rising edge starts a read of all 16 fuses |
+| q, qb | input | Latch outputs |
+| en, sense, strobe, addr[3:0] | output | To the analog macro |
+| shadow[15:0] | output | Fuse values, bit n from fuse n |
+| busy | output | High from the start of a read until power-down |
+| done | output | High after a complete read, until the next start |
+
+WAKE and SETTLE are parameters of culfuse_seq. The values below are those that were
+signed off (WAKE = 3, SETTLE = 6).
+
+| Step | Clock edge | Action |
+|---|---|---|
+| Power-up | 0 | en rises, address 0 is applied |
+| Sense | WAKE (3) | sense rises |
+| Strobe | sense + SETTLE (6) | strobe rises |
+| Capture | strobe + 1 | q is stored in shadow[addr] |
+| Release | strobe + 2 | strobe and sense fall |
+| Next address | strobe + 3 | the address steps, with sense low |
+| Next sense | strobe + 4 | sense rises for the next fuse |
+| Power-down | after bit 15 is released | en falls and done rises |
+
+The first bit is captured 10 cycles after en, each further bit takes 10 cycles, and a
+complete read takes 162 cycles (1.62 us at 100 MHz) from en to done. The address never
+changes while sense is high.
+
+## Power-down
+
+With en low no leg conducts. The OTA tail and bias input are switched off, the clamp
+gate vg is held at vss, the mirror gates are pulled to vdd, the keep-alive sinks are off,
+the latch inputs are held at vss, and every mux switch is off. bl and sref are held at
+vss whenever sense or en is low, so charge left on the bitline by one fuse never reaches
+the next one, also after an asynchronous reset. The ibias pin is released, so the host's
+sink pulls it to vss.
+
+## Electrical characteristics
+
+The figures below are those of the whole `signoff run signoff/culfuse.toml` and `signoff
+run signoff/core.toml` of 2026-12-25 in the work tree, whose verdicts were both SIGNOFF
+PASS. The tables are printed from those runs by `scripts/datasheet_tables.py`. "Extracted
+core" means that ota, clamp_pair, mirror and ref_res are simulated from their extracted
+layout (C only) and the mux, the latch and the kit's inverters from their schematics.
+Rows with 3 sigma give the range of the mean less and plus 3 sigma of 30 fixed-seed
+mismatch samples, and every other figure is the worst case over its conditions (fuses of
+200 Ohm to 50 kOhm for the phase margin, 1 and 5 kOhm for the read time). An empty cell
+is a corner at which the row is not specified. The crossings tt_125C_1v80_rhigh and
+tt_n40C_1v80_rlow are typical process at 1.8 V with the resistor corner high at 125 C and
+low at -40 C, where the nominal trip is highest and lowest.
+
+### Read path
+
+| Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|---|---|---|
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core | 2.177 to 2.659 | 2.367 to 2.979 | 1.985 to 2.38 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted core | 2.177 to 2.659 | 2.367 to 2.979 | 1.985 to 2.38 |  |  |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted core | 0.2258 | 0.2168 | 0.2542 | 0.2704 | 0.2253 |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted core | 86.83 | 91.09 | 77.65 | 90.66 | 80.93 |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 84.44 | 90.74 | 76.22 | 88.13 | 78.69 |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted core | 93.61 | 94.2 | 93.46 | 94.07 | 93.27 |
+| One bit read, enable to latched output (stretch) | at most 100 | ns | extracted core | 93.61 | 94.2 | 93.46 | 94.07 | 93.27 |
+| Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 |  | extracted core | 0 |  |  |  |  |
+| Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted core | 0 | 0 | 0 | 0 | 0 |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted core | 467.5 |  |  |  |  |
+| Supply current of the analog path in power-down | at most 5 | uA | extracted core |  |  | 0.01707 |  |  |
+| Model trip resistance against the transistors | at most 10 | % | model and extracted core | 0.4912 | 0.4725 | 0.4496 | 0.6591 | 0.43 |
+| Sequencer self-checking bench failures | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
+| Sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
+| Sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed sequencer | 0 |  |  |  |  |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 4.889 |  |  |  |  |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 0.157 |  |  |  |  |
+| Sequencer clock period that the slack is timed at | at most 10 | ns | routed sequencer | 10 |  |  |  |  |
+| On-chip variation derate used for the slack | at least 5 | % | routed sequencer | 5 |  |  |  |  |
+| Second bisection of the same mismatch sample against the first | at most 0.1 | % | extracted core | 0 |  |  |  |  |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted core | 0.2012 | 0.2015 | 0.2262 | 0.2186 | 0.2094 |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core |  |  |  | 2.612 to 3.158 | 1.806 to 2.242 |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.253 | 2.46 | 2.052 | 2.694 | 1.878 |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.55 | 2.849 | 2.282 | 3.024 | 2.142 |
+
+### Drawn core cells
+
+Each drawn cell is held to its own row on its extracted netlist. The clamp pair offset
+and the mirror ratio error are untrimmed.
+
+| Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|---|---|---|
+| OTA open-loop DC gain at the read operating point | at least 60 | dB | extracted cell | 64.05 | 64.77 | 62.28 |
+| Clamp pair bl to sref offset at 90 uA a leg, 3 sigma of mismatch | at least -3, at most 3 | mV | extracted cell | -2.197 to 2.21 | -2.205 to 2.218 | -2.185 to 2.199 |
+| Reference resistance at the read current | at least 1.9, at most 3.2 | kOhm | extracted cell | 2.4 | 2.653 | 2.166 |
+| Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -7.5, at most 7.5 | % | extracted cell | -4.816 to 5.112 | -5.785 to 6.15 | -3.998 to 4.238 |
+| Fuse to reference mirror ratio error at the trip current, mean of mismatch (stretch) | at least -1.5, at most 1.5 | % | extracted cell | 0.1479 | 0.1822 | 0.1201 |
+
+### Offsets
+
+The path has no trim, so its offsets are stated untrimmed. The OTA holds bl 0.6 to
+1.1 mV below the 0.2 V reference (V_bl in the model parameters below), which moves bl
+and sref together and so does not move the trip to first order. The clamp pair's bl to
+sref offset is 0.65 mV one sigma, the fuse to reference mirror ratio 1.2 to 1.7 % one
+sigma, and the latch 0.12 to 0.15 uA one sigma at its 24 uA inputs (model parameters
+below). Their effect on the trip at each corner is the table of terms under the trip
+model.
+
+## Trip model
+
+The trip resistance is the fuse at which both latch inputs carry the same current:
+
+    k_f (V_bl / (R_trip + R_sw) + I_bf + I_kf) = k_r (V_r / (R_ref + R_swr) + I_br + I_kr) + I_os
+
+V_bl is the regulated bitline and V_r the replica clamp's source, k_f and k_r the mirror
+ratios at the trip current, R_sw and R_swr the fuse and replica switch resistances,
+R_ref the reference resistor, I_bf and I_br the bleeds on bl and sref, I_kf and I_kr the
+keep-alive sinks on the mirror diodes, and I_os the latch offset (the fuse input current
+less the reference input current at which the decision flips). The model bench takes
+every parameter from nominal runs of the blocks at the corner, on the extracted core, and
+every sigma from one run of 30 mismatched copies of each block (16 copies of the mux and
+reference resistor). The mismatch terms are taken as independent, and their effect on
+the trip is found by moving each by one sigma in the equation.
+
+| Parameter | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|
+| regulated bitline V_bl (bitline_v) | 0.1989 | 0.1994 | 0.1991 | 0.1992 | 0.1992 |
+| replica clamp source V_r (replica_v) | 0.1989 | 0.1994 | 0.1991 | 0.1992 | 0.1992 |
+| fuse switch R_sw (switch_ohm) | 111.3 | 103 | 122.4 | 95.95 | 74.3 |
+| replica switch R_swr (replica_switch_ohm) | 111.3 | 103 | 122.3 | 95.95 | 74.32 |
+| reference resistor R_ref (reference_ohm) | 2166 | 2653 | 2862 | 2400 | 2009 |
+| fuse mirror ratio k_f (fuse_ratio) | 0.2527 | 0.249 | 0.2518 | 0.2507 | 0.2501 |
+| reference mirror ratio k_r (reference_ratio) | 0.2527 | 0.249 | 0.2518 | 0.2507 | 0.2501 |
+| keep-alive sink on dfuse (fuse_keepalive_ua) | 3.052 | 2.415 | 2.858 | 2.741 | 2.646 |
+| keep-alive sink on dref (reference_keepalive_ua) | 3.052 | 2.415 | 2.858 | 2.741 | 2.646 |
+| bleed on bl (fuse_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
+| bleed on sref (reference_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
+| latch offset I_os, fuse less reference input (latch_offset_ua) | -0.01205 | -0.009919 | 0.01478 | -0.01097 | -0.01276 |
+| one sigma of k_r / k_f (ratio_sigma_pct) | 1.164 | 1.727 | 1.258 | 1.429 | 1.553 |
+| one sigma of V_bl - V_r (clamp_offset_sigma_mv) | 0.6423 | 0.6454 | 0.6522 | 0.646 | 0.6409 |
+| one sigma of the bleed difference (bleed_sigma_ua) | 0.2712 | 0.3456 | 0.2647 | 0.3125 | 0.3559 |
+| one sigma of the keep-alive difference (keepalive_sigma_ua) | 0.3616 | 0.4908 | 0.2802 | 0.411 | 0.6581 |
+| one sigma of I_os (latch_offset_sigma_ua) | 0.1522 | 0.1157 | 0.1175 | 0.134 | 0.1539 |
+| one sigma of R_ref (reference_sigma_pct) | 0.4011 | 0.407 | 0.397 | 0.4049 | 0.4115 |
+| one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.7438 | 0.9387 | 0.8806 | 0.7063 | 0.5437 |
+| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 1.339 | 0.9323 | 1.34 | 1.108 | 0.9369 |
+| upper end of the noise integral (noise_band_hz) | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 |
+
+The trip spread by term, one sigma in % of the model trip:
+
+| Term | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|
+| mirror ratio | 1.427 | 2.117 | 1.589 | 1.745 | 1.838 |
+| clamp pair offset | 0.340 | 0.336 | 0.341 | 0.337 | 0.334 |
+| bleeds | 0.327 | 0.496 | 0.413 | 0.407 | 0.386 |
+| keep-alive sinks | 0.435 | 0.705 | 0.438 | 0.536 | 0.714 |
+| latch offset | 0.725 | 0.667 | 0.729 | 0.697 | 0.668 |
+| reference resistor | 0.401 | 0.407 | 0.397 | 0.405 | 0.412 |
+| switches | 0.034 | 0.035 | 0.031 | 0.029 | 0.027 |
+
+The model's predictions:
+
+| Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|
+| trip resistance (kOhm) | 2.167 | 2.654 | 2.859 | 2.401 | 2.01 |
+| trip sigma (%) | 1.771 | 2.439 | 1.922 | 2.064 | 2.183 |
+| largest fuse read as 0 (kOhm) | 1.893 | 2.273 | 2.44 | 2.084 | 1.755 |
+| smallest fuse read as 1 (kOhm) | 2.528 | 3.182 | 3.441 | 2.826 | 2.347 |
+| population misread rate, log10 | -134.1 | -69.22 | -56.3 | -101.6 | -145.4 |
+
+The model's sigma is smaller than that of the transistor trip rows (for example 2.06 %
+against 2.89 % over 200 samples at tt_27C_1v80 in `make trip200`), because part of the
+whole path's spread is not shown by any block run. The model's trip window rows are
+therefore narrower than the transistor rows, which are the binding ones.
+
+## Noise (estimate)
+
+ngspice has no periodic noise analysis, so the comparator noise is an estimate from a
+.noise run of the whole read path at the operating point just before the strobe (en and
+sense high, strobe low, fuse at the transistor trip). A test current is injected beside
+the fuse, and its input-referred noise is integrated from 2.5 kHz to 250 MHz, which is the
+noise bandwidth of a latch that integrates its input current for about 2 ns. The result
+is referred to the fuse leg current.
+
+| Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|
+| fuse leg current noise, rms (uA) | 1.339 | 0.9323 | 1.34 | 1.108 | 0.9369 |
+| share of the output noise from ref_res (%) | 0.1586 | 0.1507 | 0.1325 | 0.1554 | 0.1878 |
+| noise alone, log10 misread at 1 kOhm | -1020 | -2943 | -1481 | -1841 | -1999 |
+| noise alone, log10 misread at 5 kOhm | -285.6 | -278.1 | -95.87 | -294.5 | -786.8 |
+
+The latch's two reset devices, which hold its inputs at vss until the strobe, make about
+89 % of the output noise in that band at tt_27C_1v80 (a scratch copy of the model
+bench's noise deck that wrote every device's part, not kept). They are off while the
+latch decides, so the estimate is an upper bound. Without them the noise would be about
+a third as large. The reference resistor's res_high_po segments make noise in the run (their share
+is printed), so poly resistor noise is included.
+
+## Misread rate
+
+A fuse misreads when its current lies on the wrong side of the trip current. The model
+takes the decision as a normal variable in fuse current around the nominal trip current,
+with the model's mismatch sigma and the noise estimate added in quadrature. The misread
+rate of a population is the mean misread probability of 10^6 fuses drawn with a fixed
+seed: half intact, log-normal around 150 Ohm (sigma of the logarithm 0.6) and limited to
+1 kOhm, and half blown, log-uniform from 5 kOhm to 1 MOhm with a fifth of them open. The
+largest fuse read as 0 and the smallest read as 1 are those with a misread probability of
+10^-9.
+
+The predicted population misread rate is between 10^-56 and 10^-145 at the five corners
+(the model's predictions above). At every corner a fuse up to 1.755 kOhm reads 0 and a
+fuse from 3.441 kOhm up reads 1, each with a misread probability of 10^-9 or less. The
+trip is far from both read levels at every corner, so the misread rate is set by the
+tails of the normal distribution and is far below any rate that a test could observe.
+It holds only as far as mismatch and noise are normal and the model's sigma holds, and
+the whole path's sigma is larger than the model's.
+
+## Plots
+
+The plots are drawn by `scripts/datasheet_plots.py` (`make plots`) from the same
+sign-off run and from runs of `benches/plots.toml` at tt_27C_1v80 on the extracted core.
+
+![Trip resistance of the 30 mismatch samples at each corner](trip_histogram.png)
+
+![Misread probability against fuse resistance, from the model](misread.png)
+
+![One read of a 1 kOhm fuse after enable](bitread_1000.png)
+![One read of a 5 kOhm fuse after enable](bitread_5000.png)
+
+![Clamp-loop gain and phase at tt_27C_1v80](loop_tt_27C_1v80.png)
+![Clamp-loop gain and phase at ff_125C_1v98](loop_ff_125C_1v98.png)
+
+The drawn core cells, from their GDS (`make pictures`):
+
+![OTA](layout_ota.png) ![clamp pair](layout_clamp_pair.png)
+![mirror](layout_mirror.png) ![reference resistor](layout_ref_res.png)
