@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import parameters, trip  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-# Mismatch instances a block; the mux is large, and parsing grows faster than its size.
+# Mismatch copies a block, fewer of the large mux because parsing grows faster than the copies
 SAMPLES = 30
 SWITCH_SAMPLES = 16
 LATCH_STEPS = 10
@@ -29,6 +29,7 @@ NOISE_STOP_HZ = 250e6
 NOISE_START_HZ = NOISE_STOP_HZ / 1e5
 VALUE = re.compile(r"^(\S+)\s+=\s+(\S+)")
 
+# Settings of the block decks, since signoff gives a command bench no init file
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

@@ -164,4 +164,7 @@ The whole `signoff run signoff/culfuse.toml` above took 21.5 min on 8 cores, 11.
 of it for the rows and 9.5 min for the five planted faults, and `signoff run
 signoff/core.toml` 15 s. Under a fault signoff runs the fault's benches one after
 another, so the layout fault (readout at five corners) and the replica switch fault
-(the model bench at five corners) set the fault time.
+(the model bench at five corners) set the fault time. `.ci/run` on a fresh clone of the
+commit before this text was added, with an empty HOME, took 23.7 min on the same machine
+with its installs, `make test` (96 tests in 3.2 min), both sign-off runs and the plots,
+and its tables were those above to the last digit.
