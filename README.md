@@ -156,11 +156,11 @@ One trip sample is 13 transients of 122 ns (two end-point reads and 11 bisection
 steps). On the extracted core it took 20 s at the median, each on one thread with eight
 running at once on the 8-core machine, in `make trip200` (19 to 21 s at the three
 corners). The output step of `tran` caps ngspice's internal step, and 0.5 ns is the
-largest that leaves the trip unchanged to four digits. The model bench takes about
-3.5 min a corner on one thread, most of it in the latch bisection of 30 mismatched
-copies.
+largest that leaves the trip unchanged to four digits. The model bench took 95 to
+130 s a corner on one thread in the whole run below, close to half of it in the latch
+bisection of 30 mismatched copies.
 
-The whole `signoff run signoff/culfuse.toml` above took 21.5 min on 8 cores, 11.6 min
+The whole `signoff run signoff/culfuse.toml` of the tables took 21.5 min on 8 cores, 11.6 min
 of it for the rows and 9.5 min for the five planted faults, and `signoff run
 signoff/core.toml` 15 s. Under a fault signoff runs the fault's benches one after
 another, so the layout fault (readout at five corners) and the replica switch fault
