@@ -24,7 +24,7 @@ pictures: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-# datasheet plots in doc, from the last sign-off run and runs of benches/plots.toml
+# datasheet plots in doc, from the last sign-off run and bitread and loop runs
 PLOTS_DOC ?= doc
 plots:
 	mkdir -p $(PLOTS_DOC)

@@ -43,12 +43,20 @@ xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 set num_threads=1
 * The hold switches of the latch carry the mirror output currents until the strobe.
 save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
++ v(en) v(sense) v(strobe) v(xdut.bl) v(fuse0) v(xdut.vg) v(xdut.ofuse) v(xdut.oref)
 
 * read with the first-bit timing
 let ten = 20e-9
 let tstrobe = 110e-9 + strobe_shift
 let tend = tstrobe + 15e-9
 tran 0.05n 170n
+
+* Write the read's waveforms into the run folder, for the datasheet plots
+let ifuse = @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata bitread_wave.txt v(en) v(sense) v(strobe) v(xdut.bl) v(fuse0) v(xdut.vg) v(xdut.ofuse) v(xdut.oref) v(q) v(qb) ifuse iref
 let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
 let half = 0.5*v(vdd)[0]
 meas tran dstrobe find idiff at=$&tstrobe

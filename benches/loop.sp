@@ -68,6 +68,11 @@ ac dec 40 10 10g
 let gain = -v(bl)/v(fb)
 let gain_db = db(gain)
 let gain_phase = 180/pi*cph(gain)
+
+* Write gain and phase into the run folder, for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop_bode.txt gain_db gain_phase
 let crossing = -1
 meas ac crossing when gain_db=0 fall=1
 if crossing > 0

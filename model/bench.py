@@ -55,8 +55,7 @@ def environment():
 
 def compose(template, env, mismatch=False, instances="", measures="", params=None):
     """Deck text from a template: title, signoff's header and cells, then the template."""
-    text = (DECKS / template).read_text() if not template.startswith("/") else \
-        Path(template).read_text()
+    text = (DECKS / template).read_text()
     title, body = text.split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
     for marker, lines in (("* instances\n", instances), ("* measures\n", measures)):
@@ -101,7 +100,7 @@ def simulate(name, text, env):
     return log.splitlines()
 
 
-def values(lines, name):
+def values(lines):
     """Every 'name = number' line of a run, by name; a repeated name keeps its last value."""
     found = {}
     for line in lines:
@@ -170,8 +169,7 @@ def run_switches(env, count, mismatch):
     measures = "".join(f"print v(xfix{k}.fuse0) i(v.xfix{k}.vbl) v(xfix{k}.rtop) i(v.xfix{k}.vsref)\n"
                        for k in range(count))
     name = "switches_mismatch" if mismatch else "switches"
-    found = values(simulate(name, compose("switches.sp", env, mismatch, instances, measures), env),
-                   name)
+    found = values(simulate(name, compose("switches.sp", env, mismatch, instances, measures), env))
     results = []
     for k in range(count):
         i_fuse = -need(found, f"i(v.xfix{k}.vbl)", name)
@@ -192,7 +190,7 @@ def run_clamp(env, count, mismatch, itrip_ua, vdrain):
     name = "clamp_mismatch" if mismatch else "clamp"
     params = {"itrip_ua": f"{itrip_ua:.6g}", "vdrain": f"{vdrain:.6g}"}
     found = values(simulate(name, compose("clamp.sp", env, mismatch, instances, measures, params),
-                            env), name)
+                            env))
     results = []
     for k in range(count):
         results.append({
@@ -207,7 +205,7 @@ def run_clamp(env, count, mismatch, itrip_ua, vdrain):
 def run_frontend(env, itrip_ua):
     name = "frontend"
     params = {"itrip_ua": f"{itrip_ua:.6g}"}
-    found = values(simulate(name, compose("frontend.sp", env, params=params), env), name)
+    found = values(simulate(name, compose("frontend.sp", env, params=params), env))
     return {key: need(found, f"v({key})", name) for key in ("bl", "sref", "vg", "dfuse", "dref")}
 
 
@@ -228,7 +226,7 @@ def run_mirror(env, count, mismatch, input_ua):
         if line.strip().startswith("point "):
             point = line.strip().split()[1]
         elif point:
-            found[point].update(values([line], name))
+            found[point].update(values([line]))
     results = []
     for k in range(count):
         entry = {}
@@ -290,7 +288,7 @@ def run_latch(env, count, mismatch, input_ua):
     name = "latch_mismatch" if mismatch else "latch"
     params = {"itrip_ua": f"{input_ua:.6g}"}
     found = values(simulate(name, compose("latch.sp", env, mismatch, instances,
-                                          "\n".join(lines) + "\n", params), env), name)
+                                          "\n".join(lines) + "\n", params), env))
     if need(found, "bad", name) != 0:
         raise BenchError(f"{name}: a latch was undecided or read an end point the wrong way")
 
@@ -305,9 +303,9 @@ def run_trip(env):
     not read 0 or 5 kOhm does not read 1; any other missing value fails the bench.
     """
     name = "trip"
-    text = compose(str(ROOT / "benches" / "trip.sp"), env)
+    text = compose(ROOT / "benches" / "trip.sp", env)
     lines = simulate(name, text, env)
-    found = values(lines, name)
+    found = values(lines)
     if "trip_kohm" not in found and any("trip bisection invalid" in line for line in lines):
         return None
     return 1e3 * need(found, "trip_kohm", name)
@@ -336,7 +334,7 @@ def run_noise(env, r_fuse, switch_ohm):
         "echo \"resistor_share = $&share\"",
     ]) + "\n"
     text = compose("noise.sp", env, measures=measures, params={"rfuse": f"{r_fuse:.6g}"})
-    found = values(simulate(name, text, env), name)
+    found = values(simulate(name, text, env))
     last = need(found, "last_hz", name)
     if abs(last / NOISE_STOP_HZ - 1) > 1e-3:
         raise BenchError(f"{name}: the sweep ends at {last:g} Hz, not {NOISE_STOP_HZ:g} Hz")

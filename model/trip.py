@@ -61,7 +61,7 @@ def trip_resistance(p, ratio=0.0, clamp_mv=0.0, bleed_ua=0.0, keepalive_ua=0.0,
     return v_bl / fuse_current - r_sw
 
 
-def _deviation(p, name, sigma):
+def _deviation(name, sigma):
     """Keyword argument of trip_resistance for one mismatch term at the given sigma."""
     return {
         "ratio_sigma_pct": {"ratio": sigma / 100.0},
@@ -82,8 +82,8 @@ def sigma_terms(p):
         if sigma == 0.0:
             terms[label] = 0.0
             continue
-        high = trip_resistance(p, **_deviation(p, name, sigma))
-        low = trip_resistance(p, **_deviation(p, name, -sigma))
+        high = trip_resistance(p, **_deviation(name, sigma))
+        low = trip_resistance(p, **_deviation(name, -sigma))
         terms[label] = abs(high - low) / 2.0
     return terms
 
@@ -98,7 +98,7 @@ def draw_trip(p, count, seed):
     generator = np.random.default_rng(seed)
     deviations = {}
     for _, name in TERMS:
-        (key, scale), = _deviation(p, name, p[name]).items()
+        (key, scale), = _deviation(name, p[name]).items()
         deviations[key] = generator.standard_normal(count) * scale
     return trip_resistance(p, **deviations)
 

@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MultipleLocator  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-PLOT_CONFIG = "benches/plots.toml"
+PLOT_CONFIG = "signoff/culfuse.toml"
 SPEC_FILES = ["signoff/culfuse.limits.toml", "signoff/culfuse.toml"]
 SIM_DIR = Path("build/plots")
 TYPICAL = "tt_27C_1v80"
@@ -258,7 +258,7 @@ def plot_misread(args):
 
 def plot_bitread(args):
     """One read after enable at the typical corner, for a fuse that reads 0 and one that reads 1."""
-    runs = [("bitread_wave", TYPICAL, rfuse, f"bitread_{rfuse}") for rfuse in READ_FUSES]
+    runs = [("bitread", TYPICAL, rfuse, f"bitread_{rfuse}") for rfuse in READ_FUSES]
     folders = simulate(runs, args)
     columns = ["time", "v(en)", "v(sense)", "v(strobe)", "v(xdut.bl)", "v(fuse0)", "v(xdut.vg)",
                "v(xdut.ofuse)", "v(xdut.oref)", "v(q)", "v(qb)", "ifuse", "iref"]
@@ -268,7 +268,7 @@ def plot_bitread(args):
     for run, folder in zip(runs, folders):
         wave = read_wrdata(folder / "bitread_wave.txt", columns)
         log = folder / "run.log"
-        read_ns = number(figures(log), "wave_read_ns", log)
+        read_ns = number(figures(log), "read_ns", log)
         half = 0.5 * wave["v(en)"].max()
         strobed = np.flatnonzero(wave["v(strobe)"] > half)
         if len(strobed) == 0:
@@ -321,7 +321,7 @@ def plot_bitread(args):
 def plot_loop(args):
     """Clamp-loop gain and phase against frequency over the fuse range."""
     corners = [TYPICAL, LEAST_MARGIN]
-    runs = [("loop_bode", corner, rfuse, f"loop_{corner}_{rfuse}")
+    runs = [("loop", corner, rfuse, f"loop_{corner}_{rfuse}")
             for corner in corners for rfuse in LOOP_FUSES]
     folders = simulate(runs, args)
 
@@ -361,7 +361,7 @@ def plot_loop(args):
         gain.legend(title="fuse, phase margin", fontsize=7, title_fontsize=7, frameon=False,
                     loc="lower left")
         gain.set_title(f"Clamp-loop gain at {corner}, broken at the OTA input\n"
-                       f"signoff sim loop_bode, {SIM_DIR}/loop_{corner}_*, "
+                       f"signoff sim loop, {SIM_DIR}/loop_{corner}_*, "
                        f"{curves[corner][-1][3]}", fontsize=8)
         figure.tight_layout()
         save(figure, f"loop_{corner}", args)

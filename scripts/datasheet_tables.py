@@ -95,11 +95,11 @@ def spec_table(run, configs, title):
     lines = read_values(run)
     verdict = json.loads((run / "report.json").read_text()).get("verdict", "none")
     found = {}
-    netlists = {}
+    measured = set()
     for line in lines:
         corner = line["where"].split(",")[0].split()[0]
         found.setdefault((line["row"], corner), []).append(float(line["value"]))
-        netlists.setdefault(line["row"], set()).add(line["netlist"])
+        measured.add(line["row"])
     print(f"{title}: verdict {verdict}, {run / 'spec' / 'values.csv'}")
     print()
     print("| Row | Limit | Unit | From | " + " | ".join(corners) + " |")
@@ -110,13 +110,22 @@ def spec_table(run, configs, title):
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
         bench = row["figure"].split(".")[0]
-        if name not in netlists:
+        if name not in measured:
             raise TableError(f"no figure of row {name} in the run")
         source = SOURCES[bench]
         if name == "model_agreement":
             source = "model and extracted core"
         print(f"| {about} | {limit_text(row)} | {row.get('unit', '')} | {source} | "
               + " | ".join(figures) + " |")
+    print()
+
+
+def table(first, names, rows):
+    """Print a Markdown table: a label column, then one column a name."""
+    print(f"| {first} | " + " | ".join(names) + " |")
+    print("|---|" + "---|" * len(names))
+    for label, cells in rows:
+        print(f"| {label} | " + " | ".join(cells) + " |")
     print()
 
 
@@ -135,34 +144,24 @@ def model_tables(run):
 
     print("Model parameters, from the block runs of the model bench")
     print()
-    print("| Parameter | " + " | ".join(names) + " |")
-    print("|---|" + "---|" * len(names))
-    for section in (parameters.NOMINAL, parameters.SIGMA, parameters.NOISE):
-        for key, (meaning, _, _) in section.items():
-            print(f"| {meaning} ({key}) | "
-                  + " | ".join(f"{corners[name][key]:.4g}" for name in names) + " |")
-    print()
+    table("Parameter", names, [
+        (f"{meaning} ({key})", [f"{corners[name][key]:.4g}" for name in names])
+        for section in (parameters.NOMINAL, parameters.SIGMA, parameters.NOISE)
+        for key, (meaning, _, _) in section.items()])
 
     print("Trip spread by term, one sigma in % of the model trip")
     print()
-    print("| Term | " + " | ".join(names) + " |")
-    print("|---|" + "---|" * len(names))
     terms = {name: trip.sigma_terms(corners[name]) for name in names}
-    for label, _ in trip.TERMS:
-        print(f"| {label} | " + " | ".join(
-            f"{100 * terms[name][label] / results[name]['trip_kohm'] / 1e3:.3f}"
-            for name in names) + " |")
-    print()
+    table("Term", names, [
+        (label, [f"{100 * terms[name][label] / results[name]['trip_kohm'] / 1e3:.3f}"
+                 for name in names])
+        for label, _ in trip.TERMS])
 
     print("Model predictions")
     print()
-    print("| Figure | " + " | ".join(names) + " |")
-    print("|---|" + "---|" * len(names))
-    for key, (label, unit, _) in report.FIGURES.items():
-        unit = f" ({unit})" if unit else ""
-        print(f"| {label}{unit} | " + " | ".join(f"{results[name][key]:.4g}" for name in names)
-              + " |")
-    print()
+    table("Figure", names, [
+        (label + (f" ({unit})" if unit else ""), [f"{results[name][key]:.4g}" for name in names])
+        for key, (label, unit, _) in report.FIGURES.items()])
 
 
 def noise_table(run):
@@ -187,12 +186,8 @@ def noise_table(run):
             if key not in printed:
                 raise TableError(f"{log} has no {key}")
         found[log.parent.name] = printed
-    print("| Figure | " + " | ".join(names) + " |")
-    print("|---|" + "---|" * len(names))
-    for key, label in keys:
-        print(f"| {label} | " + " | ".join(f"{float(found[name][key]):.4g}" for name in names)
-              + " |")
-    print()
+    table("Figure", names, [(label, [f"{float(found[name][key]):.4g}" for name in names])
+                            for key, label in keys])
 
 
 def main():

@@ -2,17 +2,17 @@
 
 import functools
 import math
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
+from printed import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path("tests") / "cases" / "measure"
 BUILD = Path("build") / "mt_measure"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # The kit inverters of the rig delay en, sense and strobe by up to this much.
 DRIVE_NS = 0.15
@@ -39,15 +39,6 @@ def simulate(config, bench, corners, at=None):
         runs[corner] = (text, figures(text))
     return done.returncode, runs
 
-
-def figures(text):
-    """Every value that the deck printed as "name = value"."""
-    printed = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            printed.setdefault(match.group(1), []).append(float(match.group(2)))
-    return printed
 
 
 def figure(config, bench, corner, name, at=None, corners=None):

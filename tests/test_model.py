@@ -152,29 +152,17 @@ def test_population_rate_is_the_mean_probability():
 
 # Parameter files
 
-def test_missing_parameter_file_fails_clearly():
-    with pytest.raises(parameters.ParameterError, match="not found"):
-        parameters.read(CASES / "no_such_corner.toml")
-
-
-def test_garbled_parameter_file_fails_clearly():
-    with pytest.raises(parameters.ParameterError, match="not a readable parameter file"):
-        parameters.read(CASES / "garbled.toml")
-
-
-def test_missing_key_is_named():
-    with pytest.raises(parameters.ParameterError, match="latch_offset_ua"):
-        parameters.read(CASES / "missing_key.toml")
-
-
-def test_text_for_a_number_fails():
-    with pytest.raises(parameters.ParameterError, match="reference_ohm is not a number"):
-        parameters.read(CASES / "not_a_number.toml")
-
-
-def test_value_in_the_wrong_unit_fails():
-    with pytest.raises(parameters.ParameterError, match="reference_ohm = 24000000"):
-        parameters.read(CASES / "out_of_range.toml")
+@pytest.mark.parametrize("case, message", [
+    ("no_such_corner", "not found"),
+    ("garbled", "not a readable parameter file"),
+    ("missing_key", "latch_offset_ua"),
+    ("not_a_number", "reference_ohm is not a number"),
+    ("out_of_range", "reference_ohm = 24000000"),
+])
+def test_bad_parameter_file_fails_clearly(case, message):
+    # A missing file, garbled TOML, a missing key, text for a number and a wrong unit
+    with pytest.raises(parameters.ParameterError, match=message):
+        parameters.read(CASES / f"{case}.toml")
 
 
 def test_written_file_reads_back(tmp_path):

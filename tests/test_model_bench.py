@@ -12,9 +12,10 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
+from printed import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("tests") / "cases" / "model_bench" / "blocks.toml"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # Stand-in cells
 READ_V = 0.2
@@ -35,8 +36,8 @@ REFERENCE_KEEPALIVE = 2e-6
 # The reference input exceeds the fuse input by this much at the decision.
 LATCH_OFFSET = 0.5e-6
 
-# Noise band and temperature of the noise run
-NOISE_START_HZ = 1e3
+# Noise band and temperature of the noise run, the band five decades below 250 MHz
+NOISE_START_HZ = 2.5e3
 NOISE_STOP_HZ = 250e6
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15 + 27
@@ -58,15 +59,6 @@ def simulate(bench, corner):
     assert log.is_file(), f"{bench} left no command log at {corner}"
     return done.returncode, output, log.read_text()
 
-
-def figures(text):
-    """Every value that the bench printed as "name = value"."""
-    printed = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            printed.setdefault(match.group(1), []).append(float(match.group(2)))
-    return printed
 
 
 def figure(bench, name, corner="tt_27C_1v80"):

@@ -80,6 +80,10 @@ cqb qb vss 1p
 
 * hold switches carrying the mirror currents, 4 uA apart once settled
 xlatch vss settle hold_pair
+
+* latch input nets that bitread writes out with its waveforms
+rofuse ofuse vss 1meg
+roref oref vss 1meg
 .ends culfuse
 
 * Force the hold switch currents, so that the probes of bitread read them exactly.

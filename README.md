@@ -119,7 +119,7 @@ parameter files of several corners:
 `make layout` draws the core into `build/gds`, one GDS a cell, and
 `signoff run signoff/core.toml` checks its DRC, LVS and extraction and holds each drawn
 cell to its own row. `make plots` draws the datasheet's plots into doc from the last
-whole `signoff run signoff/culfuse.toml` and from runs of `benches/plots.toml`, and
+whole `signoff run signoff/culfuse.toml` and from runs of its bitread and loop benches, and
 `scripts/datasheet_tables.py` prints the datasheet's tables from the same run. `make
 pictures` renders the layout pictures in doc from the GDS.
 
@@ -140,7 +140,7 @@ lowercases the path that it hands to Icarus.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block, and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `design.toml`, `plots.toml`) with their decks |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | `core.tcl`, the Magic script that draws the four core cells |
 | rtl | The sequencer and its co-simulation wrapper |

@@ -251,7 +251,8 @@ the whole path's sigma is larger than the model's.
 ## Plots
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make plots`) from the same
-sign-off run and from runs of `benches/plots.toml` at tt_27C_1v80 on the extracted core.
+sign-off run and from runs of its bitread and loop benches on the extracted core, which
+write their waveforms with wrdata.
 
 ![Trip resistance of the 30 mismatch samples at each corner](trip_histogram.png)
 

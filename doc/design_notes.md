@@ -206,8 +206,9 @@ block, since every device instance draws its own mismatch. Separate decks would 
 draw the same values, because the `.option seed` of signoff's header is read first and
 a later one is ignored with a warning. Turning the kit's mismatch on after signoff's header
 (`.param MC_MM_SWITCH=1`) works, since the last `.param` of a name holds. Parsing grows
-faster than the number of copies: 10 muxes took 7.6 s and 40 took 108 s, so the mux
-and reference resistor get 16 copies and the other blocks 30.
+faster than the number of copies: 10 muxes took 7.6 s and 40 took 108 s (scratch
+copies of the bench's mismatch deck of mux and ref_res at tt_27C_1v80, one thread), so
+the mux and reference resistor get 16 copies and the other blocks 30.
 
 ### Model bench time
 The model bench first read each latch copy 38 ns after the strobe, like the latch split
@@ -308,6 +309,22 @@ mirror's output and diode devices most of the rest. The reset devices are off wh
 latch decides, so the estimate (about 1.1 uA rms in the fuse leg) is an upper bound, and
 the decision noise is nearer a third of it. Even the upper bound leaves the 1 kOhm and
 5 kOhm fuses hundreds of sigma from the trip current.
+
+### Planted replica fault not confirmed
+The first whole `signoff run` with the planted replica switch fault ended in SIGNOFF FAIL
+with four of five faults caught. Under the fault the whole path trips above 5 kOhm at
+ss, -40 C and at tt, 125 C with the high resistor corner, where the trip bench's
+bisection between 1 and 5 kOhm reports itself invalid. The model bench then exited with
+an error, so the row model_trip_high had no value at two corners and signoff could not
+show it going from pass to fail. The model bench now still prints the model's figures
+when the whole path has no trip in that window, and leaves only trip_error_pct out, so
+model_agreement fails for want of a value while model_trip_high is judged. The next whole
+run caught all five faults.
+
+A run of the fault check alone (`signoff run --only faults -j 2`) first signs off the
+whole clean configuration as its baseline, and on two cores that baseline did not
+finish within the 60-minute time-out, so every fault ended in an error. The fault check
+is judged from whole runs on eight cores.
 
 ### Noise band cut short by the sweep
 The first noise run swept 20 points a decade from 1 kHz to 250 MHz. An ngspice decade
