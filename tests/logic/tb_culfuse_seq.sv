@@ -309,6 +309,29 @@ module tb_culfuse_seq;
     monitors_on = 1'b1;
   endtask
 
+  // Raise start right as reset is released
+  // Release is retimed by two flops, so start is first sampled at the third rising edge.
+  task automatic start_at_release(input string name, input int high_edges, input bit expect_read);
+    fuses = 16'h5a3c;
+    monitors_on = 1'b0;
+    rst_n = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    start = 1'b1;
+    repeat (high_edges) @(negedge clk);
+    start = 1'b0;
+    repeat (POWER_DOWN_EDGE + IDLE_CYCLES) @(negedge clk);
+    if (expect_read)
+      check(done === 1'b1 && shadow === fuses,
+            $sformatf("%s: no complete read, done %b shadow %h", name, done, shadow));
+    else
+      check(done === 1'b0 && busy === 1'b0 && en === 1'b0,
+            $sformatf("%s: a read started, done %b busy %b en %b", name, done, busy, en));
+    $display("start %-15s high for %0d edges after release: done %b shadow %h", name, high_edges,
+             done, shadow);
+    monitors_on = 1'b1;
+  endtask
+
   // Run the tests
   logic [15:0] pattern;
 
@@ -352,6 +375,11 @@ module tb_culfuse_seq;
     read_pattern("after reset 1", 16'h9b6d);
     reset_mid_read("while strobed", WAKE + 9 * BIT_CYCLES + SETTLE, 1.7ns, 1'b1);
     read_pattern("after reset 2", 16'h2cb1);
+
+    // Start at reset release, over before the third edge and still high at it
+    start_at_release("ignored", 2, 1'b0);
+    start_at_release("taken", 3, 1'b1);
+    read_pattern("after release", 16'h7e81);
 
     $display("RESULT failures=%0d checks=%0d unknown_outputs=%0d", failures, checks, unknown_outputs);
     $finish;

@@ -64,6 +64,14 @@ The first bit is captured 10 cycles after en, each further bit takes 10 cycles, 
 complete read takes 162 cycles (1.62 us at 100 MHz) from en to done. The address never
 changes while sense is high.
 
+rst_n is released through two flops, so the sequencer leaves reset at the second rising
+clock edge after rst_n rises and samples start from the third edge on. A start pulse that
+has ended by the third edge is ignored, and a start that is still high there begins a read
+at that edge. Raise start after the second rising edge that follows rst_n and keep it high
+for at least one clock cycle, or hold it high until busy rises. The sequencer bench
+(`make logic`) raises start as rst_n rises and checks that a pulse over the first two
+edges is ignored and one still high at the third edge begins a complete read.
+
 ## Power-down
 
 With en low no leg conducts. The OTA tail and bias input are switched off, the clamp
