@@ -15,12 +15,19 @@ sys.path.insert(0, str(ROOT))
 from model import parameters, trip  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-# Mismatch copies a block, fewer of the large mux because parsing grows faster than the copies
+# Mismatch copies a block, fewest of the mux, whose parsing grows faster than the copies
 SAMPLES = 30
-SWITCH_SAMPLES = 16
-LATCH_STEPS = 10
+SWITCH_SAMPLES = 10
+# Latch bisection: six halvings of a window 5 % of the input either side
+LATCH_SPAN = 0.05
+LATCH_HALVINGS = 6
 POPULATION = 1_000_000
 SEED = 1
+READ_V = 0.2
+
+# The latch decides within a few ns, so the mirror's output capacitance is taken at 100 MHz.
+ADMITTANCE_LOW_HZ = 1e6
+ADMITTANCE_HIGH_HZ = 1e8
 
 # The latch integrates its input current for about 2 ns before it regenerates
 # (100 fF taken to 0.5 V by 24 uA), which is a noise bandwidth of 1 / (2 * 2 ns).
@@ -130,9 +137,24 @@ def spread(samples, run, what):
     return math.sqrt(sum((value - mean) ** 2 for value in samples) / (len(samples) - 1))
 
 
+def correlation(first, second, run, what):
+    """Sample correlation of two paired lists, refusing too few samples; 0 when either is constant."""
+    if len(first) != len(second):
+        raise BenchError(f"{run}: {len(first)} and {len(second)} samples of {what}")
+    spread(first, run, what)
+    mean_first = sum(first) / len(first)
+    mean_second = sum(second) / len(second)
+    products = sum((a - mean_first) * (b - mean_second) for a, b in zip(first, second))
+    squares_first = sum((a - mean_first) ** 2 for a in first)
+    squares_second = sum((b - mean_second) ** 2 for b in second)
+    if squares_first == 0 or squares_second == 0:
+        return 0.0
+    return products / math.sqrt(squares_first * squares_second)
+
+
 # Measurements
 
-def switch_terms(v_fuse, i_fuse, v_top, i_reference, v_read=0.2):
+def switch_terms(v_fuse, i_fuse, v_top, i_reference, v_read=READ_V):
     """Switch and reference resistances from the nodes below the switches and their currents."""
     return {"switch_ohm": (v_read - v_fuse) / i_fuse,
             "replica_switch_ohm": (v_read - v_top) / i_reference,
@@ -164,10 +186,16 @@ def error_pct(model_ohm, transistor_ohm):
 
 # Block runs
 
-def run_switches(env, count, mismatch):
+def run_switches(env, count, mismatch, references=0):
+    """Switch terms of count mux fixtures, and the resistance of further lone reference resistors.
+
+    The lone resistors are cheap to parse beside a mux, so they give R_ref more samples.
+    """
     instances = "".join(f"xfix{k} vdd 0 en switch_fixture\n" for k in range(count))
+    instances += "".join(f"xres{k} 0 reference_fixture\n" for k in range(references))
     measures = "".join(f"print v(xfix{k}.fuse0) i(v.xfix{k}.vbl) v(xfix{k}.rtop) i(v.xfix{k}.vsref)\n"
                        for k in range(count))
+    measures += "".join(f"print i(v.xres{k}.vtop)\n" for k in range(references))
     name = "switches_mismatch" if mismatch else "switches"
     found = values(simulate(name, compose("switches.sp", env, mismatch, instances, measures), env))
     results = []
@@ -179,7 +207,13 @@ def run_switches(env, count, mismatch):
         if i_fuse <= 0 or i_ref <= 0:
             raise BenchError(f"{name}: no current through the switches of fixture {k}")
         results.append(switch_terms(v_fuse, i_fuse, v_top, i_ref))
-    return results
+    resistors = []
+    for k in range(references):
+        current = -need(found, f"i(v.xres{k}.vtop)", name)
+        if current <= 0:
+            raise BenchError(f"{name}: no current through reference resistor {k}")
+        resistors.append(READ_V / current)
+    return results, resistors
 
 
 def run_clamp(env, count, mismatch, itrip_ua, vdrain):
@@ -209,8 +243,13 @@ def run_frontend(env, itrip_ua):
     return {key: need(found, f"v({key})", name) for key in ("bl", "sref", "vg", "dfuse", "dref")}
 
 
-def run_mirror(env, count, mismatch, input_ua):
-    """Two operating points 5 % either side of input_ua give slope and keep-alive offset."""
+def run_mirror(env, count, mismatch, input_ua, admittance=False):
+    """Two operating points 5 % either side of input_ua give slope and keep-alive offset.
+
+    With admittance, the first fixture's output admittance at input_ua is measured too, as
+    the latch sees it while it decides: the conductance at 1 MHz, and at 100 MHz the
+    capacitance of each output with the other held, and the coupling between them.
+    """
     low, high = 0.95 * input_ua, 1.05 * input_ua
     instances = "".join(f"xfix{k} vdd 0 en ibias ctl mirror_fixture\n" for k in range(count))
     measures = ""
@@ -218,6 +257,20 @@ def run_mirror(env, count, mismatch, input_ua):
         measures += f"alter vctl dc = {current:.6g}\nop\necho \"point {point}\"\n"
         measures += "".join(f"print i(v.xfix{k}.vofuse) i(v.xfix{k}.voref)\n"
                             for k in range(count))
+    if admittance:
+        measures += f"alter vctl dc = {input_ua:.6g}\n"
+        for side, driven, other in (("fuse", "vofuse", "voref"), ("reference", "voref", "vofuse")):
+            measures += "\n".join([
+                f"alter @v.xfix0.{driven}[acmag] = 1",
+                f"ac lin 1 {ADMITTANCE_LOW_HZ:g} {ADMITTANCE_LOW_HZ:g}",
+                f"let siemens = abs(real(v.xfix0.{driven}#branch))",
+                f"echo \"{side}_output_siemens = $&siemens\"",
+                f"ac lin 1 {ADMITTANCE_HIGH_HZ:g} {ADMITTANCE_HIGH_HZ:g}",
+                f"let farad = abs(imag(v.xfix0.{driven}#branch))/(2*pi*{ADMITTANCE_HIGH_HZ:g})",
+                f"let coupling = abs(imag(v.xfix0.{other}#branch))/(2*pi*{ADMITTANCE_HIGH_HZ:g})",
+                f"echo \"{side}_output_farad = $&farad\"",
+                f"echo \"{side}_coupling_farad = $&coupling\"",
+                f"alter @v.xfix0.{driven}[acmag] = 0", ""])
     name = "mirror_mismatch" if mismatch else "mirror"
     lines = simulate(name, compose("mirror.sp", env, mismatch, instances, measures), env)
     found = {"low": {}, "high": {}}
@@ -236,61 +289,99 @@ def run_mirror(env, count, mismatch, input_ua):
             entry[f"{side}_ratio"], entry[f"{side}_keepalive_ua"] = \
                 mirror_terms(out_low, out_high, low, high)
         results.append(entry)
+    if admittance:
+        found = values(lines)
+        network = output_network(*(need(found, key, name) for key in (
+            "fuse_output_siemens", "reference_output_siemens", "fuse_output_farad",
+            "reference_output_farad", "fuse_coupling_farad", "reference_coupling_farad")))
+        return results, network
     return results
 
 
-def run_latch(env, count, mismatch, input_ua):
-    """Bisect every fixture's offset at once; each keeps its own bracket."""
+def output_network(fuse_siemens, reference_siemens, fuse_farad, reference_farad,
+                   fuse_coupling, reference_coupling):
+    """Parameters of the latch fixture's input network from the mirror's output admittance.
+
+    Each output's capacitance was taken with the other output held, so it holds the coupling.
+    """
+    coupling = 0.5 * (fuse_coupling + reference_coupling)
+    if min(fuse_farad, reference_farad) < coupling:
+        raise BenchError("mirror output capacitance below the coupling between the outputs")
+    return {"gfuse": fuse_siemens, "gref": reference_siemens, "cfuse": fuse_farad,
+            "cref": reference_farad, "ccross": coupling}
+
+
+def run_latch(env, count, mismatch, input_ua, network=None, centre_ua=None):
+    """Bisect every fixture's offset at once; each keeps its own bracket.
+
+    network holds the mirror's output conductances and capacitances; without it the
+    inputs are ideal sources with 100 fF each. Without centre_ua, the bracket is centred
+    on zero and both of its ends are read first. With it, the bracket is centred on that
+    offset and the ends are not read; a fixture whose every step read the same way then
+    fails the run, since its decision may lie outside the bracket.
+    """
     instances = "".join(f"vdiff{k} diff{k} 0 0\nxfix{k} vdd vio 0 en strobe_in common diff{k} "
                         f"latch_fixture\n" for k in range(count))
-    span = 0.15 * input_ua
+    span = LATCH_SPAN * input_ua
+    ends = centre_ua is None
+    centre = 0.0 if ends else -centre_ua
+    steps = LATCH_HALVINGS + (2 if ends else 0)
 
     # ngspice makes a one-element vector a scalar, so the brackets have at least two
     length = max(count, 2)
     lines = ["save v(vdd) " + " ".join(f"v(xfix{k}.q) v(xfix{k}.qb)" for k in range(count)),
-             f"let lo = unitvec({length})*{-span:.6g}",
-             f"let hi = unitvec({length})*{1.03 * span:.6g}",
+             f"let lo = unitvec({length})*{centre - span:.6g}",
+             f"let hi = unitvec({length})*{centre + 1.03 * span:.6g}",
              f"let one = unitvec({length})*0",
+             f"let seen = unitvec({length})*0",
              "let bad = 0",
+             f"let first = {2 if ends else 0}",
              "let step = 0",
-             f"while step lt {LATCH_STEPS}",
-             "  if step = 0", "    let now = lo", "  end",
-             "  if step = 1", "    let now = hi", "  end",
-             "  if step gt 1", "    let now = (lo + hi)/2", "  end"]
+             f"while step lt {steps}",
+             "  if step = 0 and first = 2", "    let now = lo", "  end",
+             "  if step = 1 and first = 2", "    let now = hi", "  end",
+             "  if step ge first", "    let now = (lo + hi)/2", "  end"]
     for k in range(count):
         lines += [f"  let now{k} = now[{k}]", f"  alter vdiff{k} dc = $&now{k}"]
-    # Read the outputs 10 ns after the strobe, where the sequencer captures q
-    lines += ["  tran 0.05n 17n"]
+    # Read the outputs 10 ns after the strobe at 1 ns, where the sequencer captures q
+    lines += ["  tran 0.1n 12n"]
     for k in range(count):
-        lines += [f"  meas tran q{k} find v(xfix{k}.q) at=15n",
-                  f"  meas tran qb{k} find v(xfix{k}.qb) at=15n"]
+        lines += [f"  meas tran q{k} find v(xfix{k}.q) at=11n",
+                  f"  meas tran qb{k} find v(xfix{k}.qb) at=11n"]
     lines += ["  let half = 0.5*v(vdd)[0]", "  setplot const"]
     for k in range(count):
         lines += [f"  let one[{k}] = tran.q{k} gt tran.qb{k}",
-                  f"  if abs(tran.q{k} - tran.qb{k}) lt tran.half and step lt 2",
+                  f"  if abs(tran.q{k} - tran.qb{k}) lt tran.half and step lt first",
                   "    let bad = bad + 1", "  end"]
 
     # The low end must read 0 and the high end 1; then the brackets close in.
     ones = " + ".join(f"one[{k}]" for k in range(count))
     lines += [f"  let ones = {ones}",
-              "  if step = 0", "    let bad = bad + ones", "  end",
-              "  if step = 1", f"    let bad = bad + {count} - ones", "  end",
-              "  if step gt 1",
+              "  if step = 0 and first = 2", "    let bad = bad + ones", "  end",
+              "  if step = 1 and first = 2", f"    let bad = bad + {count} - ones", "  end",
+              "  if step ge first",
               "    let hi = one*now + (1 - one)*hi",
               "    let lo = (1 - one)*now + one*lo",
+              "    let seen = seen + one",
               "  end",
               "  destroy all",
               "  let step = step + 1",
-              "end",
-              "echo \"bad = $&bad\""]
+              "end"]
+    if not ends:
+        for k in range(count):
+            lines += [f"if seen[{k}] = 0 or seen[{k}] = {LATCH_HALVINGS}",
+                      "  let bad = bad + 1", "end"]
+    lines += ["echo \"bad = $&bad\""]
     lines += [f"let offset{k} = (lo[{k}] + hi[{k}])/2" for k in range(count)]
     lines += [f"echo \"offset{k} = $&offset{k}\"" for k in range(count)]
     name = "latch_mismatch" if mismatch else "latch"
     params = {"itrip_ua": f"{input_ua:.6g}"}
+    params.update({key: f"{value:.6g}" for key, value in (network or {}).items()})
     found = values(simulate(name, compose("latch.sp", env, mismatch, instances,
                                           "\n".join(lines) + "\n", params), env))
     if need(found, "bad", name) != 0:
-        raise BenchError(f"{name}: a latch was undecided or read an end point the wrong way")
+        raise BenchError(f"{name}: a latch was undecided, read an end point the wrong way "
+                         "or decided outside its bracket")
 
     # The bisection finds the reference less fuse current at the decision; I_os is its negative.
     return [{"latch_offset_ua": -need(found, f"offset{k}", name)} for k in range(count)]
@@ -367,16 +458,18 @@ def reference_segments(env):
 def block(env, args):
     """One nominal block run at given inputs, its results printed as figures."""
     if args.block == "switches":
-        results = run_switches(env, 1, False)[0]
+        switches, references = run_switches(env, 1, False, 1)
+        results = dict(switches[0], lone_reference_ohm=references[0])
     elif args.block == "frontend":
         found = run_frontend(env, args.itrip_ua)
         results = {"bitline_v": found["bl"], "replica_v": found["sref"]}
     elif args.block == "clamp":
         results = run_clamp(env, 1, False, args.itrip_ua, args.vdrain)[0]
     elif args.block == "mirror":
-        results = run_mirror(env, 1, False, args.input_ua)[0]
+        mirrors, network = run_mirror(env, 1, False, args.input_ua, admittance=True)
+        results = dict(mirrors[0], **network)
     elif args.block == "latch":
-        results = run_latch(env, 1, False, args.input_ua)[0]
+        results = run_latch(env, 1, False, args.input_ua, centre_ua=args.centre_ua)[0]
     elif args.block == "trip":
         transistor = run_trip(env)
         if transistor is None:
@@ -398,6 +491,8 @@ def main():
     parser.add_argument("--vdrain", type=float, default=1.0, help="mirror diode level")
     parser.add_argument("--input-ua", type=float, default=90.0,
                         help="mirror input, or latch input current")
+    parser.add_argument("--centre-ua", type=float, default=None,
+                        help="latch offset to centre the bisection on, with no end points read")
     parser.add_argument("--rfuse", type=float, default=2400.0, help="fuse for the noise run")
     parser.add_argument("--switch-ohm", type=float, default=100.0, help="fuse switch")
     args = parser.parse_args()
@@ -410,7 +505,7 @@ def main():
     print(f"model bench at {corner}", flush=True)
 
     # Nominal block runs
-    nominal = run_switches(env, 1, False)[0]
+    nominal = run_switches(env, 1, False)[0][0]
     itrip_ua = 1e6 * 0.2 / (nominal["reference_ohm"] + nominal["replica_switch_ohm"])
     frontend = run_frontend(env, itrip_ua)
     vdrain = 0.5 * (frontend["dfuse"] + frontend["dref"])
@@ -418,27 +513,29 @@ def main():
     nominal["bitline_v"] = frontend["bl"]
     nominal["replica_v"] = frontend["sref"]
     input_ua = itrip_ua + nominal["fuse_bleed_ua"]
-    nominal.update(run_mirror(env, 1, False, input_ua)[0])
+    mirrors, network = run_mirror(env, 1, False, input_ua, admittance=True)
+    nominal.update(mirrors[0])
     latch_ua = nominal["fuse_ratio"] * (input_ua + nominal["fuse_keepalive_ua"])
-    nominal.update(run_latch(env, 1, False, latch_ua)[0])
+    nominal.update(run_latch(env, 1, False, latch_ua, network)[0])
     del nominal["clamp_offset_mv"]
 
     # Mismatch runs, one instance a sample
-    switches = run_switches(env, SWITCH_SAMPLES, True)
+    switches, references = run_switches(env, SWITCH_SAMPLES, True, SAMPLES)
     clamps = run_clamp(env, SAMPLES, True, itrip_ua, vdrain)
     mirrors = run_mirror(env, SAMPLES, True, input_ua)
-    latches = run_latch(env, SAMPLES, True, latch_ua)
+    latches = run_latch(env, SAMPLES, True, latch_ua, network, nominal["latch_offset_ua"])
+    ratios = [m["reference_ratio"] / m["fuse_ratio"] for m in mirrors]
+    keepalives = [m["reference_keepalive_ua"] - m["fuse_keepalive_ua"] for m in mirrors]
     sigma = {
-        "ratio_sigma_pct": 100 * spread([m["reference_ratio"] / m["fuse_ratio"] for m in mirrors],
-                                        "mirror", "k_r / k_f"),
+        "ratio_sigma_pct": 100 * spread(ratios, "mirror", "k_r / k_f"),
         "clamp_offset_sigma_mv": spread([c["clamp_offset_mv"] for c in clamps], "clamp", "offset"),
         "bleed_sigma_ua": spread([c["reference_bleed_ua"] - c["fuse_bleed_ua"] for c in clamps],
                                  "clamp", "bleeds"),
-        "keepalive_sigma_ua": spread([m["reference_keepalive_ua"] - m["fuse_keepalive_ua"]
-                                      for m in mirrors], "mirror", "keep-alive"),
+        "keepalive_sigma_ua": spread(keepalives, "mirror", "keep-alive"),
+        "mirror_correlation": correlation(ratios, keepalives, "mirror", "k_r / k_f and keep-alive"),
         "latch_offset_sigma_ua": spread([l["latch_offset_ua"] for l in latches], "latch", "offset"),
-        "reference_sigma_pct": 100 * spread([s["reference_ohm"] for s in switches], "switches",
-                                            "R_ref") / nominal["reference_ohm"],
+        "reference_sigma_pct": 100 * spread(references, "switches", "R_ref")
+                               / nominal["reference_ohm"],
         "switch_sigma_ohm": spread([s["replica_switch_ohm"] - s["switch_ohm"] for s in switches],
                                    "switches", "switches"),
     }
@@ -465,6 +562,8 @@ def main():
     sigma_ohm = trip.trip_sigma(p)
     read0, read1 = trip.read_levels(p)
     for label, value in trip.sigma_terms(p).items():
+        print(f"sigma of {label}: {100 * value / model:.3f} %")
+    for label, value in trip.joint_terms(p).items():
         print(f"sigma of {label}: {100 * value / model:.3f} %")
     print(f"trip_kohm_model = {model / 1e3:.5f}")
     # Leave the error unprinted when the whole path has no trip in its window, so that

@@ -29,6 +29,7 @@ SIGMA = {
     "latch_offset_sigma_ua": ("one sigma of I_os", 0.0, 10.0),
     "reference_sigma_pct": ("one sigma of R_ref", 0.0, 10.0),
     "switch_sigma_ohm": ("one sigma of R_swr - R_sw", 0.0, 100.0),
+    "mirror_correlation": ("correlation of k_r / k_f with the keep-alive difference", -1.0, 1.0),
 }
 
 NOISE = {
@@ -37,8 +38,9 @@ NOISE = {
 }
 
 COUNTS = {
-    "block_samples": ("mismatch instances of mirror, clamp pair and latch", 10, 10000),
-    "switch_samples": ("mismatch instances of mux and reference resistor", 10, 10000),
+    "block_samples": ("mismatch instances of mirror, clamp pair, latch and reference resistor",
+                      10, 10000),
+    "switch_samples": ("mismatch instances of mux", 10, 10000),
 }
 
 SECTIONS = {"nominal": NOMINAL, "sigma": SIGMA, "noise": NOISE, "counts": COUNTS}

@@ -32,6 +32,13 @@ TERMS = [
     ("switches", "switch_sigma_ohm"),
 ]
 
+# Terms drawn from the same devices: the two sigma entries and their correlation
+# The mirror's threshold mismatch moves both the slope and the intercept of its two-point
+# fit, so its ratio and keep-alive terms are strongly correlated.
+CORRELATED = [
+    ("ratio_sigma_pct", "keepalive_sigma_ua", "mirror_correlation"),
+]
+
 
 def trip_resistance(p, ratio=0.0, clamp_mv=0.0, bleed_ua=0.0, keepalive_ua=0.0,
                     latch_ua=0.0, reference=0.0, switch_ohm=0.0):
@@ -74,32 +81,61 @@ def _deviation(name, sigma):
     }[name]
 
 
-def sigma_terms(p):
-    """One sigma of trip resistance from each mismatch term, in Ohm, by central difference."""
+def signed_terms(p):
+    """One sigma of trip resistance from each mismatch term in Ohm, signed, by central difference."""
     terms = {}
-    for label, name in TERMS:
+    for _, name in TERMS:
         sigma = p[name]
         if sigma == 0.0:
-            terms[label] = 0.0
+            terms[name] = 0.0
             continue
         high = trip_resistance(p, **_deviation(name, sigma))
         low = trip_resistance(p, **_deviation(name, -sigma))
-        terms[label] = abs(high - low) / 2.0
+        terms[name] = (high - low) / 2.0
     return terms
 
 
+def sigma_terms(p):
+    """One sigma of trip resistance from each mismatch term, in Ohm, by label."""
+    signed = signed_terms(p)
+    return {label: abs(signed[name]) for label, name in TERMS}
+
+
+def joint_terms(p):
+    """One sigma of trip resistance from each correlated pair of terms together, in Ohm."""
+    signed = signed_terms(p)
+    labels = {name: label for label, name in TERMS}
+    joint = {}
+    for first, second, correlation in CORRELATED:
+        variance = (signed[first] ** 2 + signed[second] ** 2
+                    + 2 * p[correlation] * signed[first] * signed[second])
+        joint[f"{labels[first]} with {labels[second]}"] = math.sqrt(max(variance, 0.0))
+    return joint
+
+
 def trip_sigma(p):
-    """One sigma of trip resistance in Ohm, the terms taken as independent."""
-    return math.sqrt(sum(value ** 2 for value in sigma_terms(p).values()))
+    """One sigma of trip resistance in Ohm, the terms independent except the correlated pairs."""
+    signed = signed_terms(p)
+    variance = sum(value ** 2 for value in signed.values())
+    for first, second, correlation in CORRELATED:
+        variance += 2 * p[correlation] * signed[first] * signed[second]
+    return math.sqrt(max(variance, 0.0))
 
 
 def draw_trip(p, count, seed):
-    """Trip resistance of count dice, every term drawn from its own normal distribution."""
+    """Trip resistance of count dice, every term drawn from its own normal distribution.
+
+    The second term of a correlated pair mixes in the first term's draw.
+    """
     generator = np.random.default_rng(seed)
+    normals = {name: generator.standard_normal(count) for _, name in TERMS}
+    for first, second, correlation in CORRELATED:
+        rho = p[correlation]
+        normals[second] = rho * normals[first] + math.sqrt(1.0 - rho ** 2) * normals[second]
     deviations = {}
     for _, name in TERMS:
         (key, scale), = _deviation(name, p[name]).items()
-        deviations[key] = generator.standard_normal(count) * scale
+        deviations[key] = normals[name] * scale
     return trip_resistance(p, **deviations)
 
 

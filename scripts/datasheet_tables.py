@@ -151,11 +151,12 @@ def model_tables(run):
 
     print("Trip spread by term, one sigma in % of the model trip")
     print()
-    terms = {name: trip.sigma_terms(corners[name]) for name in names}
+    terms = {name: dict(trip.sigma_terms(corners[name]), **trip.joint_terms(corners[name]))
+             for name in names}
     table("Term", names, [
         (label, [f"{100 * terms[name][label] / results[name]['trip_kohm'] / 1e3:.3f}"
                  for name in names])
-        for label, _ in trip.TERMS])
+        for label in terms[names[0]]])
 
     print("Model predictions")
     print()

@@ -85,6 +85,26 @@ def test_terms_add_in_quadrature():
     assert trip.trip_sigma(p) == pytest.approx(math.hypot(25.0, 24.0), rel=1e-3)
 
 
+@pytest.mark.parametrize("correlation", [1.0, 0.0, -1.0])
+def test_mirror_terms_add_with_their_correlation(correlation):
+    # k_r up 1 % moves R + R_sw by 25 Ohm, and 1 uA more keep-alive on 80 uA by 31.25 Ohm
+    p = load("simple", keepalive_sigma_ua=1.0, mirror_correlation=correlation)
+    ratio = trip.sigma_terms(p)["mirror ratio"]
+    keepalive = trip.sigma_terms(p)["keep-alive sinks"]
+    assert ratio == pytest.approx(25.0, rel=1e-3)
+    assert keepalive == pytest.approx((0.2 / 79e-6 - 0.2 / 81e-6) / 2, rel=1e-9)
+    expected = math.sqrt(ratio ** 2 + keepalive ** 2 + 2 * correlation * ratio * keepalive)
+    assert trip.trip_sigma(p) == pytest.approx(expected, rel=1e-9)
+    joint, = trip.joint_terms(p).values()
+    assert joint == pytest.approx(expected, rel=1e-9)
+
+
+def test_correlated_draw_matches_the_linear_sigma():
+    p = load("simple", keepalive_sigma_ua=1.0, mirror_correlation=0.9)
+    draw = trip.draw_trip(p, 1_000_000, seed=1)
+    assert draw.std() == pytest.approx(trip.trip_sigma(p), rel=0.02)
+
+
 def test_seeded_draw_matches_the_linear_sigma():
     p = load("tt_27C_1v80")
     draw = trip.draw_trip(p, 1_000_000, seed=1)
@@ -249,3 +269,15 @@ def test_spread_is_the_sample_deviation():
     assert bench.spread(list(range(1, 11)), "test", "count") == pytest.approx(3.0276503541)
     with pytest.raises(bench.BenchError, match="only 3 samples"):
         bench.spread([1.0, 2.0, 3.0], "test", "count")
+
+
+def test_correlation_of_known_samples():
+    line = [float(value) for value in range(10)]
+    assert bench.correlation(line, [2 * value + 1 for value in line], "test", "line") == pytest.approx(1.0)
+    assert bench.correlation(line, [-value for value in line], "test", "line") == pytest.approx(-1.0)
+    assert bench.correlation(line, [3.0] * 10, "test", "constant") == 0.0
+    # Even against odd samples of a triangle: no linear relation
+    triangle = [abs(value - 4.5) for value in line]
+    assert bench.correlation(line, triangle, "test", "triangle") == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(bench.BenchError, match="only 3 samples"):
+        bench.correlation([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], "test", "count")

@@ -121,6 +121,10 @@ def test_switches_give_the_stand_in_resistances(name, expected):
     assert figure("switches", name) == pytest.approx(expected, rel=1e-6)
 
 
+def test_lone_reference_resistor_gives_the_stand_in_resistance():
+    assert figure("switches", "lone_reference_ohm") == pytest.approx(REFERENCE_OHM, rel=1e-6)
+
+
 # Front end at 60 uA a leg
 # bl is vg - 0.5 V + 1.5 mV less 100 Ohm times its clamp current, and vg is 100 (0.2 V - bl).
 def test_frontend_bitline_v():
@@ -158,14 +162,36 @@ def test_mirror_keepalive_ua(name, expected):
     assert figure("mirror", name) == pytest.approx(expected, abs=1e-4)
 
 
+@pytest.mark.parametrize("name, expected", [("cfuse", 54e-15), ("cref", 64e-15), ("ccross", 4e-15)])
+def test_mirror_output_capacitances_hold_the_coupling(name, expected):
+    assert figure("mirror", name) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["gfuse", "gref"])
+def test_mirror_outputs_of_the_stand_in_have_no_conductance(name):
+    assert figure("mirror", name) == pytest.approx(0.0, abs=1e-12)
+
+
 # Latch at 24 uA
-# The bench brackets -3.6 to 3.708 uA and halves that 8 times.
-LATCH_STEP_UA = 2.03 * 0.15 * 24 / 2 ** 8
+# The bench brackets -1.2 to 1.236 uA and halves that 6 times.
+LATCH_STEP_UA = 2.03 * 0.05 * 24 / 2 ** 6
 
 
 def test_latch_offset_ua_is_fuse_less_reference():
     offset = figure("latch", "latch_offset_ua")
     assert offset == pytest.approx(-1e6 * LATCH_OFFSET, abs=LATCH_STEP_UA / 2 + 1e-6)
+
+
+def test_centred_latch_offset_without_end_points():
+    offset = figure("latch_centred", "latch_offset_ua")
+    assert offset == pytest.approx(-1e6 * LATCH_OFFSET, abs=LATCH_STEP_UA / 2 + 1e-6)
+
+
+def test_latch_decision_outside_the_centred_bracket_fails():
+    returncode, output, log = simulate("latch_off_centre", "tt_27C_1v80")
+    assert returncode != 0
+    assert "decided outside its bracket" in log
+    assert "latch_offset_ua" not in figures(log)
 
 
 # Whole path

@@ -8,8 +8,8 @@
 .subckt mirror_fixture vdd vss en ibias ctl
 gfuse dfuse vss ctl vss 1u
 gref dref vss ctl vss 1u
-vofuse ofuse vss {vlatch}
-voref oref vss {vlatch}
+vofuse ofuse vss dc {vlatch} ac 0
+voref oref vss dc {vlatch} ac 0
 xmirror vdd vss en ibias dfuse dref ofuse oref mirror
 .ends mirror_fixture
 

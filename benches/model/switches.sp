@@ -29,6 +29,12 @@ rf14 fuse14 vss 5k
 rf15 fuse15 vss 5k
 .ends switch_fixture
 
+* Hold a lone reference resistor at the read level
+.subckt reference_fixture vss
+vtop rtop vss 0.2
+xref rtop vss ref_res
+.ends reference_fixture
+
 * supplies
 vdd vdd 0 {vdd}
 ven en_in 0 {vdd}

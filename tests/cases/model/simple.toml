@@ -23,6 +23,7 @@ keepalive_sigma_ua = 0
 latch_offset_sigma_ua = 0
 reference_sigma_pct = 0
 switch_sigma_ohm = 0
+mirror_correlation = 0
 
 [noise]
 noise_ua = 1.0
@@ -30,4 +31,4 @@ noise_band_hz = 250e6
 
 [counts]
 block_samples = 30
-switch_samples = 16
+switch_samples = 10

@@ -95,6 +95,17 @@ command = "python3 model/bench.py --block latch --input-ua 24"
 cell = ["latch"]
 
 [[bench]]
+name = "latch_centred"
+command = "python3 model/bench.py --block latch --input-ua 24 --centre-ua -0.3"
+cell = ["latch"]
+
+# Centred 2 uA off, so the decision lies outside the bracket
+[[bench]]
+name = "latch_off_centre"
+command = "python3 model/bench.py --block latch --input-ua 24 --centre-ua 1.5"
+cell = ["latch"]
+
+[[bench]]
 name = "trip"
 command = "python3 model/bench.py --block trip"
 cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch"]
