@@ -52,30 +52,31 @@ The outputs stay in saturation over the latch's swing, so the mirror bench keeps
 ### Latch fed through the mirror
 The latch copies of the model bench were fed from ideal current sources with 100 fF on
 each input. Scratch copies of its mismatch deck at tt_27C_1v80 (30 copies, same
-bisection) gave these offsets:
+bisection, the last two rows with the 0.1 ns step below) gave these offsets:
 
 | Latch inputs | One sigma (uA) | Against ideal sources, same draws |
 |---|---|---|
 | Ideal sources, 100 fF | 0.134 | |
 | Ideal sources, 40 fF | 0.145 | correlation 0.988 |
-| A mismatch-free copy of the mirror cell | 0.174 | 1.2 times, correlation 0.994 |
+| A mismatch-free copy of the mirror cell | 0.174 | 1.2 times the 0.143 uA of ideal sources in a deck of the same instances, correlation 0.994 |
 | Ideal sources with 55 fF, 3.6 fF between the inputs and 1.76 MOhm | 0.159 | 1.17 times, correlation 0.995 |
 | Ideal sources, 100 fF, 3.6 fF between the inputs | 0.142 | 1.05 times |
 
-The mirror's output network gives most of the difference, and the coupling between the
-two outputs and their conductance matter more than the capacitance to vss. Feeding every
+The mirror's output network gives most of the difference. Each part of it adds a little:
+40 fF in place of 100 fF gave 1.08 times the spread, the coupling alone 1.05 times, and
+capacitance, coupling and conductance together 1.17 times. Feeding every
 latch copy through a copy of the mirror cell cost 9.4 s for each transient against 2.7 s,
 so the bench takes the network instead. The nominal mirror run measures the output
 admittance at the operating input with one output driven and the other held: the
 conductance at 1 MHz, and at 100 MHz the capacitance and the coupling. At tt_27C_1v80 these
-are 0.569 uS, 55.3 and 55.7 fF and 3.47 fF. The latch fixture's current sources carry the
+are 0.603 uS, 55.4 and 55.7 fF and 3.47 fF. The latch fixture's current sources carry the
 conductance about the mirror bench's 0.5 V level, so the currents at that level are
 unchanged.
 
 With the network, the latch term at tt_27C_1v80 went from 0.74 to 0.81 % of trip, and the
 nominal latch offset from -0.01 to -0.11 uA. The second moved the model trip onto the
-transistors: its error fell from 0.55 to 0.03 %. The 0.5 % left in "Model against the
-transistors" was this, because the two mirror outputs differ by 0.4 fF.
+transistors: its error fell from 0.55 to 0.03 %, so the 0.5 % left untraced in "Model
+against the transistors" came from the latch's input network.
 
 Part of the latch's spread in the path is still not in the model. The latch alone gave
 1.09 % of trip in the path at typical and 1.16 % at ff, 125 C, against 0.81 and 0.82 % in
@@ -110,9 +111,9 @@ model_trip_high highest at tt_125C_1v80_rhigh with 3.068 kOhm (limit 3.5).
 
 ### Noise band against the measured capacitance
 The noise integral ends at 250 MHz, from a latch that integrates its input for about 2 ns
-on 100 fF. The mirror's outputs measure 53 to 58 fF at the five corners, which nearly halves that
-time and would nearly double the band. The band was left as it is, since the noise estimate is an
-upper bound hundreds of sigma away from both fuse limits.
+on 100 fF. The mirror's outputs measure 53 to 58 fF at the five corners, which nearly
+halves that time and would nearly double the band. The band was left as it is, since the
+noise estimate is an upper bound hundreds of sigma away from both fuse limits.
 
 ### Model bench time
 The bench spent most of its time in the latch bisection and the parsing of 16 muxes.
@@ -139,8 +140,8 @@ the previous commit, on a less loaded machine, took 95 s.
   The nominal run still reads both ends first, so a latch that never decides stops the
   bench there.
 - The mux gets 10 copies, the least that a spread is taken from, because its switch term
-  is under 0.03 % of trip. The reference resistor is measured in 30 lone copies beside
-  them, which parse in well under a second.
+  is under 0.03 % of trip. The reference resistor is measured in 30 lone copies in the
+  same deck, which took 6.3 s in all.
 
 The whole-path trip is the trip bench's own deck and now takes a third of the bench.
 
