@@ -80,8 +80,11 @@ against the transistors" came from the latch's input network.
 
 Part of the latch's spread in the path is still not in the model. The latch alone gave
 1.09 % of trip in the path at typical and 1.16 % at ff, 125 C, against 0.81 and 0.82 % in
-the model. That is a third more than the mirror-fed copies explain, and it was not traced
-further.
+the model. Sixty latch copies of the final bench's deck (scratch run of its latch runner
+on the same netlists) gave 0.84 and 0.85 %, so the model's figure is not a low draw. The
+path holds a third more than the mirror-fed copies explain, and it was not traced
+further. The 10 fF of track on each latch input in the culfuse cell is not in the fixture,
+but 40 fF in place of 100 fF moved the spread by only 8 %.
 
 ### Model sigma against the whole path
 The five corners were run with the final bench (`signoff sim signoff/culfuse.toml model
