@@ -47,6 +47,7 @@ xload q qb vio 0 output_load
 * fuse pattern
 * An open fuse comes first, where a bias or park that is not ready shows.
 * 200 Ohm comes before 50 kOhm and before a blown 10 MOhm fuse, 1 kOhm before 5 kOhm.
+* A short drives vg to the top of its swing, and an open fuse and a 50 kOhm fuse each follow one.
 rf0 fuse0 0 1g
 rf1 fuse1 0 200
 rf2 fuse2 0 50k
@@ -56,9 +57,9 @@ rf5 fuse5 0 200
 rf6 fuse6 0 10meg
 rf7 fuse7 0 5k
 rf8 fuse8 0 1k
-rf9 fuse9 0 1k
-rf10 fuse10 0 5k
-rf11 fuse11 0 200
+rf9 fuse9 0 1m
+rf10 fuse10 0 1g
+rf11 fuse11 0 1m
 rf12 fuse12 0 50k
 rf13 fuse13 0 50k
 rf14 fuse14 0 200
@@ -78,7 +79,7 @@ let half = 0.5*v(vdd)[0]
 
 * compare the final shadow word with the fuses
 compose expected values 1 0 1 0 1 0 1 1 0 0 1 0 1 1 0 0
-compose ohms values 1e9 200 50e3 1e3 5e3 200 10e6 5e3 1e3 1e3 5e3 200 50e3 50e3 200 1e3
+compose ohms values 1e9 200 50e3 1e3 5e3 200 10e6 5e3 1e3 1e-3 1e9 1e-3 50e3 50e3 200 1e3
 meas tran done_end find v(done) at=2.79u
 let bit_errors = 0
 let fuse_v_max = 0

@@ -187,6 +187,7 @@ proc draw_ota {} {
     set items(D) {}
     lappend items(D) [list xn1 nfet load {da vss o1 vss da} da]
     lappend items(D) [list xn3 nfet switch_n {o1 vss} enb]
+    lappend items(D) [list xk13 nfet switch_n {o1 comp} park]
     lappend items(D) [list xs1 nfet stage [apply $alternate vss vg [lindex $size(stage) 2]] o1]
     lappend items(D) [list xk12 nfet park_off {vg vss} enb]
     lappend items(D) [list xk5 nfet replica_switch {parkr vss} park]

@@ -122,13 +122,13 @@ def readout_figure(corner, name):
 
 
 def test_bit_errors_for_intact_fuses_read_as_blown():
-    # At a 500 Ohm trip the four 1 kOhm fuses read 1.
-    assert readout_figure("tt_trip500_peak3", "bit_errors") == 4
+    # At a 500 Ohm trip the three 1 kOhm fuses read 1.
+    assert readout_figure("tt_trip500_peak3", "bit_errors") == 3
 
 
 def test_bit_errors_for_blown_fuses_read_as_intact():
-    # At a 7 kOhm trip the three 5 kOhm fuses read 0.
-    assert readout_figure("tt_trip7000_peak12", "bit_errors") == 3
+    # At a 7 kOhm trip the two 5 kOhm fuses read 0.
+    assert readout_figure("tt_trip7000_peak12", "bit_errors") == 2
 
 
 @pytest.mark.parametrize("corner", READOUT_CORNERS)
