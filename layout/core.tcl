@@ -75,7 +75,7 @@ proc draw_ota {} {
     set size(park_p) {2 0.25 1}
     # logic NMOS
     set size(logic_n) {0.5 0.15 1}
-    # hold, catch and power-down switches
+    # hold, catch, Miller and power-down switches
     set size(switch_n) {1 0.15 1}
     # ibias diode and nbias mirror, each
     set size(bias_p) {2 1 4}
