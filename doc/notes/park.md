@@ -67,7 +67,10 @@ at bit 10 between them and the 50 kOhm fuse at bit 12 after them. The open fuse 
 comes first, 200 Ohm still comes before 50 kOhm and before the 10 MOhm fuse, and 1 kOhm
 before 5 kOhm. The expected bits are unchanged. Both shorts are read by the second read,
 after the reset in the middle of bit 7. The stand-in readout tests now count three 1 kOhm
-fuses and two 5 kOhm fuses.
+fuses and two 5 kOhm fuses. Under the planted bleed fault the new pattern misreads 3 bits
+at tt_27C_1v80 and at ff_125C_1v98, so the row readout still catches it (`signoff sim
+signoff/culfuse.toml readout` on a scratch copy of the work tree with the patch applied
+and `make layout`, not kept).
 
 ### Scratch decks lost the sequencer
 The first scratch copies of the readout deck read no fuse at all, because ngspice lowers
