@@ -136,9 +136,9 @@ XS6 loads hold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.5
 XC1 comp o1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XR2 vg comp vss sky130_fd_pr__res_high_po w=0.69 l=16
 * Empty the Miller capacitor while parked
-* A low fuse leaves up to 0.65 V on it. Discharged only through the 8 kOhm and the catch
-* follower, about 0.1 V of it was still there at the next sense and added to the overshoot
-* of an open fuse read next.
+* A short leaves 0.6 to 0.9 V on it. Discharged only through the 8 kOhm and the catch
+* follower, 0.16 V of it was still there at the next sense at ss, 125 C and added to the
+* overshoot of an open fuse read next.
 XK13 comp park o1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Park vg

@@ -7,7 +7,7 @@ A shorted fuse asks the clamp loop for about 2 mA, which the mirror diode cannot
 bl stays below 0.2 V (0.174 V at ss, 1.62 V, 125 C) and vg is still rising when sense
 falls, at 1.31 V there against 0.756 V for an open fuse. The park then brings vg down to
 0.6 V within 4 ns, but the Miller capacitor between comp and o1 holds 0.62 V at that
-moment, against about 10 mV in a settled park. Its charge can only leave through the
+moment (0.89 V at ff, 1.98 V, -40 C), against about 10 mV in a settled park. Its charge can only leave through the
 8 kOhm zero resistor into vg and through the catch follower into o1, and as each of them
 nears its level its current falls away. When sense rose again 20 ns later the capacitor
 still held 0.157 V, vg was 46 mV above its level and o1 33 mV below. The loop starts from
