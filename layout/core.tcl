@@ -75,7 +75,7 @@ proc draw_ota {} {
     set size(park_p) {2 0.25 1}
     # logic NMOS
     set size(logic_n) {0.5 0.15 1}
-    # hold, catch and power-down switches
+    # hold, catch, Miller and power-down switches
     set size(switch_n) {1 0.15 1}
     # ibias diode and nbias mirror, each
     set size(bias_p) {2 1 4}
@@ -187,6 +187,7 @@ proc draw_ota {} {
     set items(D) {}
     lappend items(D) [list xn1 nfet load {da vss o1 vss da} da]
     lappend items(D) [list xn3 nfet switch_n {o1 vss} enb]
+    lappend items(D) [list xk13 nfet switch_n {o1 comp} park]
     lappend items(D) [list xs1 nfet stage [apply $alternate vss vg [lindex $size(stage) 2]] o1]
     lappend items(D) [list xk12 nfet park_off {vg vss} enb]
     lappend items(D) [list xk5 nfet replica_switch {parkr vss} park]
