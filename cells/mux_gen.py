@@ -10,8 +10,8 @@ def mos(name, d, g, s, b, kind, w, l):
     return f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 w={w:g} l={l:g} ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"
 
 WN, WP, LN, LP = 0.65, 1, 0.15, 0.25
-def inv(name, a, y, wn=WN, wp=WP):
-    return [mos(f"XMP{name}", y, a, "vdd", "vdd", "pfet", wp, LP),
+def inv(name, a, y, wn=WN, wp=WP, lp=LP):
+    return [mos(f"XMP{name}", y, a, "vdd", "vdd", "pfet", wp, lp),
             mos(f"XMN{name}", y, a, "vss", "vss", "nfet", wn, LN)]
 def nand2(name, a, b, y, wn=1, wp=WP):
     return [mos(f"XMP{name}a", y, a, "vdd", "vdd", "pfet", wp, LP),
@@ -56,15 +56,18 @@ for n in range(16):
     L.extend(nor2(f"row{n}", f"lowsel{n & 3}", f"highsel{n >> 2}", f"row{n}"))
 o("")
 o("* Gate rows with en and drive switches")
-o("* 2/0.25 over 1/0.15 drivers for the 9/0.15 switch gates")
+o("* 0.42/1 over 1/0.15 drivers for the 9/0.15 switch gates")
+o("* The weak pull-up lets a switch gate rise in about 1.4 ns at ff, -40 C. A 0.1 ns edge coupled")
+o("* 0.27 V onto a 50 kOhm fuse's pin before the channel formed. At ss, -40 C the gate is up within")
+o("* 4 ns of the address, a cycle before sense.")
 for n in range(16):
     L.extend(nand2(f"gate{n}", f"row{n}", "en", f"gatebar{n}"))
-    L.extend(inv(f"drive{n}", f"gatebar{n}", f"gate{n}", wn=1, wp=2))
+    L.extend(inv(f"drive{n}", f"gatebar{n}", f"gate{n}", wn=1, wp=0.42, lp=1))
 o("")
 o("* Drive replica switch")
 o("* The replica gate has the same NAND and driver as a row, with its row input tied high, so it follows en alone.")
 L.extend(nand2("gaterep", "vdd", "en", "gatebarrep"))
-L.extend(inv("driverep", "gatebarrep", "gaterep", wn=1, wp=2))
+L.extend(inv("driverep", "gatebarrep", "gaterep", wn=1, wp=0.42, lp=1))
 o("")
 o("* Pass switches")
 o(f"* {WSW}/{LSW} gives 103 Ohm at ss, 1.62 V, -40 C and 112 Ohm at ff, 125 C with bl at 0.2 V")
