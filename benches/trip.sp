@@ -50,6 +50,7 @@ let tcapture = 60e-9 + tsettle
 let tstop = tcapture + 2e-9
 let pass = 0
 let bad = 0
+let undecided = 0
 
 while pass lt passes
 
@@ -84,6 +85,8 @@ while pass lt passes
   end
 
   * bisect between 1 and 5 kOhm
+  * Each step reads q alone at the capture, as the sequencer stores it. Near a tie the
+  * latch can still be deciding there, and a q that has not risen reads 0.
   let lo = 1000
   let hi = 5000
   let step = 0
@@ -95,14 +98,16 @@ while pass lt passes
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]
     setplot const
-    if tran.qnow gt tran.half and tran.qbnow lt tran.half
+    if tran.qnow gt tran.half and tran.qbnow gt tran.half
+      let bad = 1
+    end
+    if tran.qnow lt tran.half and tran.qbnow lt tran.half
+      let undecided = undecided + 1
+    end
+    if tran.qnow gt tran.half
       let hi = mid
     else
-      if tran.qbnow gt tran.half and tran.qnow lt tran.half
-        let lo = mid
-      else
-        let bad = 1
-      end
+      let lo = mid
     end
     destroy all
     let step = step + 1
@@ -118,13 +123,14 @@ end
 * print only a clean bisection
 if bad = 0
   echo "trip_kohm = $&trip"
+  echo "undecided_steps = $&undecided"
   if passes gt 1
     let repeat_error_pct = 100*abs(trip_repeat - trip)/trip
     echo "trip_repeat_kohm = $&trip_repeat"
     echo "repeat_error_pct = $&repeat_error_pct"
   end
 else
-  echo "trip bisection invalid: an output was undecided or both rose"
+  echo "trip bisection invalid: an end point read wrong, or both outputs rose"
 end
 .endc
 .end

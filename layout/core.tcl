@@ -930,10 +930,12 @@ proc draw_mirror {} {
     # Work out the array geometry
     # Every unit is drawn as two pieces placed mirror-wise about the centre, so the fuse and
     # reference diodes and the two outputs share one centroid. The order gives each diode
-    # piece and each output piece the same neighbours on the fuse and reference sides. The
-    # well tap in the centre keeps the middle pieces within the latch-up distance.
+    # piece and each output piece the same neighbours on the fuse and reference sides. Well
+    # taps in the centre and in the middle of each half keep every piece within the
+    # latch-up distance.
     # D is a dummy, F and R a fuse or reference diode, A and B the fuse or reference output.
-    set order {D F F R F A R F B R R D T D R R B F R A F R F F D}
+    set half {D F A R B B R A F D T D R B F A A F B R D}
+    set order [concat $half T [lreverse $half]]
     set finger_w [expr {$unit_w / 2.0 / $piece_nf}]
     set finger_pitch [expr {$unit_l + 0.29}]
     set piece_w [expr {$unit_l + 0.58 + ($piece_nf - 1) * $finger_pitch}]
