@@ -82,8 +82,12 @@ trip200: layout
 sigma-split: layout
 	$(SIGNOFF) sim signoff/core.toml cell_mirror cell_clamp_pair --samples 200 -j $(JOBS) \
 	  --out build/split/core
-	$(SIGNOFF) sim benches/split.toml split_latch split_bleed cell_ref_res --samples 200 \
+	$(SIGNOFF) sim benches/split.toml split_bleed cell_ref_res --samples 200 \
 	  -j $(JOBS) --out build/split/path
+	# The 1:1 mirror puts 226 fF on each latch input at typical, and 44 fF is kept for the
+	# latch and its wiring.
+	$(SIGNOFF) sim benches/split.toml split_latch --samples 200 -j $(JOBS) \
+	  --at itrip=95u --at cinput=270f --at window=12u --out build/split/latch
 
 clean:
 	rm -rf build spec

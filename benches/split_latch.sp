@@ -1,7 +1,11 @@
 * latch offset by bisection on the input current difference
 .include $ROOT/benches/rig.spice
 
-.param itrip=95u
+.param itrip=24u
+.param cinput=100f
+.param window=3u
+.csparam itrip={itrip}
+.csparam window={window}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -14,12 +18,10 @@ vstrobe strobe_in 0 pwl(0 0 20n 0 20.2n {vdd})
 xstrobe strobe_in strobe vio 0 drive
 
 * mirror outputs at the trip current, with their drain and wiring capacitance
-* The extracted 1:1 mirror puts 226 fF on each output at typical (56 fF at 1:4), and the
-* 44 fF that the 1:4 bench allowed for the latch and the wiring is kept.
 ifuse vdd ofuse {itrip}
 iref vdd oref {itrip}
-cofuse ofuse 0 270f
-coref oref 0 270f
+cofuse ofuse 0 {cinput}
+coref oref 0 {cinput}
 
 xdut vdd 0 en strobe ofuse oref q qb latch
 xload q qb vio 0 output_load
@@ -31,9 +33,8 @@ save v(q) v(qb) v(vdd)
 * Bisect the difference between the reference and fuse currents, keeping one
 * mismatch draw; q rises when the fuse current is the smaller. The window is
 * not centred on zero, so a nominal run never tests an exact tie.
-let itrip = 95e-6
-let lo = -12e-6
-let hi = 12.4e-6
+let lo = -window
+let hi = window*31/30
 let bad = 0
 let step = 0
 while step lt 12

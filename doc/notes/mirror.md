@@ -75,11 +75,15 @@ The weights of 1.30 for the mirror and the latch are those of the 1:4 split.
 
 The after runs were `signoff sim signoff/core.toml cell_mirror --samples 200 -j 3` and
 `signoff sim benches/split.toml split_latch --samples 200 -j 3`, the two benches of `make
-sigma-split` whose block or input changed. The clamp pair, bleeds and reference resistor
-are drawn and benched as before, so their 1:4 figures stand in the after columns. The
-whole path after is the 30-sample trip rows above, not a 200-sample run. At 1:1 the
-blocks in quadrature account for the whole path to within the sampling error of 30
-samples, where at 1:4 they left 1.6 to 2.0 % unexplained.
+sigma-split` whose block or input changed. The latch run was made with the current,
+capacitance and window written into the deck. They are now parameters whose defaults keep
+the 1:4 values that the measurement tests expect (24 uA, 100 fF), and `make sigma-split`
+passes `--at itrip=95u --at cinput=270f --at window=12u`, which gave the same offsets on
+the first three samples at typical. The clamp pair, bleeds and reference resistor are
+drawn and benched as before, so their 1:4 figures stand in the after columns. The whole
+path after is the 30-sample trip rows above, not a 200-sample run. At 1:1 the blocks in
+quadrature account for the whole path to within the sampling error of 30 samples, where
+at 1:4 they left 1.6 to 2.0 % unexplained.
 
 ## Locked rows on the 1:1 mirror
 
@@ -153,6 +157,12 @@ tt_27C_1v80) and the rows model_agreement, model_trip_low and model_trip_high ha
 value (`signoff sim signoff/culfuse.toml model --samples 0 -j 3`, work tree). The bench's
 own mirror deck holds ofuse and oref at 0.5 V and takes the latch input as the ratio
 times the diode current, so only the range check stands in the way.
+
+With the range widened to 0.1 to 1.5 in a scratch copy of the work tree (same command),
+all three rows were met at the five corners. The model lay 0.24 to 0.27 % below the
+transistors (0.43 to 0.66 % at 1:4), its 3-sigma bounds were 1.923 kOhm at the low
+crossing and 2.977 kOhm at the high one, and its sigma was 1.38, 1.60 and 1.21 % at tt,
+ss and ff, against 1.65, 1.89 and 1.45 % from the 30-sample trip rows.
 
 ## Review rows
 
