@@ -2,6 +2,10 @@
 .include $ROOT/benches/rig.spice
 
 .param itrip=24u
+.param cinput=100f
+.param window=3u
+.csparam itrip={itrip}
+.csparam window={window}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -16,8 +20,8 @@ xstrobe strobe_in strobe vio 0 drive
 * mirror outputs at the trip current, with their drain and wiring capacitance
 ifuse vdd ofuse {itrip}
 iref vdd oref {itrip}
-cofuse ofuse 0 100f
-coref oref 0 100f
+cofuse ofuse 0 {cinput}
+coref oref 0 {cinput}
 
 xdut vdd 0 en strobe ofuse oref q qb latch
 xload q qb vio 0 output_load
@@ -29,9 +33,8 @@ save v(q) v(qb) v(vdd)
 * Bisect the difference between the reference and fuse currents, keeping one
 * mismatch draw; q rises when the fuse current is the smaller. The window is
 * not centred on zero, so a nominal run never tests an exact tie.
-let itrip = 24e-6
-let lo = -3e-6
-let hi = 3.1e-6
+let lo = -window
+let hi = window*31/30
 let bad = 0
 let step = 0
 while step lt 12
