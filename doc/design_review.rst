@@ -6,7 +6,10 @@ afterwards from the plan and the specification alone. Each row gives the case th
 failed, how serious it was, what was changed, and the bench, row or test that now
 covers it. Rows 8 and 9 come from the second reading, and rows 10 to 15 from reviews of
 the first cut, whose benches were run with other inputs, at the crossings and with another
-mismatch draw.
+mismatch draw. Rows 16 to 18 come from a review of the plan past the specification
+(margin, every block drawn, margin-read modes and a 64-bit bank), and rows 19 to 25 were
+found while the margin was built. Rows 16 and 18 are fixed in the plan, and the parts
+that they cover are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +164,95 @@ mismatch draw.
        gone.
      - signoff's fault check, which must see the sequencer bench or the reset row
        fail under each patch.
+   * - 16
+     - A margin-1 reference of 3/2 of the normal one cannot keep its trip below 4.6 kOhm,
+       and a margin-0 reference of 5/8 sits at its floor. At the high resistor corner and
+       125 C, 3.6 kOhm x 1.14 x 1.06 gives 4.35 kOhm nominal, and the smaller reference
+       current makes the fixed-current terms of the sigma about 1.8 times their normal share.
+     - Serious
+     - Taps after 6, 8 and 11 segments of 300 Ohm (1.8, 2.4 and 3.3 kOhm), so margin 1
+       reaches about 3.99 kOhm nominal at its worst crossing and margin 0 about 1.51 kOhm at
+       its own. Not built yet.
+     - margin trip rows with 30 samples at the crossing where each mode is closest to its
+       guarantee, and nominal at every corner, once the modes are built.
+   * - 17
+     - A shorted fuse drives vg to the top of its swing, and the next fuse inherits the
+       charge left on the Miller capacitor. Open and shorted fuses read in turn put 0.297 V on
+       the open fuses at ss, 1.62 V, 125 C, 0.288 V at tt, 125 C with the high resistor corner
+       and 0.261 V at ff, 1.98 V, 125 C, and 0.283 V on a 50 kOhm fuse after a short at ss,
+       1.62 V, 125 C. No pattern read a short.
+     - Serious
+     - A 1/0.15 switch on park shorts the Miller capacitor while sense is low, so every read
+       starts from the state of the first read after en. vg's swing is not cut, so the 200 Ohm
+       read keeps its headroom.
+     - readout pattern with a short before an open fuse and before a 50 kOhm fuse, rows
+       fuse_voltage and fuse_voltage_margin (0.25 V) at every corner, ``make crossings``.
+   * - 18
+     - A whole 64-bit read on transistors does not fit in CI: 128 reads of 10 cycles are
+       12.8 us, which take 15 to 30 min on one thread.
+     - Moderate
+     - The whole 64-bit read is a make target outside CI with its result recorded, the Icarus
+       bench checks the whole 64-bit sequence, and CI reads at most 16 fuses across every group
+       boundary. Not built yet.
+     - the bank's configuration, once it is built.
+   * - 19
+     - The gate of a pass switch rose in 0.11 ns at ff, 1.98 V, -40 C and coupled onto its
+       fuse pin before the channel formed. The readout put 0.265 V on a 50 kOhm fuse there,
+       over the 0.25 V of the new margin row.
+     - Moderate
+     - The switch drivers of the mux pull up through 0.42/1 PMOS, so the gate rises in about
+       1.4 ns at ff, -40 C and the coupled charge drains through the fuse. The switch is fully
+       on within 4 ns at ss, -40 C, a cycle before sense.
+     - row fuse_voltage_margin, readout at ff_n40C_1v98 in ``make crossings``.
+   * - 20
+     - Trip sigma over 200 samples was 2.89 / 3.36 / 2.56 % at tt / ss / ff with the 1:4
+       mirror, above the 2 % goal, the mirror about 2.6 % of it at typical. The stretch window
+       was missed at ff, 125 C (1.985 kOhm).
+     - Serious
+     - The mirror copies each leg at 1:1 with four output units of 62.5/1, which takes the
+       variance of its ratio from 1/4 + 1 to 1/4 + 1/4 of a unit's. The latch now decides at
+       about 95 uA, and the read current at typical rose from 467 to 697 uA (limit 900 uA).
+     - trip rows with 30 samples at every corner, the stretch row, the tightened row
+       mirror_ratio_mismatch (4.5 %), ``make trip200`` and ``make sigma-split`` outside CI.
+   * - 21
+     - A latch still deciding at the capture left a trip sample without a figure
+       (tt_125C_1v80_rhigh, sample 15, 1:1 mirror): both outputs were below half the supply
+       with the two currents under 0.1 % apart.
+     - Moderate
+     - The trip bench decides each bisection step on q alone at the capture, as the
+       sequencer stores it, and prints the number of undecided steps. A sample whose end points
+       read wrong or whose two outputs both rose is still refused.
+     - trip rows, undecided_steps in each sample's log.
+   * - 22
+     - The model's sigma was about half the whole path's variance (1.77 to 2.44 % against
+       2.56 to 3.36 %). It added the mirror's ratio and keep-alive terms as independent,
+       although both come from the same threshold mismatch (correlation 0.92 at typical), and
+       took the latch offset with ideal sources on 100 fF.
+     - Moderate
+     - The parameter file carries the mirror terms' correlation, and the latch copies are fed
+       through the output conductance, capacitance and coupling measured on the nominal mirror.
+     - model tests of the correlation and of the stand-in mirror's admittance, rows
+       model_agreement, model_trip_low and model_trip_high at every corner.
+   * - 23
+     - The specification asks for two planted circuit faults, and since clamp_pair was drawn
+       the bleed fault is a layout slip, so only the replica switch fault was a circuit slip.
+     - Moderate
+     - A second circuit fault draws and netlists the OTA's Miller capacitor 4 um long in
+       place of 14 um, so LVS still matches and the phase margin falls below 50 degrees.
+     - signoff's fault check, row phase_margin.
+   * - 24
+     - The planted faults took about 10 of the 25 minutes of CI, because the bleed fault
+       reran the 16-bit readout at five corners and the replica fault the model bench at five
+       corners, one after another.
+     - Moderate
+     - Each fault names the shortest row that catches it (the bleed fault the readout at
+       typical alone), and the model bench runs in about 43 % of its former time.
+     - signoff's fault check in every whole run; the CI time in the README.
+   * - 25
+     - A start that rises within two clock cycles of reset release is ignored unless it is
+       still high at the third edge, because reset is released through two flops, and the
+       datasheet did not say so.
+     - Minor
+     - The sequencer's timing in the datasheet says when start is first sampled.
+     - two cases of the sequencer bench: a start pulse over the first two edges after
+       release is ignored, and one still high at the third edge begins a complete read.

@@ -7,7 +7,7 @@ ID there. A fuse at or below 1 kOhm reads 0 and a fuse at or above 5 kOhm reads 
 by an OTA and an NMOS clamp, and its current is compared with that of a 2.4 kOhm
 res_high_po reference leg behind a replica switch and a replica clamp on the same gate.
 At the trip point both legs carry the same current, so switch resistance and clamp drop
-cancel to first order. Both currents are mirrored at 1:4 into a current-input latch.
+cancel to first order. Both currents are mirrored at 1:1 into a current-input latch.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
 and powers the path down. The core of the read path (ota, clamp_pair, mirror and ref_res)
 is drawn in Magic from the kit's device generators, and every bench simulates its
@@ -15,7 +15,7 @@ extracted netlists. The mux and the latch stay schematic, with estimated wire lo
 between the blocks.
 
 ```
- vdd ──┬──────────────── mirror (4:1 fuse side, 4:1 reference side) ──────────────┐
+ vdd ──┬──────────────── mirror (1:1 fuse side, 1:1 reference side) ──────────────┐
        │ dfuse                 dref │            ofuse │                 │ oref     │
    clamp_pair (fuse clamp)  (replica clamp)          latch (strobe) ── q, qb ── sequencer ── shadow[15:0]
        │ bl         vg ─┬─ shared gate │                                  │ en sense addr strobe

@@ -5,7 +5,7 @@ on SKY130 at 1.62 to 1.98 V and -40 to 125 C. A fuse of 1 kOhm or less reads 0 a
 fuse of 5 kOhm or more reads 1. The selected fuse is held at a 0.2 V read reference by a
 two-stage OTA and an NMOS clamp, and its current is compared with the current of a
 res_high_po reference leg of about 2.4 kOhm behind a replica switch and a replica clamp on
-the same gate. Both currents are mirrored at 1:4 into a current-input latch. The nominal
+the same gate. Both currents are mirrored at 1:1 into a current-input latch. The nominal
 trip resistance therefore follows the reference resistor, and switch resistance and clamp
 drop cancel to first order. The path has no trim, so every offset below is untrimmed.
 

@@ -178,6 +178,134 @@ and at ff, 125 C, and missed at ss, -40 C by 0.36 %. The whole `signoff run` giv
 3.8 % over its 30 samples at the five corners, and the trip row at the low resistor
 crossing is the closest to its limit, 1.806 kOhm against 1.7.
 
+### Miller capacitor left charged by a low fuse
+A shorted fuse asks the clamp loop for about 2 mA, which the mirror diode cannot carry.
+bl stays below 0.2 V (0.174 V at ss, 1.62 V, 125 C) and vg is still rising when sense
+falls, at 1.31 V there against 0.756 V for an open fuse. The park then brings vg down to
+0.6 V within 4 ns, but the Miller capacitor between comp and o1 holds 0.62 V at that
+moment (0.89 V at ff, 1.98 V, -40 C), against about 10 mV in a settled park. Its charge can only leave through the
+8 kOhm zero resistor into vg and through the catch follower into o1, and as each of them
+nears its level its current falls away. When sense rose again 20 ns later the capacitor
+still held 0.157 V, vg was 46 mV above its level and o1 33 mV below. The loop starts from
+that state, vg slews up at 80 mV/ns in place of 50, and the open fuse read next saw
+0.296 V. An open fuse read first after en saw 0.222 V at the same corner. A 200 Ohm fuse
+leaves the same charge, only smaller, which is why an open fuse after 200 Ohm already
+reached 0.274 V.
+
+| State at the rising sense, ss, 1.62 V, 125 C | vg | o1 | comp | comp - o1 | Open fuse read next |
+|---|---|---|---|---|---|
+| First read after en | 0.483 V | 0.463 V | 0.472 V | 0.009 V | 0.222 V |
+| After a short | 0.529 V | 0.430 V | 0.587 V | 0.157 V | 0.296 V |
+| After a short, comp switched to vg | 0.516 V | 0.437 V | 0.518 V | 0.081 V | 0.260 V |
+| After a short, comp switched to o1 | 0.478 V | 0.456 V | 0.457 V | 0.001 V | 0.222 V |
+
+These come from scratch copies of the readout deck (extracted ota of the work tree, a
+read of open and shorted fuses in turn, waveforms of vg, o1, comp, dfuse, bl, catch and
+the park nodes written out, not kept). Both switches were tried as a 2/0.15 device added
+to the extracted netlist by hand. At ff, 1.98 V, 125 C the same deck gave 0.261 V before
+the change and 0.223 V with comp switched to o1.
+
+A switch from comp to vg (2/0.15, gate on park) was tried first. It removes the 8 kOhm
+from the discharge path, but o1 is still pulled down to 0.23 V through the capacitor
+when vg falls, the catch follower has to lift it back, and the catch node itself is
+pulled down to 0.97 V by the follower's gate charge. The open fuse after a
+short still saw 0.260 V at ss, 1.62 V, 125 C and 0.243 V at ff, 1.98 V, 125 C.
+
+The fix shorts the Miller capacitor while vg is parked: an NMOS of 1/0.15 (XK13) from
+comp to o1 with its gate on park. The capacitor's charge is then shared between comp and
+o1 at once, o1 is never pulled under its catch level, and the first stage brings both
+down to where the catch follower holds o1. At the rising sense after a short the
+capacitor holds 1 mV at ss, 1.62 V, 125 C and at ff, 1.98 V, -40 C, as after en. The swing
+of vg is not cut, so the 200 Ohm read keeps its full headroom at ss, -40 C. In a read the
+switch is off, and the phase margin is 76.2 deg or more at every corner and fuse (table
+below).
+
+### Address edge spike on a high fuse at fast and cold
+At ff, 1.98 V, -40 C the readout puts 0.265 V on the 50 kOhm fuse at address 12 and
+0.256 V on the one at address 13 (`make crossings JOBS=2`, work tree), over the 0.25 V of
+the row fuse_voltage_margin. The loop plays no part. The peak lasts about 30 ps and comes
+10 ns before sense rises, when the address changes and the new pass switch's gate rises
+in about 0.1 ns with bl held at vss. The gate couples onto the fuse pin through the
+switch's gate capacitance before the channel forms, and a 50 kOhm or open fuse cannot
+hold the pin (scratch copy of the readout deck with fuse 3 shorted and 50 kOhm at
+fuses 4 and 5, v(fuse4) and the gates of switches 3 and 4 written out, not kept). The
+open fuse 0 reaches 0.230 V at 56 ns, before the first sense. The earlier crossings table
+had 0.260 V at this crossing, with a 50 kOhm fuse at address 12 as well, which is likely
+the same spike but was not traced. The fix is in the mux.
+
+The spike of row 19 is in the mux. The switch drivers were 2/0.25 over 1/0.15, and a pass
+switch's gate rose in 0.11 ns at ff, 1.98 V, -40 C. Before the channel forms, that edge
+couples onto the fuse pin through the switch's gate capacitance, and a 50 kOhm fuse
+cannot hold the pin. A scratch deck of the mux alone (address step from 0 to 1, bl held
+at vss through 1 Ohm, 50 kOhm on fuse 1, not kept) gave a 0.274 V peak on the pin at
+ff, -40 C, 0.205 V at ss, 1.62 V, -40 C and 0.184 V at ss, 1.62 V, 125 C.
+
+Two fixes were tried in scratch copies of the work tree, each with the readout at
+ff_n40C_1v98 (`signoff sim benches/crossings.toml readout --corner ff_n40C_1v98`):
+
+| Mux | Gate rise, 10 to 90 %, ff / ss, -40 C | Pin peak, mux alone, ff, -40 C | Readout fuse_v_max |
+|---|---|---|---|
+| As drawn before | 0.11 / 0.21 ns | 0.274 V | 0.265 V |
+| 32 fF MIM capacitor on each fuse pin and on rtop | not measured | not measured | 0.201 V |
+| Driver pull-up 0.42/1 | 1.4 / 3.0 ns | 0.155 V | 0.209 V |
+
+The slower pull-up was kept, because it needs no capacitor on each pin and no load on
+bl. With it the switch is fully on about 4 ns after the address at ss, -40 C, one cycle
+before sense rises. The replica switch's driver is the same, so both gates still follow
+the same edge.
+
+### Mirror outputs at 1:1
+The mirror now copies each leg at 1:1. Each side has four diode units and four output
+units of 62.5/1, so the variance of the ratio goes from 1/4 + 1 to 1/4 + 1/4 of a unit's
+and its sigma falls to 0.63 of the 1:4 figure. The units themselves are unchanged, so the
+diode drop at 0.67 mA (200 Ohm) and the clamp's headroom at ss, 1.62 V are as before. The
+latch now takes about 95 uA at the trip in place of 24 uA, and each latch input carries
+226 fF of the extracted mirror at typical in place of 56 fF (217 to 233 fF over the three
+main corners, scratch AC deck on the extracted mirror with ofuse held at 0.5 V). The rate
+at which the inputs charge is therefore about the same as at 1:4. Every sample of the
+40-sample screens gave a trip, and one of the 153 samples of the trip rows did not (see
+"Trip bench decides on q alone"). The read current with a 1 kOhm fuse rose from 467 to
+697 uA at typical (limit 900 uA).
+
+The whole path's trip sigma fell by more than the mirror's own share predicts. Over the
+same 40 samples (default seed) it went from 3.19 to 1.68 % at typical and from 3.71 to
+1.92 % at ss, -40 C, where the mirror's share alone, scaled by 0.63, predicts about 2.1
+and 2.3 %. The part of the variance that no block run had explained at 1:4 (1.6 to 2.0 %
+in quadrature in the split by block) went with it. The latch compares the rates at which
+its inputs charge after the strobe, and that comparison now runs at four times the
+current. The cause was not traced further.
+
+| Run (40 samples, `--at passes=1`, default seed) | tt_27C_1v80 | ss_n40C_1v62 |
+|---|---|---|
+| 1:4, units 62.5/1, as signed off | 3.19 % | 3.71 % |
+| 1:1, units 62.5/1 | 1.68 % | 1.92 % |
+| 1:1, keep-alive sinks at 1.25 uA | 1.77 % | 2.04 % |
+
+The runs were `signoff sim signoff/culfuse.toml trip --corner C --samples 40 --at
+passes=1 -j 3 --out build/NAME`, each on a scratch copy of the work tree with its own
+layout built. The 1:4 row is the design as signed off. Its 40-sample figures sit above
+its 200-sample ones (2.89 and 3.36 %), within the sampling error of 40 samples (about 11
+% of the sigma), so the 40-sample figures compare designs with each other and not with
+the 200-sample goal.
+
+### Keep-alive sinks at half current, dropped
+The keep-alive sinks carry 2.5 uA each, and the trip model puts their mismatch at 0.54 %
+of the trip at typical. Halving their current (keepbias 1/1 in place of 2/1) should halve
+that term and take about 0.1 % off the whole path. Over 40 samples it gave 1.77 % at
+typical and 2.04 % at ss, -40 C, against 1.68 and 1.92 % without it (table above). The
+two runs do not draw the same mismatch (their trips correlate at 0.8 sample by sample),
+so a gain of 0.1 % cannot be seen at 40 samples. Every locked row held with it (nominal
+run at the five corners, scratch copy). It was dropped, since it showed no gain.
+
+### Mirror levers not taken
+Wider (125/1) and longer (62.5/1.5) units were dropped before, for the latch near a tie
+and for the 200 Ohm read at ss, -40 C (design notes "Wider mirror units slowed the latch
+near the trip" and "Longer mirror units starved the 200 Ohm read"). A 1:2 ratio (four
+diode and two output units) would give 0.77 of the 1:4 sigma and was not run, since 1:1
+met the goal at both screened corners with every locked row held. res_high_po
+degeneration was not tried, because it costs headroom at 200 Ohm, where the 62.5/1.5
+units had already run out.
+
 ### Crossings of the ranges
 `make crossings` (work tree, extracted core) ran open_first, bitread, loop,
 loop_schematic, readout and a nominal trip once at each crossing of the specification's
@@ -200,6 +328,27 @@ whole `signoff run` now gives 1.806 kOhm there, the closest of all trip figures 
 
 ## Benches
 
+### Shorts in the readout pattern
+Bits 9 and 11 of the readout pattern are now shorts of 1 mOhm, with an open fuse (1 GOhm)
+at bit 10 between them and the 50 kOhm fuse at bit 12 after them. The open fuse still
+comes first, 200 Ohm still comes before 50 kOhm and before the 10 MOhm fuse, and 1 kOhm
+before 5 kOhm. The expected bits are unchanged. Both shorts are read by the second read,
+after the reset in the middle of bit 7. The stand-in readout tests now count three 1 kOhm
+fuses and two 5 kOhm fuses. Under the planted bleed fault the new pattern misreads 3 bits
+at tt_27C_1v80 and at ff_125C_1v98, so the row readout still catches it (`signoff sim
+signoff/culfuse.toml readout` on a scratch copy of the work tree with the patch applied
+and `make layout`, not kept).
+
+### Trip bench decides on q alone
+In the first 30-sample run of the 1:1 design, sample 15 at tt_125C_1v80_rhigh gave no
+trip, because in one bisection step both outputs were still below half the supply at the
+capture (q at 46 uV and qb at 18 uV). The two currents there differ by under 0.1 %, and
+the latch had not yet resolved. The sequencer stores q alone at that edge, so an
+undecided latch reads 0 in the product. The bench now decides each bisection step the
+same way, prints the number of undecided steps (undecided_steps), and still refuses a
+sample whose end points read wrong or whose two outputs both rose. With it the sample
+gives 2.8955 kOhm with one undecided step, and no sample of the rerun had more.
+
 ### Mismatch copies in one deck
 The model bench takes each block's sigma from one deck that holds many copies of the
 block, since every device instance draws its own mismatch. Separate decks would each
@@ -211,16 +360,34 @@ copies of the bench's mismatch deck of mux and ref_res at tt_27C_1v80, one threa
 the mux and reference resistor get 16 copies and the other blocks 30.
 
 ### Model bench time
-The model bench first read each latch copy 38 ns after the strobe, like the latch split
-bench, and its bisection of 30 copies took 103 s of the 160 s that the bench took at
-tt_27C_1v80. Under the planted replica switch fault, signoff runs the bench at the five
-corners one after another, which made that fault the longest part of the sign-off.
-The copies are now read 10 ns after the strobe, where the sequencer captures q, and the
-bench gave the same offsets to the last printed digit in 88 s at tt_27C_1v80 (`signoff
-sim signoff/culfuse.toml model`, scratch copy of the work tree). At tt, 125 C with the
-high resistor corner the nominal offset moved from -0.010 to +0.015 uA (0.1 % of the
-latch input), because near a tie the latch is still deciding 10 ns after the strobe, and
-the model's error there went from 0.51 to 0.66 % in the whole `signoff run`.
+The bench spent most of its time in the latch bisection and the parsing of 16 muxes.
+Three changes took it from 139 s to 60 s at tt_27C_1v80, measured one after the other on
+the shared machine (`time signoff sim signoff/culfuse.toml model --corner tt_27C_1v80
+--samples 0`, a scratch copy of the previous commit and the work tree). An earlier run of
+the previous commit, on a less loaded machine, took 95 s.
+
+| Run | Before (s) | After (s) |
+|---|---|---|
+| Mux and reference resistor copies | 21.2 | 6.3 |
+| Clamp pair copies | 8.3 | 5.5 |
+| Mirror copies | 3.6 | 2.5 |
+| Latch bisection, 30 copies | 69.0 | 16.9 |
+| Whole-path trip | 23.7 | 18.5 |
+| Nominal blocks and noise | 7.0 | 5.5 |
+
+- The latch copies are strobed at 1 ns and simulated to 12 ns with a 0.1 ns step. The
+  shorter window gave the same offsets as the 17 ns one, and the longer step moved single
+  copies by at most one bisection step (0.028 uA) with the same sigma to 1 %.
+- The mismatch bisection is centred on the nominal offset and reads no end points. A copy
+  whose six steps all read the same way fails the run, since it may have its decision
+  outside the window. The offsets came out within 0.001 uA of the run with both ends read.
+  The nominal run still reads both ends first, so a latch that never decides stops the
+  bench there.
+- The mux gets 10 copies, the least that a spread is taken from, because its switch term
+  is under 0.03 % of trip. The reference resistor is measured in 30 lone copies in the
+  same deck, which took 6.3 s in all.
+
+The whole-path trip is the trip bench's own deck and now takes a third of the bench.
 
 ### Vector elements in alter
 ngspice does not substitute `$&now[3]` in an `alter` line, and a vector of one element
@@ -290,15 +457,134 @@ sense, so its currents are not exactly those of the DC runs, and the latch compa
 them as they charge the extracted mirror outputs. The remaining 0.5 % was not traced
 further.
 
-### Model sigma below the whole path's
-The model's sigma is 1.77 to 2.44 % at the five corners, against 2.56 to 3.36 % from
-200 whole-path samples at the three main corners (`make trip200`). The terms at
-tt_27C_1v80 are, in % of the trip: mirror ratio 1.75, latch offset 0.70, keep-alive
-sinks 0.54, bleeds 0.41, reference resistor 0.41, clamp pair 0.34 and switches 0.03.
-The keep-alive sinks were inside the mirror row of the earlier split. The model
-explains about half of the whole path's variance at typical; the rest is the
-unattributed part already seen in the split by block, and the model's trip window rows
-are therefore narrower than the binding transistor rows.
+### Where the whole path's variance goes
+The runs of this section and the next three were made with the 1:4 mirror.
+Each whole-path run below has 40 samples (seeds 1 to 40, one bisection pass) at one
+corner, with every block but the named one free of mismatch. The decks are scratch copies
+of the trip bench's deck and netlist from `signoff sim signoff/culfuse.toml trip --corner
+C --samples 2 --at passes=1 -j 2` (work tree, 1:4 mirror). In the copies, the devices of the other
+blocks use copies of the kit's pfet_01v8, nfet_01v8 and res_high_po with the mismatch term
+removed (not kept). With every block quiet the copy gave 2.41309 kOhm at tt_27C_1v80, the
+nominal trip to the last digit, so the copied models are otherwise the kit's.
+
+| Blocks with mismatch | tt_27C_1v80 | ff_125C_1v98 | Model term before (tt) |
+|---|---|---|---|
+| Mirror alone | 2.46 % | 2.10 % | 1.83 % (ratio 1.75, keep-alive 0.54 in quadrature) |
+| Latch alone | 1.09 % | 1.16 % | 0.70 % |
+| All but the mirror (design notes, "Trip spread above its budget") | 1.33 % | not run | 1.06 % |
+| All, 200 samples (`make trip200`) | 2.89 % | 2.56 % | 2.06 % in all |
+
+The mirror and the latch account for the shortfall. The other blocks (clamp pair, bleeds,
+reference resistor, switches) make about 0.63 % together in the model, which the earlier
+run without the mirror's mismatch agreed with.
+
+### Mirror ratio and keep-alive sinks correlated
+The mirror's sigma terms come from a two-point fit of each copy (output against input at
+0.95 and 1.05 times the operating input). The kit's mismatch is a threshold shift, and
+in moderate inversion a threshold shift moves both the slope and the intercept of that
+fit. Over the 30 copies of the model bench at tt_27C_1v80, k_r / k_f and the keep-alive
+difference had a correlation of 0.917 (0.935 at ss_n40C_1v62 and 0.912 at ff_125C_1v98),
+and the output ratio at the operating point spread 1.84 % against 1.43 % for the slope
+alone. Added in quadrature, the two terms gave 1.83 % of trip; with the correlation they
+give 2.25 %.
+
+The parameter file carries the correlation as mirror_correlation in [sigma]. The trip
+sigma adds the two signed terms with it, the drawn trip mixes the keep-alive draw with
+the ratio draw, and the bench prints the pair's joint term beside the single terms.
+
+### Mirror ratio at the latch's voltages
+The mirror's output ratio over the 30 copies of the model bench's mismatch deck was the
+same with the outputs held at 0.05, 0.5 and 1.0 V: 1.821, 1.823 and 1.825 % at
+tt_27C_1v80, and 1.478, 1.480 and 1.481 % at ff_125C_1v98 (scratch copies of the deck).
+The outputs stay in saturation over the latch's swing, so the mirror bench keeps its
+0.5 V level.
+
+### Latch fed through the mirror
+The latch copies of the model bench were fed from ideal current sources with 100 fF on
+each input. Scratch copies of its mismatch deck at tt_27C_1v80 (30 copies, same
+bisection, the last two rows with the 0.1 ns step below) gave these offsets:
+
+| Latch inputs | One sigma (uA) | Against ideal sources, same draws |
+|---|---|---|
+| Ideal sources, 100 fF | 0.134 | |
+| Ideal sources, 40 fF | 0.145 | correlation 0.988 |
+| A mismatch-free copy of the mirror cell | 0.174 | 1.2 times the 0.143 uA of ideal sources in a deck of the same instances, correlation 0.994 |
+| Ideal sources with 55 fF, 3.6 fF between the inputs and 1.76 MOhm | 0.159 | 1.17 times, correlation 0.995 |
+| Ideal sources, 100 fF, 3.6 fF between the inputs | 0.142 | 1.05 times |
+
+The mirror's output network gives most of the difference. Each part of it adds a little:
+40 fF in place of 100 fF gave 1.08 times the spread, the coupling alone 1.05 times, and
+capacitance, coupling and conductance together 1.17 times. Feeding every
+latch copy through a copy of the mirror cell cost 9.4 s for each transient against 2.7 s,
+so the bench takes the network instead. The nominal mirror run measures the output
+admittance at the operating input with one output driven and the other held: the
+conductance at 1 MHz, and at 100 MHz the capacitance and the coupling. At tt_27C_1v80 these
+are 0.603 uS, 55.4 and 55.7 fF and 3.47 fF. The latch fixture's current sources carry the
+conductance about the mirror bench's 0.5 V level, so the currents at that level are
+unchanged.
+
+With the network, the latch term at tt_27C_1v80 went from 0.74 to 0.81 % of trip, and the
+nominal latch offset from -0.01 to -0.11 uA. The second moved the model trip onto the
+transistors: its error fell from 0.55 to 0.03 %, so the 0.5 % left untraced in "Model
+against the transistors" came from the latch's input network.
+
+Part of the latch's spread in the path is still not in the model. The latch alone gave
+1.09 % of trip in the path at typical and 1.16 % at ff, 125 C, against 0.81 and 0.82 % in
+the model. Sixty latch copies of the final bench's deck (scratch run of its latch runner
+on the same netlists) gave 0.84 and 0.85 %, so the model's figure is not a low draw. The
+path holds a third more than the mirror-fed copies explain, and it was not traced
+further. The 10 fF of track on each latch input in the culfuse cell is not in the fixture,
+but 40 fF in place of 100 fF moved the spread by only 8 %.
+
+### Model sigma against the whole path
+The five corners were run with the final bench (`signoff sim signoff/culfuse.toml model
+--corner tt_27C_1v80,ss_n40C_1v62,ff_125C_1v98,tt_125C_1v80_rhigh,tt_n40C_1v80_rlow
+--samples 0 -j 2`, worktree model, extracted core with the mux and latch on the schematic).
+The whole-path sigma is that of 200 samples (`make trip200`, design notes, "Trip spread
+above its budget"), for which only the three main corners were run. The earlier model
+sigma is that of the whole `signoff run` in the design notes, "Model against the
+transistors".
+
+| Corner | Model sigma before (%) | Model sigma (%) | Whole path, 200 samples (%) | Ratio | Model error (%) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 2.06 | 2.49 | 2.89 | 0.86 | 0.03 |
+| ss_n40C_1v62 | 2.44 | 2.99 | 3.36 | 0.89 | 0.05 |
+| ff_125C_1v98 | 1.77 | 2.11 | 2.56 | 0.82 | 0.12 |
+| tt_125C_1v80_rhigh | 1.92 | 2.27 | not run | | 0.17 |
+| tt_n40C_1v80_rlow | 2.18 | 2.74 | not run | | 0.08 |
+
+The model is within 15 % of the whole path at tt_27C_1v80 and ss_n40C_1v62 and 18 % below
+it at ff_125C_1v98, where the aim is missed. At ff, 125 C the mirror pair gives 1.84 % and
+the latch 0.82 %, against 2.10 and 1.16 % from the whole-path runs with each block alone.
+Each model term comes from 30 copies, so each is itself uncertain by about 13 % (one
+sigma). The model error against the nominal transistor trip is at most 0.17 %, against
+the 10 % of the row model_agreement. The trip window rows and the misread rate use the new
+sigma: model_trip_low is lowest at tt_n40C_1v80_rlow with 1.854 kOhm (limit 1.7) and
+model_trip_high highest at tt_125C_1v80_rhigh with 3.068 kOhm (limit 3.5).
+
+### Quiet copies of a cell inside a mismatch run
+A subcircuit that wraps a cell and sets `.param MC_MM_SWITCH=0` inside itself makes every
+kit device below it free of mismatch, while the rest of the deck keeps its draws. A scratch
+mirror deck with three wrapped copies gave three identical outputs. The bench does not use
+this, but it is the cheaper way to take a block's mismatch out of a whole-path run than
+copying the kit's models.
+
+### Model bench failures met on the way
+- The model bench exited with `ModuleNotFoundError: No module named 'scipy'` on this
+  machine. It was installed with pip as the CI script does.
+- `signoff sim ... trip --samples 1` is refused ("--samples 0, or 2 or more"), so the
+  decks for the scratch whole-path runs came from a two-sample run.
+- The first comparison of the mirror-fed latch with ideal sources gave a correlation of
+  0.12 between the two decks' offsets, because the added bias and OTA devices changed the
+  order of the mismatch draws. It was repeated with two decks of the same instances, the
+  mirror outputs of one held at 0.5 V.
+- In ngspice, `ac lin 2 1e6 1e8` gave one data row, and indexing its result failed with
+  "indexing a scalar". The mirror bench runs one single-frequency ac at each frequency.
+- Times on this machine move with the other work on it (load average 4.5 to 5.5 during
+  these runs), so the before and after times were taken one after the other.
+- With the 1:1 mirror the bench stopped at every corner with "fuse_ratio = 1.00292285
+  outside 0.1 to 0.5", because the parameter check still bounded the mirror ratios for
+  1:4. The bounds of fuse_ratio and reference_ratio are now 0.1 to 2.0.
 
 ### Noise estimate dominated by the latch reset devices
 The .noise run of the read path is taken with strobe low, because the latch has no
@@ -325,6 +611,14 @@ A run of the fault check alone (`signoff run --only faults -j 2`) first signs of
 whole clean configuration as its baseline, and on two cores that baseline did not
 finish within the 60-minute time-out, so every fault ended in an error. The fault check
 is judged from whole runs on eight cores.
+
+### Noise band against the measured capacitance
+The noise integral ends at 250 MHz, from a latch that integrates its input for about 2 ns
+on 100 fF. With the 1:4 mirror the outputs measured 53 to 58 fF at the five corners,
+which would have nearly doubled the band. With the 1:1 mirror each latch input carries
+about 226 fF at four times the current, so the inputs charge at about the same rate and
+the band stays near 250 MHz. The noise estimate is an upper bound hundreds of sigma away
+from both fuse limits in either case.
 
 ### Noise band cut short by the sweep
 The first noise run swept 20 points a decade from 1 kHz to 250 MHz. An ngspice decade
@@ -362,6 +656,12 @@ letters made Icarus fail to open the compiled sequencer, and ngspice still exite
 with every sequencer output low. The readout bench counts all 16 bits as wrong unless
 done rises, so such a run can never pass, and the co-simulation build refuses a project path with
 capital letters.
+
+### Scratch decks lost the sequencer
+The first scratch copies of the readout deck read no fuse at all, because ngspice lowers
+the case of the path in `sim_args` and the sequencer's file was not found ("Unable to
+open input file"), so en never rose. The scratch decks use a link with a lowercase name
+and signoff's `.spiceinit`.
 
 ### Garbled derate read as its leading digits
 The flow script read the derate of each `set_timing_derate` line up to its first
@@ -401,3 +701,18 @@ separate fingers.
 The mirror's common-centroid row of 25 slots first failed the 15 um latch-up rule
 (LU.3) at its middle pieces. An n-well tap column with a dummy on each side now sits at
 the centre of the row, and a larger unit is drawn taller rather than in more fingers.
+
+### Mirror row at 1:1
+The mirror row holds 43 slots: each half is a dummy, eight pieces, a dummy, a well tap, a
+dummy, eight pieces and a dummy, and the right half is the left half reversed about a tap
+in the centre, so all four devices share one centroid. Every unit is still drawn as two
+half-width pieces. With twice as many pieces in a half row, the taps in the middle of
+each half keep every piece within the 15 um latch-up distance. The extracted ofuse and
+oref carry 63.3 and 63.9 fF to vdd and 15.0 and 14.9 fF to their own diode nets, so the
+vdd shields still match the two outputs. `signoff run signoff/core.toml` (work tree) ends
+SIGNOFF PASS with DRC, LVS and the planted layout fault, and its mirror rows give three
+sigma of -3.71 to +3.50 % over 30 samples at the three main corners (6.15 % at 1:4) and a
+mean of -0.11 to -0.08 %. The row mirror_ratio_mismatch now allows 4.5 % in place of 7.5
+%, so a return to 1:4 fails it. At the budget of 1.3 % of the trip (1.0 % of the ratio at
+the weight of 1.30, 3.0 % at three sigma) the mirror alone is still over at ss, -40 C,
+and the whole path meets its 2 % because the rest of the spread fell with it.
