@@ -27,6 +27,11 @@ XA vdd 0 en sense ibias vref fb vg nbias ota
 XC vdd 0 en sense nbias vg dfuse bl dref sref clamp_pair
 Lbreak bl fb 1k
 Cinject fb inj 1k
+
+* Solve with KLU
+* With 1 kH and 1 kF in the matrix, the default sparse solver lost the loop gain above
+* 500 kHz at ss, -40 C with a 50 kOhm fuse under signoff's HSPICE compatibility mode.
+.options klu
 Vinject inj 0 dc 0 ac 1
 
 * Fuse select at address 0

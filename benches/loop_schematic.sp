@@ -26,6 +26,11 @@ Rreference vrefsrc vref 1k
 XLOOP vdd 0 en sense ibias vref fb bl vg nbias dfuse dref sref clamp_loop
 Lbreak bl fb 1k
 Cinject fb inj 1k
+
+* Solve with KLU
+* With 1 kH and 1 kF in the matrix, the default sparse solver lost the loop gain above
+* 500 kHz at ss, -40 C with a 50 kOhm fuse under signoff's HSPICE compatibility mode.
+.options klu
 Vinject inj 0 dc 0 ac 1
 
 * Fuse select at address 0

@@ -349,6 +349,18 @@ same way, prints the number of undecided steps (undecided_steps), and still refu
 sample whose end points read wrong or whose two outputs both rose. With it the sample
 gives 2.8955 kOhm with one undecided step, and no sample of the rerun had more.
 
+### Loop gain lost by the sparse solver
+The first whole `signoff run` after the 1:1 mirror and the Miller switch failed
+phase_margin_schematic at ss, 1.62 V, -40 C with a 50 kOhm fuse: -0.0057 deg, with a
+crossing at 562 kHz. The loop gain above 500 kHz read exactly 0 dB at phases of -540 and
+-1260 deg, which is a failed solution, not a loop. The operating point was the same as in
+a plain ngspice run, and the same deck gave 91.15 deg without signoff's `.spiceinit`
+(ngbehavior=hsa) or with either the old mirror or the old OTA, so the 1 kH break and the
+1 kF injection capacitor had left the default sparse solver near a singular pivot. With
+`.options klu` the deck gives 91.13 deg, and the other 39 loop figures of the five
+corners moved by under 0.05 deg (`signoff sim signoff/culfuse.toml loop loop_schematic
+--samples 0`, work tree). Both loop decks now solve with KLU.
+
 ### Mismatch copies in one deck
 The model bench takes each block's sigma from one deck that holds many copies of the
 block, since every device instance draws its own mismatch. Separate decks would each
