@@ -74,7 +74,7 @@ crossings: cosim layout
 # 200 trip samples at each main corner
 trip200: layout
 	status=0; for corner in $(MAIN_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) trip --corner $$corner --samples 200 -j $(JOBS) \
+	  $(SIGNOFF) sim benches/trip200.toml trip_spread --corner $$corner --samples 200 -j $(JOBS) \
 	    --out build/trip200/$$corner || status=1; \
 	done; exit $$status
 

@@ -909,7 +909,7 @@ proc mirror_ring {name tap x1 y1 x2 y2} {
 
 proc draw_mirror {} {
     # Mirror unit, width and length in um
-    set unit_w 62.5
+    set unit_w 125
     set unit_l 1
     # Fingers in each half unit. Keep each half of the row within the 15 um latch-up
     # distance of a tap, so a larger unit is drawn taller rather than in more fingers.
