@@ -41,12 +41,17 @@ at 125 C and low at -40 C. The trip rows are the mean and 3 sigma of 30 fixed-se
 mismatch samples. The model rows come from the model bench, which takes the trip
 model's parameters from block runs at each corner and compares the model with a
 nominal bisection of the whole path. Its trip window rows use the model's own sigma,
-which is smaller than that of the transistor trip rows.
+which lies within 15 % of that of 200 whole-path samples at each main corner (design
+notes, "Model sigma against the whole path"). The project's row fuse_voltage_margin holds
+every fuse at 0.25 V, 50 mV inside the specification's limit, with a readout pattern that
+reads a shorted fuse just before an open fuse and just before a 50 kOhm fuse.
 
-All five planted faults of this configuration were caught: a layout slip that leaves the
-bleed switches' gate contacts out of clamp_pair (readout row), a mux slip that gives the
-replica switch the decoder's NMOS width (model_trip_high row, whose figure rose to 3.56
-to 5.29 kOhm over the five corners), and three sequencer bugs (sequencer rows).
+All six planted faults of this configuration were caught, each by the shortest row that
+catches it: a layout slip that leaves the bleed switches' gate contacts out of clamp_pair
+(readout at typical), two circuit slips, a mux that gives the replica switch the
+decoder's NMOS width (model_trip_high) and an OTA whose Miller capacitor is drawn and
+netlisted 4 um long in place of 14 um (phase_margin), and three sequencer bugs (sequencer
+rows).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -297,14 +297,90 @@ two runs do not draw the same mismatch (their trips correlate at 0.8 sample by s
 so a gain of 0.1 % cannot be seen at 40 samples. Every locked row held with it (nominal
 run at the five corners, scratch copy). It was dropped, since it showed no gain.
 
+### Wider mirror units at 1:1
+With 62.5/1 units at 1:1 the 200-sample runs gave 1.92 % at typical, 2.20 % at ss, -40 C
+and 1.69 % at ff, 125 C, so the 2 % goal was still missed at ss (table in "Trip spread
+at 1:1"). The mirror and its keep-alive intercept were still 1.74 % of the 2.02 % that the
+model put together at ss, -40 C. Wider units were dropped at 1:4 because the latch was
+still deciding at the capture near a tie. Since the trip bench decides on q alone, as the
+sequencer does, that case reads 0 and no longer costs a sample, and a latch that is slow
+only within a fraction of a percent of the trip is what any current comparator does.
+
+A paired screen of 40 samples at ss, -40 C on the schematic (`signoff sim
+signoff/culfuse.toml trip --corner ss_n40C_1v62 --samples 40 --at passes=1 --schematic
+-j 2`, two scratch copies of the work tree that differed only in the mirror units, same
+draws) gave 2.57 % with 62.5/1 and 2.11 % with 125/1, 18 % less. The diode's drop at
+0.67 mA falls with the wider units, so the 200 Ohm read keeps its headroom, and the cost
+is the capacitance on dfuse, dref, ofuse and oref. On the extracted 125/1 mirror every
+row held at the five corners (`signoff sim signoff/culfuse.toml loop loop_schematic bitread
+open_first idd readout --samples 0 -j 4`, scratch copy): phase margin 76.3 deg or more, read
+time 95.11 ns at worst against 93.02 ns (ss, -40 C, 5 kOhm), fuse voltage 0.224 V, no bit
+misread, read current 697.8 uA. `signoff run signoff/core.toml` ended SIGNOFF PASS with the
+mirror at 7082 um2 in place of 4451 um2. The units went to 125/1.
+
 ### Mirror levers not taken
-Wider (125/1) and longer (62.5/1.5) units were dropped before, for the latch near a tie
-and for the 200 Ohm read at ss, -40 C (design notes "Wider mirror units slowed the latch
-near the trip" and "Longer mirror units starved the 200 Ohm read"). A 1:2 ratio (four
-diode and two output units) would give 0.77 of the 1:4 sigma and was not run, since 1:1
-met the goal at both screened corners with every locked row held. res_high_po
-degeneration was not tried, because it costs headroom at 200 Ohm, where the 62.5/1.5
-units had already run out.
+Longer units (62.5/1.5) were dropped before for the 200 Ohm read at ss, -40 C (design
+notes "Longer mirror units starved the 200 Ohm read"). A 1:2 ratio (four diode and two
+output units) would give 0.77 of the 1:4 sigma against 0.63 for 1:1, and was not run.
+res_high_po degeneration was not tried, because it costs headroom at 200 Ohm, where the
+62.5/1.5 units had already run out.
+
+### Trip spread at 1:1
+Each row below is 200 samples at each main corner, one bisection pass, default seed,
+extracted core in the work tree. The 1:4 row is the design note above ("Trip spread above
+its budget"). The 62.5/1 runs were the three corners of the earlier `make trip200`, which
+then ran the culfuse configuration's trip bench: at typical it was stopped after its 200
+samples, while it repeated them with the second bisection pass of the row
+trip_repeatable, and its sigma is that of the 200 samples' trip_kohm; at ss, -40 C it was
+stopped after 192 samples when the units were widened. The 125/1 runs are `make trip200`
+as it now stands, whose three corners were run side by side (`signoff sim
+benches/trip200.toml trip_spread --corner C --samples 200 -j 2`).
+
+| Mirror | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|
+| 1:4, 62.5/1 | 2.89 % | 3.36 % | 2.56 % |
+| 1:1, 62.5/1 | 1.92 % | 2.20 % (192 samples) | 1.69 % |
+| 1:1, 125/1 | @TT@ | @SS@ | @FF@ |
+
+@T200TEXT@
+
+#### Split by block, 62.5/1 units at 1:1
+Before is the split recorded with the 1:4 mirror (`make sigma-split`, 200 samples of each
+block alone, extracted core, work tree before this change, design notes "Trip spread
+above its budget"). After is the 1:1 mirror in this work tree. The latch bench now feeds
+95 uA into 270 fF on each input in place of 24 uA into 100 fF, which are the currents and
+the extracted mirror capacitance of the 1:1 path, and its offset is taken against 95 uA.
+The weights of 1.30 for the mirror and the latch are those of the 1:4 split.
+
+| Block, one sigma | tt_27C_1v80, before | after | ss_n40C_1v62, before | after | ff_125C_1v98, before | after |
+|---|---|---|---|---|---|---|
+| Mirror ratio | 1.60 % | 1.03 % | 1.93 % | 1.24 % | 1.33 % | 0.85 % |
+| Latch offset | 0.59 % | 0.44 % | 0.53 % | 0.44 % | 0.60 % | 0.45 % |
+| Clamp pair offset | 0.42 % | not rerun | 0.42 % | not rerun | 0.42 % | not rerun |
+| Bleed difference | 0.37 % | not rerun | 0.43 % | not rerun | 0.32 % | not rerun |
+| Reference resistor | 0.49 % | not rerun | 0.49 % | not rerun | 0.48 % | not rerun |
+| Blocks in quadrature, with their weights | 2.34 % | 1.64 % | 2.72 % | 1.88 % | 2.03 % | 1.44 % |
+| Whole path | 2.89 % (200) | 1.65 % (30) | 3.36 % (200) | 1.89 % (30) | 2.56 % (200) | 1.45 % (30) |
+
+The after runs were `signoff sim signoff/core.toml cell_mirror --samples 200 -j 3` and
+`signoff sim benches/split.toml split_latch --samples 200 -j 3`, the two benches of `make
+sigma-split` whose block or input changed. The latch run was made with the current,
+capacitance and window written into the deck. They are now parameters whose defaults keep
+the 1:4 values that the measurement tests expect (24 uA, 100 fF), and `make sigma-split`
+passes `--at itrip=95u --at cinput=270f --at window=12u`, which gave the same offsets on
+the first three samples at typical. The clamp pair, bleeds and reference resistor are
+drawn and benched as before, so their 1:4 figures stand in the after columns. The whole
+path after is the 30-sample trip rows of a `signoff sim` run with the same design. Against
+the 200-sample figures of the table above (1.92, 2.20 and 1.69 %) the blocks in quadrature
+account for about three quarters of the variance at 1:1 (1.64 of 1.92 % at typical),
+where at 1:4 they accounted for about two thirds.
+
+@SPLIT125@
+
+`make trip200` now runs the trip deck under a bench name of its own in
+`benches/trip200.toml`, so the second pass of trip_repeatable is no longer repeated for
+each of the 200 samples at typical. Its samples are the same draws as those of the trip
+bench (the first three samples at typical gave the same trips to the last digit).
 
 ### Crossings of the ranges
 `make crossings` (work tree, extracted core) ran open_first, bitread, loop,
