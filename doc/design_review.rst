@@ -7,7 +7,7 @@ failed, how serious it was, what was changed, and the bench, row or test that no
 covers it. Rows 8 and 9 come from the second reading, and rows 10 to 15 from reviews of
 the first cut, whose benches were run with other inputs, at the crossings and with another
 mismatch draw. Rows 16 to 18 come from a review of the plan past the specification
-(margin, every block drawn, margin-read modes and a 64-bit bank), and rows 19 to 25 were
+(margin, every block drawn, margin-read modes and a 64-bit bank), and rows 19 to 26 were
 found while the margin was built. Rows 16 and 18 are fixed in the plan, and the parts
 that they cover are not built yet.
 
@@ -209,9 +209,11 @@ that they cover are not built yet.
        mirror, above the 2 % goal, the mirror about 2.6 % of it at typical. The stretch window
        was missed at ff, 125 C (1.985 kOhm).
      - Serious
-     - The mirror copies each leg at 1:1 with four output units of 62.5/1, which takes the
-       variance of its ratio from 1/4 + 1 to 1/4 + 1/4 of a unit's. The latch now decides at
-       about 95 uA, and the read current at typical rose from 467 to 697 uA (limit 900 uA).
+     - The mirror copies each leg at 1:1 with four output units, which takes the variance of
+       its ratio from 1/4 + 1 to 1/4 + 1/4 of a unit's, and its units went from 62.5/1 to
+       125/1, once the trip bench read an undecided latch as the sequencer does. The latch
+       now decides at about 95 uA, the read current at typical rose from 467 to 698 uA (limit
+       900 uA), and the first bit takes 95.1 ns in place of 94.2 ns at ss, -40 C.
      - trip rows with 30 samples at every corner, the stretch row, the tightened row
        mirror_ratio_mismatch (4.5 %), ``make trip200`` and ``make sigma-split`` outside CI.
    * - 21
@@ -256,3 +258,13 @@ that they cover are not built yet.
      - The sequencer's timing in the datasheet says when start is first sampled.
      - two cases of the sequencer bench: a start pulse over the first two edges after
        release is ignored, and one still high at the third edge begins a complete read.
+   * - 26
+     - With 125/1 mirror units the latch inputs carry twice the capacitance, and near the
+       trip the latch is still deciding at the capture. At ss, 1.62 V, 125 C every fuse from
+       2.875 to 2.965 kOhm reads 0 undecided, so the trip there is 2.966 kOhm against about
+       2.87 kOhm for the balance of the currents.
+     - Minor, open
+     - None yet. A 1 kOhm or 5 kOhm fuse decides within about 5 ns of the strobe at every corner,
+       and the trip rows keep their margin. A stronger cross-coupled pair or a later capture
+       would narrow the band.
+     - undecided_steps in the trip logs, trip rows and ``make crossings``.

@@ -31,7 +31,8 @@ misread rate.
 ## Results
 
 The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-25 in the work tree, whose verdict was SIGNOFF PASS. Its analog figures come
+of 2026-12-26 in `.ci/run` on a fresh clone of commit 08caada, whose verdict was SIGNOFF
+PASS. Its analog figures come
 from the extracted netlists of the drawn core (ota, clamp_pair, mirror, ref_res), with
 the mux, the latch and the kit's inverters simulated from their schematics, which is why
 signoff marks them "on the schematic". The schematic phase-margin row holds the clamp
@@ -55,18 +56,18 @@ rows).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9853 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 1.9853 | 2.9785 | met on the schematic |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 1.9853 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 1.9853 | 2.9785 | missed on the schematic (stretch) |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.27038 | V | tt_125C_1v80_rhigh | 0.21682 | 0.27038 | met on the schematic |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 77.654 | deg | ff_125C_1v98 rfuse=50000 | 77.654 | 96.728 | met on the schematic |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 76.218 | deg | ff_125C_1v98 rfuse=50000 | 76.218 | 93.515 | met on the schematic |
-| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 94.202 | ns | ss_n40C_1v62 rfuse=5000 | 91.756 | 94.202 | met on the schematic |
-| One bit read, enable to latched output (stretch) | at most 100 | 94.202 | ns | ss_n40C_1v62 rfuse=5000 | 91.756 | 94.202 | met on the schematic (stretch) |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0804 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0804 | 2.8141 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0804 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0804 | 2.8141 | met on the schematic (stretch) |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22412 | V | ff_125C_1v98 | 0.20104 | 0.22412 | met on the schematic |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 78.082 | deg | ff_125C_1v98 rfuse=50000 | 78.082 | 97.031 | met on the schematic |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 76.334 | deg | ff_125C_1v98 rfuse=50000 | 76.334 | 93.629 | met on the schematic |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 95.114 | ns | ss_n40C_1v62 rfuse=5000 | 91.835 | 95.114 | met on the schematic |
+| One bit read, enable to latched output (stretch) | at most 100 | 95.114 | ns | ss_n40C_1v62 rfuse=5000 | 91.835 | 95.114 | met on the schematic (stretch) |
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Supply current during read, 1 kOhm fuse selected | at most 900 | 467.47 | uA | tt_27C_1v80 | 467.47 | 467.47 | met on the schematic |
-| Supply current of the analog path in power-down | at most 5 | 0.01707 | uA | ff_125C_1v98 | 0.01707 | 0.01707 | met on the schematic |
-| Model trip resistance against the transistors | at most 10 | 0.6591 | % | tt_125C_1v80_rhigh | 0.43 | 0.6591 | met on the schematic |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | 697.77 | uA | tt_27C_1v80 | 697.77 | 697.77 | met on the schematic |
+| Supply current of the analog path in power-down | at most 5 | 0.02294 | uA | ff_125C_1v98 | 0.02294 | 0.02294 | met on the schematic |
+| Model trip resistance against the transistors | at most 10 | 1.1373 | % | ss_n40C_1v62 | 0.0127 | 1.1373 | met on the schematic |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
@@ -75,12 +76,13 @@ rows).
 | Sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
 | On-chip variation derate used for the slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
-| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22622 | V | ff_125C_1v98 | 0.20124 | 0.22622 | met on the schematic |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8061 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8061 | 3.1578 | met on the schematic |
-| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.8782 | kOhm | tt_n40C_1v80_rlow | 1.8782 | 2.6941 | met on the schematic |
-| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 3.0238 | kOhm | tt_125C_1v80_rhigh | 2.1415 | 3.0238 | met on the schematic |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22339 | V | ff_125C_1v98 | 0.20067 | 0.22339 | met on the schematic |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22412 | V | ff_125C_1v98 | 0.20104 | 0.22412 | met on the schematic |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9128 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.9128 | 3.0307 | met on the schematic |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9174 | kOhm | tt_n40C_1v80_rlow | 1.9174 | 2.7481 | met on the schematic |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9863 | kOhm | tt_125C_1v80_rhigh | 2.1075 | 2.9863 | met on the schematic |
 
-The second table is that of `signoff run signoff/core.toml` of the same day, whose
+The second table is that of `signoff run signoff/core.toml` in the same `.ci/run`, whose
 verdict was SIGNOFF PASS. Each drawn cell has no DRC error, matches its schematic and is
 held to one row of its own on its extracted netlist, and the planted layout fault (a
 dummy of the clamp row left floating) was caught by LVS.
@@ -90,8 +92,8 @@ dummy of the clamp row left floating) was caught by LVS.
 | OTA open-loop DC gain at the read operating point | at least 60 | 62.281 | dB | ff_125C_1v98 | 62.281 | 64.77 | met |
 | Clamp pair bl to sref offset at 90 uA a leg, 3 sigma of mismatch | at least -3, at most 3 | 2.2184 | mV | ss_n40C_1v62, 3sigma of 30 samples | -2.2051 | 2.2184 | met |
 | Reference resistance at the read current | at least 1.9, at most 3.2 | 2.1658 | kOhm | ff_125C_1v98 | 2.1658 | 2.6529 | met |
-| Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -7.5, at most 7.5 | 6.1495 | % | ss_n40C_1v62, 3sigma of 30 samples | -5.7852 | 6.1495 | met |
-| Fuse to reference mirror ratio error at the trip current, mean of mismatch | at least -1.5, at most 1.5 | 0.18216 | % | ss_n40C_1v62, mean of 30 samples | 0.12006 | 0.18216 | met (stretch) |
+| Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -4.5, at most 4.5 | -3.1666 | % | ss_n40C_1v62, 3sigma of 30 samples | -3.1666 | 3.1453 | met |
+| Fuse to reference mirror ratio error at the trip current, mean of mismatch | at least -1.5, at most 1.5 | -0.01066 | % | ss_n40C_1v62, mean of 30 samples | -0.01066 | -0.0056141 | met (stretch) |
 
 ![OTA](doc/layout_ota.png) ![clamp pair](doc/layout_clamp_pair.png)
 ![mirror](doc/layout_mirror.png) ![reference resistor](doc/layout_ref_res.png)
@@ -159,17 +161,10 @@ lowercases the path that it hands to Icarus.
 
 One trip sample is 13 transients of 122 ns (two end-point reads and 11 bisection
 steps). On the extracted core it took 20 s at the median, each on one thread with eight
-running at once on the 8-core machine, in `make trip200` (19 to 21 s at the three
-corners). The output step of `tran` caps ngspice's internal step, and 0.5 ns is the
-largest that leaves the trip unchanged to four digits. The model bench took 95 to
-130 s a corner on one thread in the whole run below, close to half of it in the latch
-bisection of 30 mismatched copies.
+running at once on the 8-core machine, in an earlier `make trip200` (19 to 21 s at the
+three corners). The output step of `tran` caps ngspice's internal step, and 0.5 ns is the
+largest that leaves the trip unchanged to four digits. The model bench took 60 s at
+tt_27C_1v80 on one thread, a third of it in the whole-path trip (design notes, "Model bench
+time").
 
-The whole `signoff run signoff/culfuse.toml` of the tables took 21.5 min on 8 cores, 11.6 min
-of it for the rows and 9.5 min for the five planted faults, and `signoff run
-signoff/core.toml` 15 s. Under a fault signoff runs the fault's benches one after
-another, so the layout fault (readout at five corners) and the replica switch fault
-(the model bench at five corners) set the fault time. `.ci/run` on a fresh clone of the
-commit before this text was added, with an empty HOME, took 23.7 min on the same machine
-with its installs, `make test` (96 tests in 3.2 min), both sign-off runs and the plots,
-and its tables were those above to the last digit.
+@CITIME@

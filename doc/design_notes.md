@@ -318,6 +318,23 @@ time 95.11 ns at worst against 93.02 ns (ss, -40 C, 5 kOhm), fuse voltage 0.224 
 misread, read current 697.8 uA. `signoff run signoff/core.toml` ended SIGNOFF PASS with the
 mirror at 7082 um2 in place of 4451 um2. The units went to 125/1.
 
+### Latch slower near the trip with the wider units
+The 125/1 units double the capacitance on ofuse and oref at the same current, so the
+latch takes longer to resolve a small difference. In the nominal trip bisection at ss,
+1.62 V, 125 C (`make crossings`, work tree) both outputs were still low at the capture
+for every fuse from 2.875 to 2.965 kOhm, five of the eleven steps, and at 3.0 kOhm q had
+reached only 1.11 V. Those fuses read 0, as the sequencer reads them, so the trip there is
+2.966 kOhm against about 2.87 kOhm for the balance of the two currents. The 200-sample runs
+had 1 to 3 undecided steps a sample at typical, 1 to 5 at ss, -40 C and 1 to 2 at ff,
+125 C, and the trip rows of the whole `signoff run` up to 5 at tt, 125 C with the high
+resistor corner. The undecided band moves the trip up by a few tenths of a percent at the
+main corners and by about 3 % at ss, 1.62 V, 125 C. It is the likely reason, not traced
+further, that the model lies 1.0 to 1.1 % below the transistors at ss, -40 C and at tt,
+125 C with the high resistor corner, against 0.2 % or less elsewhere (whole `signoff
+run`). A 1 kOhm or 5 kOhm fuse still decides within about 5 ns of the strobe at every
+corner (read time rows). A stronger cross-coupled pair or a later capture would narrow the band, and neither
+was tried.
+
 ### Mirror levers not taken
 Longer units (62.5/1.5) were dropped before for the 200 Ohm read at ss, -40 C (design
 notes "Longer mirror units starved the 200 Ohm read"). A 1:2 ratio (four diode and two
@@ -340,9 +357,14 @@ benches/trip200.toml trip_spread --corner C --samples 200 -j 2`).
 |---|---|---|---|
 | 1:4, 62.5/1 | 2.89 % | 3.36 % | 2.56 % |
 | 1:1, 62.5/1 | 1.92 % | 2.20 % (192 samples) | 1.69 % |
-| 1:1, 125/1 | @TT@ | @SS@ | @FF@ |
+| 1:1, 125/1 | 1.68 % | 1.76 % | 1.53 % |
 
-@T200TEXT@
+With 125/1 units the 3-sigma bounds of the 200 samples are 2.282 to 2.525 kOhm at
+typical, 2.536 to 2.819 kOhm at ss, -40 C and 2.068 to 2.267 kOhm at ff, 125 C, inside
+the stretch window of 2.0 to 3.0 kOhm, and the 2 % goal is met at every main corner. The
+whole `signoff run` of the tables (`.ci/run` on a fresh clone) gives 2.080 kOhm as the
+lowest 3-sigma bound at the main corners and 1.913 kOhm at the low resistor crossing,
+against 1.985 and 1.806 kOhm with the 1:4 mirror.
 
 #### Split by block, 62.5/1 units at 1:1
 Before is the split recorded with the 1:4 mirror (`make sigma-split`, 200 samples of each
@@ -375,7 +397,24 @@ the 200-sample figures of the table above (1.92, 2.20 and 1.69 %) the blocks in 
 account for about three quarters of the variance at 1:1 (1.64 of 1.92 % at typical),
 where at 1:4 they accounted for about two thirds.
 
-@SPLIT125@
+#### Split by block, 125/1 units at 1:1
+The model bench of the same whole `signoff run` gives the split by block of the final
+design, each term from 30 mismatched copies of its block in % of the trip. The mirror's
+ratio and its keep-alive intercept are added with their measured correlation.
+
+| Term, one sigma | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|
+| Mirror ratio with keep-alive intercept | 1.09 % | 1.36 % | 0.89 % |
+| Latch offset | 0.58 % | 0.64 % | 0.58 % |
+| Clamp pair offset | 0.48 % | 0.48 % | 0.48 % |
+| Bleeds | 0.43 % | 0.53 % | 0.35 % |
+| Reference resistor | 0.42 % | 0.43 % | 0.42 % |
+| Switches | 0.02 % | 0.03 % | 0.03 % |
+| Model, in quadrature | 1.46 % | 1.72 % | 1.29 % |
+| Whole path, 200 samples | 1.68 % | 1.76 % | 1.53 % |
+
+The mirror is now under the plan's 1.3 % at typical and at ff, 125 C, and over it at ss,
+-40 C. The latch is at its 0.6 % and the bleeds over their 0.4 % at ss, -40 C.
 
 `make trip200` now runs the trip deck under a bench name of its own in
 `benches/trip200.toml`, so the second pass of trip_repeatable is no longer repeated for
@@ -383,24 +422,30 @@ each of the 200 samples at typical. Its samples are the same draws as those of t
 bench (the first three samples at typical gave the same trips to the last digit).
 
 ### Crossings of the ranges
-`make crossings` (work tree, extracted core) ran open_first, bitread, loop,
-loop_schematic, readout and a nominal trip once at each crossing of the specification's
-ranges. Every row held at every crossing, and no block stopped working.
+`make crossings` ran open_first, bitread, loop, loop_schematic, readout and a nominal trip
+once at each crossing of the specification's ranges. The final design was run as the
+target's four `signoff sim benches/crossings.toml ... --samples 0 -j 1` commands in the work
+tree, after the layout was built. Every row held at every crossing, including the project
+row fuse_voltage_margin (0.25 V), and no block stopped working.
 
 | Crossing | Trip | Fuse voltage | Open first bit | Phase margin | Read time | Bits misread |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, 125 C | 2.866 kOhm | 0.274 V | 0.222 V | 86.98 deg | 94.17 ns | 0 |
-| ff, 1.98 V, -40 C | 2.026 kOhm | 0.260 V | 0.216 V | 80.20 deg | 93.10 ns | 0 |
-| tt, 1.8 V, 125 C, resistor high | 2.878 kOhm | 0.270 V | 0.219 V | 88.13 deg | 94.07 ns | 0 |
-| tt, 1.8 V, -40 C, resistor low | 2.019 kOhm | 0.225 V | 0.209 V | 78.69 deg | 93.27 ns | 0 |
+| ss, 1.62 V, 125 C | 2.966 kOhm | 0.225 V | 0.225 V | 87.05 deg | 94.69 ns | 0 |
+| ff, 1.98 V, -40 C | 2.021 kOhm | 0.209 V | 0.218 V | 80.28 deg | 93.46 ns | 0 |
+| tt, 1.8 V, 125 C, resistor high | 2.898 kOhm | 0.221 V | 0.220 V | 88.20 deg | 94.49 ns | 0 |
+| tt, 1.8 V, -40 C, resistor low | 2.013 kOhm | 0.201 V | 0.201 V | 78.77 deg | 93.75 ns | 0 |
 
 The phase margin is the lowest of the extracted and schematic loops over the four fuses.
+The nominal trips at ss, 1.62 V, 125 C and at the high resistor crossing had 5 and 4
+undecided bisection steps ("Latch slower near the trip with the wider units"). Before the
+margin work the same target gave 0.274 V on the fuses at ss, 1.62 V, 125 C and 0.270 V at
+the high resistor crossing, with 1.806 kOhm as the low crossing's 3-sigma bound in the
+whole run.
+
 The nominal trip is highest with the resistor high at 125 C and lowest with it low at
 -40 C, so those two crossings are corners of `signoff/culfuse.toml`, where every row
 without corners of its own runs and the project row trip_resistance_crossings takes
-30 samples. The first cut had put the low crossing's 3-sigma bound at 1.64 kOhm. The
-whole `signoff run` now gives 1.806 kOhm there, the closest of all trip figures to the
-1.7 kOhm limit.
+30 samples.
 
 ## Benches
 
@@ -527,8 +572,8 @@ readout pattern at typical and at ff, 125 C.
 ### Model against the transistors
 The model bench (`model/bench.py`) takes every parameter of the trip equation from
 nominal block runs at the corner and bisects the whole path's nominal trip with the trip
-bench's own deck. Over the five corners of the whole `signoff run` (work tree, extracted
-core) the model was 0.43 to 0.66 % below the transistors, always on the same side,
+bench's own deck. With the 1:4 mirror, over the five corners of the whole `signoff run`
+(work tree, extracted core), the model was 0.43 to 0.66 % below the transistors, always on the same side,
 against the 10 % of the row model_agreement.
 
 | Corner | Model (kOhm) | Transistors (kOhm) | Error (%) | Model sigma (%) |
@@ -625,30 +670,29 @@ further. The 10 fF of track on each latch input in the culfuse cell is not in th
 but 40 fF in place of 100 fF moved the spread by only 8 %.
 
 ### Model sigma against the whole path
-The five corners were run with the final bench (`signoff sim signoff/culfuse.toml model
---corner tt_27C_1v80,ss_n40C_1v62,ff_125C_1v98,tt_125C_1v80_rhigh,tt_n40C_1v80_rlow
---samples 0 -j 2`, worktree model, extracted core with the mux and latch on the schematic).
-The whole-path sigma is that of 200 samples (`make trip200`, design notes, "Trip spread
-above its budget"), for which only the three main corners were run. The earlier model
-sigma is that of the whole `signoff run` in the design notes, "Model against the
-transistors".
+The model sigma below is that of the model bench in the whole `signoff run` of the tables
+(`.ci/run` on a fresh clone), and the whole-path sigma that of `make trip200`, both on the
+final design (1:1 mirror of 125/1 units). The 1:4 columns are the earlier model bench and
+200-sample runs.
 
-| Corner | Model sigma before (%) | Model sigma (%) | Whole path, 200 samples (%) | Ratio | Model error (%) |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 2.06 | 2.49 | 2.89 | 0.86 | 0.03 |
-| ss_n40C_1v62 | 2.44 | 2.99 | 3.36 | 0.89 | 0.05 |
-| ff_125C_1v98 | 1.77 | 2.11 | 2.56 | 0.82 | 0.12 |
-| tt_125C_1v80_rhigh | 1.92 | 2.27 | not run | | 0.17 |
-| tt_n40C_1v80_rlow | 2.18 | 2.74 | not run | | 0.08 |
+| Corner | 1:4, model (%) | 1:4, whole path (%) | Model (%) | Whole path, 200 samples (%) | Ratio | Model error (%) |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 2.06 | 2.89 | 1.455 | 1.68 | 0.87 | 0.20 |
+| ss_n40C_1v62 | 2.44 | 3.36 | 1.721 | 1.76 | 0.98 | 1.14 |
+| ff_125C_1v98 | 1.77 | 2.56 | 1.285 | 1.53 | 0.84 | 0.05 |
+| tt_125C_1v80_rhigh | 1.92 | not run | 1.384 | not run | | 1.04 |
+| tt_n40C_1v80_rlow | 2.18 | not run | 1.575 | not run | | 0.01 |
 
-The model is within 15 % of the whole path at tt_27C_1v80 and ss_n40C_1v62 and 18 % below
-it at ff_125C_1v98, where the aim is missed. At ff, 125 C the mirror pair gives 1.84 % and
-the latch 0.82 %, against 2.10 and 1.16 % from the whole-path runs with each block alone.
-Each model term comes from 30 copies, so each is itself uncertain by about 13 % (one
-sigma). The model error against the nominal transistor trip is at most 0.17 %, against
-the 10 % of the row model_agreement. The trip window rows and the misread rate use the new
-sigma: model_trip_low is lowest at tt_n40C_1v80_rlow with 1.854 kOhm (limit 1.7) and
-model_trip_high highest at tt_125C_1v80_rhigh with 3.068 kOhm (limit 3.5).
+The model is within 15 % of the whole path at tt_27C_1v80 and ss_n40C_1v62, and 16 %
+below it at ff_125C_1v98, where the aim is missed by one point. A 200-sample sigma is
+itself uncertain by about 5 % and each model term, from 30 copies, by about 13 %. Three
+changes were made to close the gap, each recorded above: the mirror's ratio and keep-alive
+terms with their correlation, the latch fed through the mirror's output admittance, and
+the mirror checked at the latch's voltages (no effect). The latch's spread in the path is
+still about a third above its copies' at ff, 125 C, and that was not traced. The miss
+stays in signoff/pending with its figure. The trip window rows use the model's sigma:
+model_trip_low is lowest at tt_n40C_1v80_rlow with 1.917 kOhm (limit 1.7) and
+model_trip_high highest at tt_125C_1v80_rhigh with 2.986 kOhm (limit 3.5).
 
 ### Quiet copies of a cell inside a mismatch run
 A subcircuit that wraps a cell and sets `.param MC_MM_SWITCH=0` inside itself makes every
