@@ -166,5 +166,3 @@ three corners). The output step of `tran` caps ngspice's internal step, and 0.5 
 largest that leaves the trip unchanged to four digits. The model bench took 60 s at
 tt_27C_1v80 on one thread, a third of it in the whole-path trip (design notes, "Model bench
 time").
-
-@CITIME@
