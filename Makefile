@@ -87,7 +87,7 @@ sigma-split: layout
 	# The 1:1 mirror puts 226 fF on each latch input at typical, and 44 fF is kept for the
 	# latch and its wiring.
 	$(SIGNOFF) sim benches/split.toml split_latch --samples 200 -j $(JOBS) \
-	  --at itrip=95u --at cinput=270f --at window=12u --out build/split/latch
+	  --at itrip=95u --at cinput=410f --at window=12u --out build/split/latch
 
 clean:
 	rm -rf build spec

@@ -147,7 +147,7 @@ lowercases the path that it hands to Icarus.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block, and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `design.toml`) with their decks |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | `core.tcl`, the Magic script that draws the four core cells |
 | rtl | The sequencer and its co-simulation wrapper |
@@ -166,3 +166,11 @@ three corners). The output step of `tran` caps ngspice's internal step, and 0.5 
 largest that leaves the trip unchanged to four digits. The model bench took 60 s at
 tt_27C_1v80 on one thread, a third of it in the whole-path trip (design notes, "Model bench
 time").
+
+`.ci/run` on a fresh clone of commit c0212ed, with an empty HOME and nothing else running
+on the 8-core machine, ended with exit 0 in 20.7 min: its installs, `make test` (109 tests
+in 3.1 min), `signoff run signoff/core.toml`, `signoff run signoff/culfuse.toml` (11.1 min
+for the rows and 4.3 min for the six planted faults) and the plots. Its tables were those
+above to the last digit. The aim of 20 min is missed by 0.7 min. Each fault now names the
+shortest row that catches it, and the replica switch fault, whose model bench runs at the
+five corners one after another, takes most of the fault time.

@@ -414,7 +414,9 @@ ratio and its keep-alive intercept are added with their measured correlation.
 | Whole path, 200 samples | 1.68 % | 1.76 % | 1.53 % |
 
 The mirror is now under the plan's 1.3 % at typical and at ff, 125 C, and over it at ss,
--40 C. The latch is at its 0.6 % and the bleeds over their 0.4 % at ss, -40 C.
+-40 C. The latch is at its 0.6 % and the bleeds over their 0.4 % at ss, -40 C. `make sigma-split` now feeds the latch bench 410 fF, the 369 fF that the model bench
+measured on each output of the extracted 125/1 mirror at typical plus the 44 fF of latch
+and wiring, and it was not run again with the 125/1 units.
 
 `make trip200` now runs the trip deck under a bench name of its own in
 `benches/trip200.toml`, so the second pass of trip_repeatable is no longer repeated for
