@@ -171,6 +171,7 @@ time").
 on the 8-core machine, ended with exit 0 in 20.7 min: its installs, `make test` (109 tests
 in 3.1 min), `signoff run signoff/core.toml`, `signoff run signoff/culfuse.toml` (11.1 min
 for the rows and 4.3 min for the six planted faults) and the plots. Its tables were those
-above to the last digit. The aim of 20 min is missed by 0.7 min. Each fault now names the
-shortest row that catches it, and the replica switch fault, whose model bench runs at the
-five corners one after another, takes most of the fault time.
+above to the last digit. The aim of 20 min is missed by 0.7 min. Under the planted
+faults the Miller capacitor slip took phase_margin to 25.8 deg (ff_125C_1v98, 50 kOhm),
+the bleed slip misread 3 bits of the readout at typical, and the replica switch slip took
+model_trip_high to 5.23 kOhm (tt_125C_1v80_rhigh).
