@@ -84,8 +84,8 @@ sigma-split: layout
 	  --out build/split/core
 	$(SIGNOFF) sim benches/split.toml split_bleed cell_ref_res --samples 200 \
 	  -j $(JOBS) --out build/split/path
-	# The 1:1 mirror puts 226 fF on each latch input at typical, and 44 fF is kept for the
-	# latch and its wiring.
+	# The 1:1 mirror of 125/1 units puts about 369 fF on each latch input at typical, and
+	# 44 fF is kept for the latch and its wiring.
 	$(SIGNOFF) sim benches/split.toml split_latch --samples 200 -j $(JOBS) \
 	  --at itrip=95u --at cinput=410f --at window=12u --out build/split/latch
 

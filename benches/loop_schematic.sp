@@ -28,8 +28,9 @@ Lbreak bl fb 1k
 Cinject fb inj 1k
 
 * Solve with KLU
-* With 1 kH and 1 kF in the matrix, the default sparse solver lost the loop gain above
-* 500 kHz at ss, -40 C with a 50 kOhm fuse under signoff's HSPICE compatibility mode.
+* With 1 kH and 1 kF in the matrix, the default sparse solver lost the schematic loop's
+* gain above 500 kHz at ss, -40 C with a 50 kOhm fuse under signoff's HSPICE
+* compatibility mode. Both loop decks solve the same way.
 .options klu
 Vinject inj 0 dc 0 ac 1
 

@@ -484,6 +484,13 @@ a plain ngspice run, and the same deck gave 91.15 deg without signoff's `.spicei
 corners moved by under 0.05 deg (`signoff sim signoff/culfuse.toml loop loop_schematic
 --samples 0`, work tree). Both loop decks now solve with KLU.
 
+### Trip histogram over the plot size limit
+The first `.ci/run` after the mirror change ended with exit 1 in `make plots`, because
+the trip histogram came out at 61056 bytes against the plot script's limit of 60000 for
+a committed picture. Both sign-off runs had passed. The script now writes its PNG files
+with Pillow's optimizer and draws the histogram 4.6 in tall in place of 5 in, which gave
+55.6 kB from the same run.
+
 ### Mismatch copies in one deck
 The model bench takes each block's sigma from one deck that holds many copies of the
 block, since every device instance draws its own mismatch. Separate decks would each
