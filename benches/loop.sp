@@ -25,6 +25,7 @@ Rreference vrefsrc vref 1k
 * Clamp loop, opened between bl and the OTA input
 XA vdd 0 en sense ibias vref fb vg nbias ota
 XC vdd 0 en sense nbias vg dfuse bl dref sref clamp_pair
+XI vdd 0 nbias dfuse vg limit
 Lbreak bl fb 1k
 Cinject fb inj 1k
 

@@ -6,6 +6,7 @@
 * clamp loop
 xota vdd vss en sense ibias vref bl vg nbias ota
 xclamp vdd vss en sense nbias vg dfuse bl dref sref clamp_pair
+xlimit vdd vss nbias dfuse vg limit
 
 * fuse select and reference leg
 xmux vdd vss en a0 a1 a2 a3 bl sref rtop
