@@ -17,7 +17,8 @@ module culfuse_seq #(
     output logic        strobe,
     output logic [15:0] shadow,
     output logic        busy,
-    output logic        done
+    output logic        done,
+    output logic        read_error
 );
 
   localparam int COUNT_MAX = (WAKE > SETTLE) ? WAKE : SETTLE;
@@ -37,6 +38,7 @@ module culfuse_seq #(
   state_t state;
   logic [COUNT_BITS-1:0] count;
   logic start_previous;
+  logic [1:0] captured;
   logic [1:0] reset_sync;
   logic reset_n;
 
@@ -60,9 +62,11 @@ module culfuse_seq #(
       sense <= 1'b0;
       strobe <= 1'b0;
       addr <= 4'd0;
+      captured <= 2'b00;
       shadow <= 16'd0;
       busy <= 1'b0;
       done <= 1'b0;
+      read_error <= 1'b0;
     end else begin
       start_previous <= start;
 
@@ -75,6 +79,7 @@ module culfuse_seq #(
             addr <= 4'd0;
             busy <= 1'b1;
             done <= 1'b0;
+            read_error <= 1'b0;
           end
         end
 
@@ -97,16 +102,23 @@ module culfuse_seq #(
           end
         end
 
+        // Capture q and qb into one register
+        // The shadow bit and read_error are both derived from it a cycle later, so a q
+        // edge right at the capture cannot reach them as two different values.
         CAPTURE: begin
           state <= RELEASE;
-          shadow[addr] <= q;
+          captured <= {q, qb};
         end
 
+        // Store the bit and flag equal outputs
+        // Both low is a latch that had not resolved, both high a latch fault.
         RELEASE: begin
           if (addr == 4'd15) state <= POWER_DOWN;
           else state <= NEXT_ADDRESS;
           strobe <= 1'b0;
           sense <= 1'b0;
+          shadow[addr] <= captured[1];
+          if (captured[1] == captured[0]) read_error <= 1'b1;
         end
 
         NEXT_ADDRESS: begin

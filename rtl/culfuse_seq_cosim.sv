@@ -32,7 +32,8 @@ module culfuse_seq_cosim (
     output logic shadow14,
     output logic shadow15,
     output logic busy,
-    output logic done
+    output logic done,
+    output logic read_error
 );
 
   logic [3:0] addr;
@@ -50,7 +51,8 @@ module culfuse_seq_cosim (
       .strobe(strobe),
       .shadow(shadow),
       .busy(busy),
-      .done(done)
+      .done(done),
+      .read_error(read_error)
   );
 
   // Split the vectors into single-bit ports
