@@ -12,12 +12,17 @@ module tb_culfuse_seq;
   localparam int BIT_CYCLES = SETTLE + 4;
   localparam int POWER_DOWN_EDGE = WAKE + (BITS - 1) * BIT_CYCLES + SETTLE + 3;
   localparam int IDLE_CYCLES = 5;
-  localparam int OUTPUT_BITS = 25;
+  localparam int OUTPUT_BITS = 26;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic start = 1'b0;
   logic [15:0] fuses = 16'h0000;
+  logic [15:0] undecided = 16'h0000;
+  logic [15:0] both_high = 16'h0000;
+  logic [15:0] late = 16'h0000;
+  realtime late_resolve = PERIOD;
+  logic late_last = 1'b0;
   logic q;
   logic qb;
   logic en;
@@ -27,6 +32,7 @@ module tb_culfuse_seq;
   logic [15:0] shadow;
   logic busy;
   logic done;
+  logic read_error;
 
   int failures = 0;
   int checks = 0;
@@ -49,7 +55,8 @@ module tb_culfuse_seq;
       .strobe(strobe),
       .shadow(shadow),
       .busy(busy),
-      .done(done)
+      .done(done),
+      .read_error(read_error)
   );
 
   read_path_model path (
@@ -58,6 +65,11 @@ module tb_culfuse_seq;
       .strobe(strobe),
       .addr(addr),
       .fuses(fuses),
+      .undecided(undecided),
+      .both_high(both_high),
+      .late(late),
+      .late_resolve(late_resolve),
+      .late_last(late_last),
       .q(q),
       .qb(qb)
   );
@@ -78,7 +90,7 @@ module tb_culfuse_seq;
   function automatic int unknown_count();
     logic [OUTPUT_BITS-1:0] outputs;
     int count;
-    outputs = {en, sense, strobe, addr, busy, done, shadow};
+    outputs = {en, sense, strobe, addr, busy, done, read_error, shadow};
     count = 0;
     for (int i = 0; i < OUTPUT_BITS; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
     return count;
@@ -115,7 +127,7 @@ module tb_culfuse_seq;
   realtime last_posedge = 0;
   always @(posedge clk) last_posedge = $realtime;
 
-  always @(en or sense or strobe or addr or busy or done or shadow) begin
+  always @(en or sense or strobe or addr or busy or done or shadow or read_error) begin
     if (monitors_on) check($realtime == last_posedge, "output changed away from a rising clock edge");
   end
 
@@ -193,9 +205,18 @@ module tb_culfuse_seq;
   end
 
   // Check the capture edge
+  // The pair captured at this edge reaches the shadow bit and read_error one edge later.
   int strobe_edges = 0;
-  bit capture_pending = 1'b0;
-  logic [15:0] expected_shadow;
+  bit capture_seen = 1'b0;
+  bit derive_pending = 1'b0;
+  logic [3:0] capture_addr;
+  logic [15:0] shadow_before;
+  logic error_before;
+  logic expected_error = 1'b0;
+
+  function automatic bit flagged(input logic [3:0] address);
+    return undecided[address] === 1'b1 || both_high[address] === 1'b1 || late[address] === 1'b1;
+  endfunction
 
   always @(posedge clk) begin
     if (strobe === 1'b1) strobe_edges++;
@@ -203,21 +224,82 @@ module tb_culfuse_seq;
 
     if (monitors_on && strobe_edges == 1) begin
       captures++;
-      check((q === 1'b1 && qb === 1'b0) || (q === 1'b0 && qb === 1'b1),
-            $sformatf("q and qb are %b and %b at capture of bit %0d", q, qb, addr));
-      expected_shadow = shadow;
-      expected_shadow[addr] = fuses[addr];
-      capture_pending = 1'b1;
+      if (!flagged(addr))
+        check((q === 1'b1 && qb === 1'b0) || (q === 1'b0 && qb === 1'b1),
+              $sformatf("q and qb are %b and %b at capture of bit %0d", q, qb, addr));
+      capture_addr = addr;
+      shadow_before = shadow;
+      error_before = read_error;
+      capture_seen = 1'b1;
+    end
+
+    if (monitors_on && strobe_edges == 2 && capture_seen) begin
+      capture_seen = 1'b0;
+      derive_pending = 1'b1;
     end
   end
 
-  always @(negedge clk) begin
-    if (capture_pending) begin
-      check(shadow === expected_shadow,
-            $sformatf("shadow %h after capture, expected %h", shadow, expected_shadow));
-      capture_pending = 1'b0;
+  // Check the shadow bit and read_error derived from one capture
+  task automatic check_derive();
+    logic [15:0] changed;
+    logic bit_read;
+    logic want_bit;
+    logic want_error;
+    bit either;
+    changed = shadow ^ shadow_before;
+    changed[capture_addr] = 1'b0;
+    check(changed === 16'h0000,
+          $sformatf("shadow bits %h changed with the derive of bit %0d", changed, capture_addr));
+
+    bit_read = shadow[capture_addr];
+    want_bit = fuses[capture_addr];
+    want_error = error_before;
+    either = 1'b0;
+    if (undecided[capture_addr] === 1'b1 || (late[capture_addr] === 1'b1 && late_resolve > PERIOD)) begin
+      want_bit = 1'b0;
+      want_error = 1'b1;
+    end else if (both_high[capture_addr] === 1'b1) begin
+      want_bit = 1'b1;
+      want_error = 1'b1;
+    end else if (late[capture_addr] === 1'b1 && late_resolve == PERIOD) begin
+      either = 1'b1;
     end
+
+    if (either) begin
+      // The latch resolved on the capture edge itself, so the pair is either the resolved
+      // one or both low, and the shadow bit and read_error must agree on which it was.
+      check((bit_read === want_bit && read_error === want_error) || (bit_read === 1'b0 && read_error === 1'b1),
+            $sformatf("bit %0d resolved at the capture edge reads %b with read_error %b, fuse %b",
+                      capture_addr, bit_read, read_error, want_bit));
+      $display("bit %0d resolved at the capture edge: shadow bit %b, read_error %b", capture_addr, bit_read,
+               read_error);
+      if (read_error === 1'b1) want_error = 1'b1;
+    end else begin
+      check(bit_read === want_bit && read_error === want_error,
+            $sformatf("bit %0d reads %b with read_error %b, expected %b and %b", capture_addr, bit_read,
+                      read_error, want_bit, want_error));
+    end
+    expected_error = want_error;
+  endtask
+
+  // Follow read_error once a cycle
+  // It clears with the start edge that raises en and with reset, and otherwise
+  // changes only at the derive edge of a flagged bit.
+  logic en_before = 1'b0;
+
+  always @(negedge clk) begin
+    if (en === 1'b1 && en_before !== 1'b1) expected_error = 1'b0;
+    en_before = en;
+    if (derive_pending) begin
+      derive_pending = 1'b0;
+      check_derive();
+    end
+    if (monitors_on)
+      check(read_error === expected_error,
+            $sformatf("read_error %b, expected %b", read_error, expected_error));
   end
+
+  always @(negedge rst_n) expected_error = 1'b0;
 
   // Follow one read against the expected trace
   task automatic follow_read(input string name, input int start_cycles, input int restart_edge);
@@ -259,8 +341,77 @@ module tb_culfuse_seq;
     check(shadow === pattern, $sformatf("%s: shadow %h, expected %h", name, shadow, pattern));
     check(en === 1'b0 && sense === 1'b0 && strobe === 1'b0 && done === 1'b1,
           $sformatf("%s: path not powered down at the end", name));
+    check(read_error === 1'b0, $sformatf("%s: read_error high after a normal read", name));
     $display("read %-16s fuses %h shadow %h  %s", name, pattern, shadow,
              (failures == failures_before) ? "ok" : "FAILED");
+  endtask
+
+  // Read with flagged addresses in the model
+  // A late address resolves at late_time after the strobe, and one strobe cycle puts
+  // its edge on the capture edge.
+  task automatic read_flagged(input string name, input logic [15:0] pattern, input logic [15:0] undecided_bits,
+                              input logic [15:0] both_high_bits, input logic [15:0] late_bits,
+                              input realtime late_time, input int restart_edge = 0,
+                              input logic after_clock = 1'b0);
+    int failures_before;
+    logic [15:0] low_bits;
+    logic [15:0] expected_word;
+    logic [15:0] either_bits;
+    logic expected_flag;
+    failures_before = failures;
+    fuses = pattern;
+    undecided = undecided_bits;
+    both_high = both_high_bits;
+    late = late_bits;
+    late_resolve = late_time;
+    late_last = after_clock;
+
+    follow_read(name, 1, restart_edge);
+
+    // Work out the word and flag that the read must end with
+    low_bits = undecided_bits | ((late_time > PERIOD) ? late_bits : 16'h0000);
+    either_bits = (late_time == PERIOD) ? late_bits : 16'h0000;
+    expected_word = (pattern & ~low_bits) | both_high_bits;
+    expected_flag = (low_bits != 0) || (both_high_bits != 0) || ((either_bits & pattern & ~shadow) != 0);
+    check((shadow & ~either_bits) === (expected_word & ~either_bits),
+          $sformatf("%s: shadow %h, expected %h outside %h", name, shadow, expected_word, either_bits));
+    check(read_error === expected_flag,
+          $sformatf("%s: read_error %b at the end, expected %b", name, read_error, expected_flag));
+    check(done === 1'b1, $sformatf("%s: done is low at the end", name));
+    $display("read %-16s fuses %h shadow %h read_error %b  %s", name, pattern, shadow, read_error,
+             (failures == failures_before) ? "ok" : "FAILED");
+
+    undecided = 16'h0000;
+    both_high = 16'h0000;
+    late = 16'h0000;
+    late_resolve = PERIOD;
+    late_last = 1'b0;
+  endtask
+
+  // Hold a raised read_error through idle cycles
+  task automatic hold_flag(input string name, input int cycles);
+    repeat (cycles) @(negedge clk);
+    check(read_error === 1'b1 && busy === 1'b0,
+          $sformatf("%s: read_error %b busy %b after %0d idle cycles", name, read_error, busy, cycles));
+    $display("hold  %-15s read_error %b after %0d idle cycles", name, read_error, cycles);
+  endtask
+
+  // Assert reset while read_error is high
+  task automatic reset_flagged(input string name);
+    int unknown;
+    check(read_error === 1'b1, $sformatf("%s: read_error was not high before reset", name));
+    monitors_on = 1'b0;
+    rst_n = 1'b0;
+    #1ps;
+    check(read_error === 1'b0, $sformatf("%s: read_error %b just after reset", name, read_error));
+    unknown = unknown_count();
+    if (unknown > unknown_outputs) unknown_outputs = unknown;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    check(read_error === 1'b0, $sformatf("%s: read_error %b after release", name, read_error));
+    $display("reset %-15s read_error %b, %0d outputs unknown", name, read_error, unknown);
+    monitors_on = 1'b1;
   endtask
 
   // Assert reset in the middle of a read
@@ -380,6 +531,34 @@ module tb_culfuse_seq;
     start_at_release("ignored", 2, 1'b0);
     start_at_release("taken", 3, 1'b1);
     read_pattern("after release", 16'h7e81);
+
+    // Flag an undecided latch and hold the flag until the next start
+    read_flagged("undecided 5", 16'h5a7a, 16'h0020, 16'h0000, 16'h0000, PERIOD);
+    hold_flag("undecided 5", 40);
+    read_pattern("after undecided", 16'h5a5a);
+    read_flagged("undecided 0 15", 16'hffff, 16'h8001, 16'h0000, 16'h0000, PERIOD);
+    read_pattern("after undecided 2", 16'h0ff0);
+
+    // Flag a latch with both outputs high, then clear the flag by reset
+    read_flagged("both high 11", 16'h0000, 16'h0000, 16'h0800, 16'h0000, PERIOD);
+    hold_flag("both high 11", 3);
+    reset_flagged("both high 11");
+    read_pattern("after both high", 16'h3c3c);
+
+    // Keep the flag through a start pulse during the read
+    read_flagged("undecided 2 busy", 16'hbeef, 16'h0004, 16'h0000, 16'h0000, PERIOD, POWER_DOWN_EDGE / 2);
+    read_pattern("after restart", 16'hbeef);
+
+    // Move q just before, just after and exactly on the capture edge
+    read_flagged("q before capture", 16'hffff, 16'h0000, 16'h0000, 16'h0080, PERIOD - 1ps);
+    read_flagged("q after capture", 16'hffff, 16'h0000, 16'h0000, 16'h0080, PERIOD + 1ps);
+    read_pattern("after late q", 16'hffff);
+    read_flagged("q on capture 7", 16'hffff, 16'h0000, 16'h0000, 16'h0080, PERIOD);
+    read_flagged("q on capture 0", 16'h0001, 16'h0000, 16'h0000, 16'h0001, PERIOD);
+    read_flagged("q on capture 15", 16'h8421, 16'h0000, 16'h0000, 16'h8000, PERIOD);
+    read_flagged("q on capture 7, last", 16'hffff, 16'h0000, 16'h0000, 16'h0080, PERIOD, 0, 1'b1);
+    read_flagged("q on capture 0, last", 16'h0001, 16'h0000, 16'h0000, 16'h0001, PERIOD, 0, 1'b1);
+    read_pattern("after q on edge", 16'h1248);
 
     $display("RESULT failures=%0d checks=%0d unknown_outputs=%0d", failures, checks, unknown_outputs);
     $finish;
