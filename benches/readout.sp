@@ -26,13 +26,13 @@ asequencer [clk_d rst_n_d start_d q_d qb_d]
 + [en_d sense_d strobe_d a0_d a1_d a2_d a3_d
 + shadow0_d shadow1_d shadow2_d shadow3_d shadow4_d shadow5_d shadow6_d shadow7_d
 + shadow8_d shadow9_d shadow10_d shadow11_d shadow12_d shadow13_d shadow14_d shadow15_d
-+ busy_d done_d] sequencer
++ busy_d done_d read_error_d] sequencer
 abridge_out [en_d sense_d strobe_d a0_d a1_d a2_d a3_d]
 + [en_b sense_b strobe_b a0_b a1_b a2_b a3_b] to_analog
 abridge_shadow [shadow0_d shadow1_d shadow2_d shadow3_d shadow4_d shadow5_d shadow6_d shadow7_d
-+ shadow8_d shadow9_d shadow10_d shadow11_d shadow12_d shadow13_d shadow14_d shadow15_d done_d]
++ shadow8_d shadow9_d shadow10_d shadow11_d shadow12_d shadow13_d shadow14_d shadow15_d done_d read_error_d]
 + [shadow0 shadow1 shadow2 shadow3 shadow4 shadow5 shadow6 shadow7
-+ shadow8 shadow9 shadow10 shadow11 shadow12 shadow13 shadow14 shadow15 done] to_analog
++ shadow8 shadow9 shadow10 shadow11 shadow12 shadow13 shadow14 shadow15 done read_error] to_analog
 
 * macro inputs through kit inverters
 xen en_b en vio 0 drive
@@ -70,7 +70,7 @@ xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 
 .control
 set num_threads=1
-save v(vdd) v(done) v(shadow0) v(shadow1) v(shadow2) v(shadow3) v(shadow4) v(shadow5) v(shadow6) v(shadow7)
+save v(vdd) v(done) v(read_error) v(shadow0) v(shadow1) v(shadow2) v(shadow3) v(shadow4) v(shadow5) v(shadow6) v(shadow7)
 + v(shadow8) v(shadow9) v(shadow10) v(shadow11) v(shadow12) v(shadow13) v(shadow14) v(shadow15)
 + v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 + v(fuse8) v(fuse9) v(fuse10) v(fuse11) v(fuse12) v(fuse13) v(fuse14) v(fuse15)
@@ -105,5 +105,10 @@ if done_end lt half
 end
 echo "bit_errors = $&bit_errors"
 echo "fuse_v_max = $&fuse_v_max"
+
+* read the error flag like a shadow bit
+meas tran read_error_level find v(read_error) at=2.79u
+let read_error_end = read_error_level gt half
+echo "read_error_end = $&read_error_end"
 .endc
 .end
