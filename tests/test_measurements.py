@@ -136,6 +136,42 @@ def test_fuse_v_max_of_readout_is_the_highest_fuse(corner):
     assert readout_figure(corner, "fuse_v_max") == pytest.approx(overshoot_peak(0.15), abs=1e-4)
 
 
+@pytest.mark.parametrize("corner", READOUT_CORNERS)
+def test_read_error_end_is_low_when_every_bit_decides(corner):
+    assert readout_figure(corner, "read_error_end") == 0
+
+
+def test_read_error_end_is_high_after_an_undecided_bit():
+    # Both outputs of the stand-in stay low at fuse 9, which still reads 0 as it should.
+    assert figure("read_path", "readout", "tt_undecided9", "read_error_end") == 1
+    assert figure("read_path", "readout", "tt_undecided9", "bit_errors") == 0
+
+
+# read_error bench
+# The stand-in's outputs stay low while ibias carries under 5 uA.
+ERROR_CORNERS = ("tt_27C_1v80", "tt_trip500_peak3")
+
+
+def read_error_figure(corner, name):
+    return figure("read_path", "read_error", corner, name, corners=ERROR_CORNERS)
+
+
+@pytest.mark.parametrize("corner", ERROR_CORNERS)
+def test_read_error_starved_is_high_without_bias(corner):
+    assert read_error_figure(corner, "read_error_starved") == 1
+
+
+@pytest.mark.parametrize("corner", ERROR_CORNERS)
+def test_read_error_normal_is_low_with_bias(corner):
+    assert read_error_figure(corner, "read_error_normal") == 0
+
+
+@pytest.mark.parametrize("corner, errors", [("tt_27C_1v80", 0), ("tt_trip500_peak3", 3)])
+def test_bit_errors_normal_counts_the_second_read(corner, errors):
+    # At a 500 Ohm trip the three 1 kOhm fuses read 1.
+    assert read_error_figure(corner, "bit_errors_normal") == errors
+
+
 # Loop benches
 # The loop gain also crosses 0 dB rising near 100 Hz, where the margin would be 269 deg.
 def loop_gain(omega):

@@ -70,9 +70,11 @@ bmargin margin vss v = v(bl,vss) - rtrip*(i(vf0) + i(vf1) + i(vf2) + i(vf3) + i(
 + + i(vf8) + i(vf9) + i(vf10) + i(vf11) + i(vf12) + i(vf13) + i(vf14) + i(vf15))
 
 * outputs while the strobe is high, q with 2 ns and qb with 1 ns
+* Both stay low with under 5 uA drawn from ibias and at fuse undecided.
 bstrobe strobeon vss v = 0.5*(1 + tanh(50*(v(strobe,vss) - 0.5*v(vdd,vss))))
-bq qdrive vss v = v(vdd,vss)*v(strobeon,vss)*(v(margin,vss) > 0)
-bqb qbdrive vss v = v(vdd,vss)*v(strobeon,vss)*(v(margin,vss) < 0)
+bdecide decide vss v = (-i(vbias) > 5u)*(abs(v(addr,vss) - undecided) > 0.5)
+bq qdrive vss v = v(vdd,vss)*v(strobeon,vss)*v(decide,vss)*(v(margin,vss) > 0)
+bqb qbdrive vss v = v(vdd,vss)*v(strobeon,vss)*v(decide,vss)*(v(margin,vss) < 0)
 rq qdrive q 2k
 cq q vss 1p
 rqb qbdrive qb 1k
