@@ -9,7 +9,8 @@ res_high_po reference leg behind a replica switch and a replica clamp on the sam
 At the trip point both legs carry the same current, so switch resistance and clamp drop
 cancel to first order. Both currents are mirrored at 1:1 into a current-input latch.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
-and powers the path down. The core of the read path (ota, clamp_pair, mirror and ref_res)
+and powers the path down, and it raises read_error when a bit's q and qb are equal at the
+capture. The core of the read path (ota, clamp_pair, mirror and ref_res)
 is drawn in Magic from the kit's device generators, and every bench simulates its
 extracted netlists. The mux and the latch stay schematic, with estimated wire loads
 between the blocks.

@@ -42,9 +42,10 @@ Both q and qb are low while strobe is low, and exactly one of them rises after s
 | start | input | A rising edge starts a read of all 16 fuses |
 | q, qb | input | Latch outputs |
 | en, sense, strobe, addr[3:0] | output | To the analog macro |
-| shadow[15:0] | output | Fuse values, bit n from fuse n |
+| shadow[15:0] | output | Fuse values, bit n from fuse n, valid while done is high |
 | busy | output | High from the start of a read until power-down |
 | done | output | High after a complete read, until the next start |
+| read_error | output | High when q and qb were equal at the capture of any bit since the start, until the next start |
 
 WAKE and SETTLE are parameters of culfuse_seq. The values below are those that were
 signed off (WAKE = 3, SETTLE = 6).
@@ -54,15 +55,16 @@ signed off (WAKE = 3, SETTLE = 6).
 | Power-up | 0 | en rises, address 0 is applied |
 | Sense | WAKE (3) | sense rises |
 | Strobe | sense + SETTLE (6) | strobe rises |
-| Capture | strobe + 1 | q is stored in shadow[addr] |
-| Release | strobe + 2 | strobe and sense fall |
+| Capture | strobe + 1 | q and qb are stored together in a two-bit capture register |
+| Release | strobe + 2 | strobe and sense fall, and shadow[addr] and read_error are derived from the capture register |
 | Next address | strobe + 3 | the address steps, with sense low |
 | Next sense | strobe + 4 | sense rises for the next fuse |
 | Power-down | after bit 15 is released | en falls and done rises |
 
 The first bit is captured 10 cycles after en, each further bit takes 10 cycles, and a
 complete read takes 162 cycles (1.62 us at 100 MHz) from en to done. The address never
-changes while sense is high.
+changes while sense is high. Bits of the previous read stay in the shadow register until
+they are overwritten, so the register is valid only while done is high.
 
 rst_n is released through two flops, so the sequencer leaves reset at the second rising
 clock edge after rst_n rises and samples start from the third edge on. A start pulse that
@@ -71,6 +73,33 @@ at that edge. Raise start after the second rising edge that follows rst_n and ke
 for at least one clock cycle, or hold it high until busy rises. The sequencer bench
 (`make logic`) raises start as rst_n rises and checks that a pulse over the first two
 edges is ignored and one still high at the third edge begins a complete read.
+
+### Read error
+
+Exactly one of q and qb is high at the capture of a sound read. If both are low, the
+latch had not resolved when it was captured, and the shadow bit would be a silent 0. If
+both are high, the latch is faulty. In either case the sequencer raises read_error.
+
+| Event | Clock edge | read_error |
+|---|---|---|
+| Start | the edge that raises en | falls |
+| Release of a bit whose captured q and qb are equal | strobe + 2 | rises with the write of the bit |
+| Further bits and power-down | | holds |
+| rst_n low | asynchronous | falls |
+
+q and qb are sampled once, on the capture edge, into one two-bit register, and both the
+shadow bit and read_error are derived from that register on the next edge. A q edge that
+arrives right at the capture edge is therefore seen the same way by both. It is either
+stored as a valid bit with read_error low, or stored as 0 with read_error high.
+
+read_error stays high through the rest of the read and after done rises, and a start
+pulse while busy is high does not clear it. When done rises with read_error high, you
+should treat the whole shadow word as invalid and read again. If the second read also
+ends with read_error high, flag the part as failed. The readout bench holds read_error
+low through its 16-bit pattern at every corner (readout_flag). The read_error bench
+reads once with no bias current, where q and qb stay below 11 uV at every capture and
+read_error rises, and then reads the pattern with bias, all bits right and read_error
+low.
 
 ## Power-down
 
