@@ -9,7 +9,7 @@ the first cut, whose benches were run with other inputs, at the crossings and wi
 mismatch draw. Rows 16 to 18 come from a review of the plan past the specification
 (margin, every block drawn, margin-read modes and a 64-bit bank), and rows 19 to 26 were
 found while the margin was built. Rows 16 and 18 are fixed in the plan, and the parts
-that they cover are not built yet.
+that they cover are not built yet. Row 27 covers the sequencer's capture of q and qb.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +268,16 @@ that they cover are not built yet.
        and the trip rows keep their margin. A stronger cross-coupled pair or a later capture
        would narrow the band.
      - undecided_steps in the trip logs, trip rows and ``make crossings``.
+   * - 27
+     - The sequencer stored q alone at the capture, so a latch still undecided there was
+       stored as a silent 0. A read_error flag sampled by flops of its own could also see a
+       late q edge differently from the shadow bit, and report a good read of a bit stored
+       as 0.
+     - Moderate
+     - q and qb are captured once, into one two-bit register, and the shadow bit and
+       read_error are derived from it on the next edge. read_error rises when the captured
+       pair is equal and holds until the next start, and reset clears it.
+     - the sequencer bench with undecided and faulty latches and with q edges just before,
+       just after and on the capture edge, the planted faults that take read_error from the
+       live outputs and that let it fall (row sequencer_bench), row readout_flag at every
+       corner, and rows read_error_starved, read_error_normal and read_error_bits at typical.

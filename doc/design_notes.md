@@ -814,6 +814,20 @@ OpenROAD 26Q2 has no command for the worst slack of a named corner. The flow scr
 times each Liberty corner in its own OpenROAD session on the final database and
 parasitics, with one corner loaded at a time.
 
+### A q edge on the capture edge in Icarus
+The bench's model latch can resolve exactly one clock period after the strobe, which puts
+its q edge on the capture edge. In every such case Icarus ran the model before the
+capture register, so the sequencer always took the resolved pair, and a read_error flag
+that sampled q and qb apart from the shadow bit would have passed. The model can now wait
+out the rest of that time step (`#0`) before it resolves. One case then misses the edge,
+and the bench checks both outcomes against the shadow bit.
+
+### Sequencer faults after the capture register
+The planted sequencer patches stopped applying once q and qb were captured into a
+register of their own, because their context lines had changed. They were written again
+against the new source. The early-capture fault now moves the capture register onto the
+edge that raises strobe, and the logic bench still fails under each of them.
+
 ## Layout
 
 ### Output track capacitance moved the trip
