@@ -46,7 +46,7 @@ test: all logic
 	$(PYTHON) -m pytest -v tests
 
 # 16-bit read at one corner, with the bits against the fuses
-read: cosim
+read: cosim layout
 	$(SIGNOFF) sim $(CONFIG) readout --corner $(CORNER) --samples 0
 	@grep -h '^bit ' build/signoff/culfuse.sim.readout/spec/readout/$(CORNER)/run.log
 
@@ -67,7 +67,7 @@ MAIN_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
 # shortest bench of each block once at each crossing of the ranges
 crossings: cosim layout
 	status=0; for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings.toml open_first bitread loop loop_schematic readout trip \
+	  $(SIGNOFF) sim benches/crossings.toml open_first bitread loop loop_schematic readout trip short decide \
 	    --corner $$corner --samples 0 -j $(JOBS) --out build/crossings/$$corner || status=1; \
 	done; exit $$status
 

@@ -1,4 +1,4 @@
-* shorted fuse: read current and latch outputs before the strobe
+* read current, limit and latch outputs before the strobe, shorted fuse by default
 .include $ROOT/benches/rig.spice
 .include $ROOT/cells/culfuse.spice
 
@@ -48,13 +48,18 @@ save i(vdd) i(vfuse) v(vdd) v(q) v(qb) v(xdut.vg) v(xdut.bl) v(xdut.sref) v(xdut
 tran 0.1n 400n
 meas tran iread avg i(vdd) from=200n to=340n
 meas tran ileg avg i(vfuse) from=200n to=340n
+meas tran ilegmax max i(vfuse) from=200n to=340n
+meas tran ilegmin min i(vfuse) from=200n to=340n
 meas tran qmax max v(q) from=20n to=349n
 meas tran qbmax max v(qb) from=20n to=349n
 let read_ua = -iread*1e6
 let early_pct = 100*max(qmax, qbmax)/v(vdd)[0]
 let fuse_ua = ileg*1e6
+* A limiting loop that rings or relaxes shows as a ripple on the fuse current
+let ripple_pct = 100*(ilegmax - ilegmin)/ileg
 echo "read_ua = $&read_ua"
 echo "fuse_ua = $&fuse_ua"
+echo "ripple_pct = $&ripple_pct"
 echo "early_pct = $&early_pct"
 set wr_singlescale
 set wr_vecnames

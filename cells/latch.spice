@@ -22,9 +22,10 @@ XMfusereset fnode reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.
 XMrefreset rnode reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cross-coupled pair
-* 4/0.5 for 0.85 % offset (1 sigma) with light input nodes
-XMfusecross fnode rnode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrefcross rnode fnode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/1 gives 0.63 uA one sigma of offset at ff, 125 C, half that of 4/0.5,
+* which regenerated within 0.5 ns of the strobe, before the inputs could integrate.
+XMfusecross fnode rnode vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrefcross rnode fnode vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Detect a settled low input
 * The threshold is about 0.6 V. While either input is above it, the opposite output stays low, so the losing input cannot fire its output on its way up.

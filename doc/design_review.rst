@@ -8,8 +8,11 @@ covers it. Rows 8 and 9 come from the second reading, and rows 10 to 15 from rev
 the first cut, whose benches were run with other inputs, at the crossings and with another
 mismatch draw. Rows 16 to 18 come from a review of the plan past the specification
 (margin, every block drawn, margin-read modes and a 64-bit bank), and rows 19 to 26 were
-found while the margin was built. Rows 16 and 18 are fixed in the plan, and the parts
-that they cover are not built yet. Row 27 covers the sequencer's capture of q and qb.
+found while the margin was built. Rows 27 to 30 come from a review of the landed margin
+work and of the plan's next parts, and rows 31 to 34 were found while the read current
+limit, the latch and the read error were built. Rows 16, 18 and 30 are fixed in the plan,
+and the parts that they cover (every block drawn, margin-read modes and the 64-bit bank)
+are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -263,12 +266,34 @@ that they cover are not built yet. Row 27 covers the sequencer's capture of q an
        trip the latch is still deciding at the capture. At ss, 1.62 V, 125 C every fuse from
        2.875 to 2.965 kOhm reads 0 undecided, so the trip there is 2.966 kOhm against about
        2.87 kOhm for the balance of the currents.
-     - Minor, open
-     - None yet. A 1 kOhm or 5 kOhm fuse decides within about 5 ns of the strobe at every corner,
-       and the trip rows keep their margin. A stronger cross-coupled pair or a later capture
-       would narrow the band.
-     - undecided_steps in the trip logs, trip rows and ``make crossings``.
+     - Minor
+     - A cascode at each latch input keeps the mirror's 370 fF off the latch nodes, so they
+       reach the pair's threshold and regenerate within a few ns. A fuse 0.5 % from the
+       balance decides 1.5 to 4.0 ns after the strobe at the five corners and two crossings.
+     - row latch_decision at every corner, ``make crossings`` (decide), and undecided_steps
+       in the trip logs.
    * - 27
+     - The read current follows the fuse with no bound, and a short fires the latch before
+       its strobe. The idd bench with fuse 0 at 200 Ohm drew 1.75 mA at tt and 2.04 mA at
+       ff, 1.98 V, -40 C, and 4.0 and 6.5 mA with a short. On a short at ss, 1.62 V, 125 C
+       ofuse rose to 1.45 V during sense and qb rose 38 ns before the strobe.
+     - Serious
+     - A current limit (cell limit) copies the fuse diode at about 1/100 against an 8 uA
+       sink, and the excess pulls vg down. A bound on vg alone fails because the clamp's
+       drive grows as bl falls, and a series limiter raises sref through the shared gate. A
+       short now draws 1.84 to 2.31 mA at the five corners.
+     - rows read_current_short and outputs_before_strobe at every corner, and the short bench
+       in ``make crossings``.
+   * - 28
+     - The limit alone leaves the latch's reset devices too weak at ss, 125 C. At 1:1 a
+       200 Ohm read already puts about 0.63 mA into the 3/0.15 reset device there, and any
+       bound that clears 0.78 mA at ff, -40 C puts about 0.9 mA into it, near its saturation.
+     - Serious
+     - Reset devices of 8/0.15, which hold 1.35 mA (1.5 times the limit) at ss, 1.62 V,
+       125 C, behind the input cascodes.
+     - row outputs_before_strobe with a short, 100 Ohm, 5 kOhm and an open fuse held 300 ns
+       before the strobe, at every corner and in ``make crossings`` at ss, 1.62 V, 125 C.
+   * - 29
      - The sequencer stored q alone at the capture, so a latch still undecided there was
        stored as a silent 0. A read_error flag sampled by flops of its own could also see a
        late q edge differently from the shadow bit, and report a good read of a bit stored
@@ -281,3 +306,41 @@ that they cover are not built yet. Row 27 covers the sequencer's capture of q an
        just after and on the capture edge, the planted faults that take read_error from the
        live outputs and that let it fall (row sequencer_bench), row readout_flag at every
        corner, and rows read_error_starved, read_error_normal and read_error_bits at typical.
+   * - 30
+     - In the 64-bit bank the misread rate was stated for programmed bits only. With the OR
+       of two twins a 0 bit misreads if either twin reads 1, about twice a single fuse's
+       rate, and a 1 bit only if both read 0.
+     - Moderate
+     - The model and the datasheet will give the misread rate for each bit value.
+     - not built yet (the bank is listed in signoff/pending).
+   * - 31
+     - With the latch nodes behind cascodes both nodes rise from vss in under 1 ns after the
+       strobe, faster than the low detectors fall. q and qb both pulsed to 1.3 to 1.8 V for
+       about 0.3 ns at tt, and a capture there would have raised read_error on a good bit.
+     - Serious
+     - hold follows reset at once and falls only after a weak 0.42/1 pull-up, and q and qb
+       are NOR gates with hold, so the outputs are armed about 1 ns after the strobe.
+     - row latch_decision, whose figure counts a wrong output above half vdd as a failed
+       read, and row outputs_before_strobe.
+   * - 32
+     - The first limit, a sense current compared with a sink and mirrored onto vg, relaxed at
+       about 70 MHz on a short at ff, -40 C and at ss, -40 C: the sense node fell to vss each
+       time the current dipped under the limit, and vg swung 0.8 to 1.08 V.
+     - Serious
+     - A 50 fF capacitor from vg to the sense node splits the poles of the limiting loop.
+       The short and 100 Ohm reads settle within 30 ns.
+     - row limit_settling (ripple of the fuse current) with a short and 100 Ohm at every
+       corner, and the short bench in ``make crossings``.
+   * - 33
+     - ``make read``, the README's first command, failed on a fresh clone because it built
+       the co-simulation but not the layout.
+     - Minor
+     - The target builds the layout too, and ``.ci/run`` runs it first on its clean clone.
+     - ``.ci/run``.
+   * - 34
+     - The datasheet gave the sequencer's timing in 100 MHz clock cycles only, no limits for
+       the pins, and a sentence on the model's sigma that the pending list contradicted.
+     - Minor
+     - Sections on the analog timing in ns, the pin limits and the known limitations; every
+       sentence on the model's sigma gives the figures measured.
+     - the datasheet.

@@ -61,6 +61,9 @@ name = "mirror"
 [[cell]]
 name = "latch"
 
+[[cell]]
+name = "limit"
+
 # wrapper of ota and clamp_pair from cells
 [[cell]]
 name = "clamp_loop"
