@@ -4,8 +4,10 @@
 
 .param rfuse=1000
 .param strobe_shift=0
+.param twake=30n
 .csparam rfuse={rfuse}
 .csparam strobe_shift={strobe_shift}
+.csparam twake={twake}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -14,7 +16,7 @@ xbias ibias vio 0 bias_sink
 xvref vref 0 vref_source
 
 * sequence and loads
-xread en sense strobe vio 0 first_read tsettle={60n+strobe_shift}
+xread en sense strobe vio 0 first_read twake={twake} tsettle={60n+strobe_shift}
 xaddr a0 a1 a2 a3 vio 0 address_zero
 xload q qb vio 0 output_load
 
@@ -47,7 +49,7 @@ save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @
 
 * read with the first-bit timing
 let ten = 20e-9
-let tstrobe = 110e-9 + strobe_shift
+let tstrobe = 80e-9 + twake + strobe_shift
 let tend = tstrobe + 15e-9
 tran 0.05n 170n
 
@@ -82,9 +84,10 @@ reset
 save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
 tran 0.05n 1.2u
 let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
-meas tran dsettled find idiff at=1.109e-6
-meas tran qearly max v(q) from=200e-9 to=1.1e-6
-meas tran qbearly max v(qb) from=200e-9 to=1.1e-6
+let tlate = 79e-9 + twake + 1e-6
+meas tran dsettled find idiff at=$&tlate
+meas tran qearly max v(q) from=200e-9 to=$&tlate
+meas tran qbearly max v(qb) from=200e-9 to=$&tlate
 setplot const
 let settled_pct = 100*dstrobe/tran2.dsettled
 let early = tran2.qearly + tran2.qbearly

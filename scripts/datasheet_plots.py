@@ -29,6 +29,8 @@ TYPICAL = "tt_27C_1v80"
 LEAST_MARGIN = "ff_125C_1v98"
 READ_FUSES = [1000, 5000]
 LOOP_FUSES = [200, 1000, 5000, 50000]
+MAIN_CORNERS = ["tt_27C_1v80", "ss_n40C_1v62", "ff_125C_1v98"]
+CURRENT_FUSES = [0.001, 50, 100, 200, 500, 1000, 5000, 1e7]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 MAX_PNG_BYTES = 60_000
@@ -368,10 +370,45 @@ def plot_loop(args):
         save(figure, f"loop_{corner}", args)
 
 
+def plot_current(args):
+    """Supply current during read against the fuse, from a short to a blown fuse."""
+    runs = [("short", corner, rfuse, f"current_{corner}_{rfuse:g}")
+            for corner in MAIN_CORNERS for rfuse in CURRENT_FUSES]
+    folders = simulate(runs, args)
+
+    # Read every run before drawing any
+    curves = {corner: [] for corner in MAIN_CORNERS}
+    for (_, corner, rfuse, _), folder in zip(runs, folders):
+        log = folder / "run.log"
+        curves[corner].append((rfuse, number(figures(log), "read_ua", log)))
+    for corner in MAIN_CORNERS:
+        listed = ", ".join(f"{ohms(rfuse)} {current:.0f}" for rfuse, current in curves[corner])
+        print(f"  {corner} (uA): {listed}", flush=True)
+
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for corner in MAIN_CORNERS:
+        fuses, currents = zip(*curves[corner])
+        axes.semilogx(fuses, np.array(currents) / 1000, "o-", markersize=3, linewidth=1,
+                      label=corner)
+    axes.axhline(2.5, color="black", linewidth=0.8, linestyle="--")
+    axes.text(2e-3, 2.45, "2.5 mA, row read_current_short", fontsize=7, va="top")
+    axes.set_xlabel("Fuse resistance (Ohm), the left end a short of 1 mOhm", fontsize=8)
+    axes.set_ylabel("Supply current (mA)", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.grid(alpha=0.3, which="both", linewidth=0.5)
+    axes.legend(fontsize=7, frameon=False)
+    axes.set_title("Supply current during read, averaged before the strobe\n"
+                   f"signoff sim short, {SIM_DIR}/current_*, "
+                   f"{file_date(folders[-1] / 'run.log')}", fontsize=8)
+    figure.tight_layout()
+    save(figure, "read_current", args)
+
+
 PLOTS = {
     "trip": plot_trip,
     "bitread": plot_bitread,
     "loop": plot_loop,
+    "current": plot_current,
     "misread": plot_misread,
 }
 

@@ -69,6 +69,9 @@ name = "mux"
 [[cell]]
 name = "latch"
 
+[[cell]]
+name = "limit"
+
 [[bench]]
 name = "switches"
 command = "python3 model/bench.py --block switches"
@@ -108,14 +111,14 @@ cell = ["latch"]
 [[bench]]
 name = "trip"
 command = "python3 model/bench.py --block trip"
-cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch"]
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch", "limit"]
 
 [[bench]]
 name = "noise"
 command = "python3 model/bench.py --block noise --rfuse 2400 --switch-ohm 100"
-cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch"]
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch", "limit"]
 
 [[bench]]
 name = "noise_fuse"
 command = "python3 model/bench.py --block noise --rfuse 1200 --switch-ohm 300"
-cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch"]
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch", "limit"]

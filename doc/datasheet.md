@@ -5,16 +5,19 @@ on SKY130 at 1.62 to 1.98 V and -40 to 125 C. A fuse of 1 kOhm or less reads 0 a
 fuse of 5 kOhm or more reads 1. The selected fuse is held at a 0.2 V read reference by a
 two-stage OTA and an NMOS clamp, and its current is compared with the current of a
 res_high_po reference leg of about 2.4 kOhm behind a replica switch and a replica clamp on
-the same gate. Both currents are mirrored at 1:1 into a current-input latch. The nominal
-trip resistance therefore follows the reference resistor, and switch resistance and clamp
-drop cancel to first order. The path has no trim, so every offset below is untrimmed.
+the same gate. Both currents are mirrored at 1:1 into a current-input latch, whose inputs
+are cascoded so that it resolves within a few ns of the strobe. The nominal trip resistance
+therefore follows the reference resistor, and switch resistance and clamp drop cancel to
+first order. A current limit holds the fuse leg near 0.9 mA, so an unprogrammed or shorted
+fuse cannot pull the read current past 2.5 mA. The path has no trim, so every offset below
+is untrimmed.
 
 A SystemVerilog sequencer (culfuse_seq) runs the read from a 100 MHz clock and fills a
 16-bit shadow register. The core of the analog path (ota, clamp_pair, mirror and ref_res)
-is drawn and extracted; the mux and the latch are simulated from their schematics with
-estimated wire loads.
+is drawn and extracted. The mux, the latch and the current limit are simulated from their
+schematics with estimated wire loads.
 
-## Pins
+## Pins and timing
 
 ### Analog macro (culfuse)
 
@@ -32,6 +35,26 @@ estimated wire loads.
 | fuse0 to fuse15 | analog | Fuse terminals; the other end of each fuse is at vss |
 
 Both q and qb are low while strobe is low, and exactly one of them rises after strobe.
+They are held low for about 1 ns after the strobe while the latch nodes leave vss, so a
+glitch of both outputs cannot reach the sequencer.
+
+### Pin limits
+
+Every device in the macro is a 1.8 V device of the PDK (nfet_01v8, pfet_01v8), and every
+figure in this datasheet was simulated with the pins in the ranges below. Keep every pin
+between vss and vdd, and vdd at 1.98 V or less. The fuse pins connect straight to the
+drains of the mux's NMOS pass switches. A programming pulse for a fuse must therefore
+reach it through an isolation switch outside the macro, which keeps the fuse pin between
+vss and vdd whenever the macro is powered.
+
+| Pin | Conditions of every row |
+|---|---|
+| vdd | 1.62 to 1.98 V |
+| en, sense, strobe, a0 to a3 | driven from vdd by a sky130_fd_sc_hd__inv_1 each, 0.2 ns edges at the inverter input |
+| ibias | 10 uA sunk by an nfet_01v8 mirror output of 4/1; released in power-down |
+| vref | 0.2 V through 1 kOhm |
+| q, qb | each loaded by one sky130_fd_sc_hd__inv_1 |
+| fuse0 to fuse15 | a fuse to vss; the macro holds the selected pin at 0.2 V and never above 0.25 V (row fuse_voltage_margin) |
 
 ### Sequencer (culfuse_seq)
 
@@ -100,6 +123,34 @@ low through its 16-bit pattern at every corner (readout_flag). The read_error be
 reads once with no bias current, where q and qb stay below 11 uV at every capture and
 read_error rises, and then reads the pattern with bias, all bits right and read_error
 low.
+
+### Analog timing
+
+WAKE and SETTLE count clock cycles, while the macro needs the times below. The sequencer
+meets them at any clock up to 100 MHz. A slower clock lengthens every interval, and the
+read current and output rows hold sense 300 ns before the strobe, as a 20 MHz clock would.
+
+```
+clk      _|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_
+en       _|^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+sense    _______________|^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^|______
+strobe   _______________________________________|^^^^^^^|______
+q or qb   _______________________________________/^^^^^^^\_____
+capture                                                  ^
+          |<- en to sense ->|<--- sense to strobe --->|<10 ns>|
+```
+
+| Interval | Sequencer at 100 MHz | What the macro needs | Worst corner |
+|---|---|---|---|
+| en to first sense | 30 ns (WAKE 3) | 20 ns. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
+| sense to strobe | 60 ns (SETTLE 6) | 60 ns. With 40 ns a first read of 5 kOhm still resolves right, but 16.5 ns after the strobe, after the capture | ss_n40C_1v62 |
+| strobe to q or qb valid | 10 ns (capture) | 1.5 ns for fuses of 1 and 5 kOhm, and at most @DECIDE@ ns for a fuse 0.5 % from the balance of the currents (row latch_decision) | @DECIDE_CORNER@ |
+| sense low before and after an address change | 10 ns | 10 ns, in which the park returns vg from the top of its swing after a short (row fuse_voltage_margin, a short read before an open fuse) | all |
+
+The first read after en is the slowest, because the mirror diodes start from vdd and the
+fuse current must discharge them. The en to sense and sense to strobe figures come from
+bitread runs with the sense and strobe edges moved (`signoff sim signoff/culfuse.toml
+bitread --corner ss_n40C_1v62 --at twake=20n` and `--at strobe_shift=-20n`, 2026-12-26).
 
 ## Power-down
 

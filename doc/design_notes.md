@@ -449,6 +449,82 @@ The nominal trip is highest with the resistor high at 125 C and lowest with it l
 without corners of its own runs and the project row trip_resistance_crossings takes
 30 samples.
 
+## Read current and the latch
+
+### Read current without a bound
+With the mirror at 1:1 the read current followed the fuse: the short bench (sense held
+300 ns before the strobe) drew 4.0 mA at tt_27C_1v80, 2.66 mA at ss_125C_1v62 and
+6.49 mA at ff_n40C_1v98 with a shorted fuse, and qb rose to the supply before the strobe
+at all three. A short asks the loop for about 2 mA, which the switch's 100 Ohm still lets
+it regulate, and the 3/0.15 reset devices of the latch could not hold that current at
+vss. The cell limit now copies the fuse diode into a sense node against an 8 uA sink,
+and the excess pulls vg down. The reset devices are 8/0.15.
+
+### Limit that relaxed
+The first limit mirrored the excess onto vg at 16:1. A short then oscillated at about
+130 MHz between 1.4 and 2.6 mA at ff_125C_1v98, and a 1/0.15 diode with a 16/0.15
+pull-down relaxed at about 70 MHz at both -40 C corners. Each time the fuse current dipped
+under the limit the sense node fell to vss, and the next rise had to charge it back from
+there on a microamp. A 0.5/0.15 diode and a 5/0.15 pull-down settle at 125 C, but not
+at -40 C. A 50 fF capacitor from vg to the sense node splits the poles of the limiting
+loop, and a short or a 100 Ohm fuse then settles within 30 ns at every corner (short
+bench, `--at rfuse=0.001,100`).
+
+### Limit against a 200 Ohm fuse
+A 200 Ohm fuse draws 794 uA at ff_n40C_1v98 with the limit removed (short bench, sense
+device shrunk to 0.42/4 in a scratch copy). The narrow 0.5 um diode makes the pull-down
+about 20 times stronger than its nominal 10:1 at -40 C and 17 times at 125 C, so the
+limit rose from 0.74 mA at ff, -40 C to 0.87 mA at ff, 125 C with a 4.7/1 sense device,
+and the 200 Ohm read at ff, -40 C was held at bl = 0.182 V. A 4.2/1 sense device moves
+the limit to 0.83 to 0.96 mA, where a short draws 1.84 to 2.31 mA at the five corners of
+culfuse.toml and the 200 Ohm read at ff, -40 C sits at the onset with bl at 0.196 V. A
+larger sense device would clear that read fully, at about 50 uA more with a short at
+ff, 125 C for each 1 % of limit.
+
+### Latch undecided near the trip
+At ss_125C_1v62 the latch took 13 ns from the strobe for a fuse 0.5 % above the balance
+of the currents (decide bench), so the 10 ns capture stored it as an undecided 0, and at
+ss_n40C_1v62 it took 10.5 ns. The 125/1 output units put about 370 fF on each latch input,
+which had to charge to the pair's threshold on about 70 uA before the pair regenerated.
+A PMOS cascode at each input, its gate at vss, keeps that capacitance off the latch nodes,
+and a fuse 0.5 % from the balance now decides within 5 ns at every corner.
+
+### Both outputs high after the strobe
+Behind the cascodes both latch nodes rose from vss in under 1 ns, faster than the low
+detectors fell, and q and qb both pulsed to 1.3 to 1.8 V for about 0.3 ns at
+tt_27C_1v80 and ss_125C_1v62 (decide bench, wrongmax). The outputs are now NOR gates
+with hold, which follows reset at once and falls about 1 ns after the strobe through a
+0.42/1 pull-up.
+
+### Latch offset after the cascodes
+With the fast latch nodes the 4/0.5 pair regenerated before the inputs could integrate
+their difference, and the model bench's latch offset rose from 0.48 to 1.27 uA one sigma
+at ff_125C_1v98, which took the model's trip sigma there to 1.89 %. An 8/1 pair halves
+the offset (0.63 uA, trip sigma 1.37 %) and decides at most 0.8 ns later (decide bench at
+ss_125C_1v62 and ff_125C_1v98).
+
+### Balance search that stalled
+The decide bench first found the balance by four secant steps on the current difference
+at the strobe. At ss_n40C_1v62 the difference is curved, the search stopped 2 uA away,
+and the read 0.5 % below the balance went the wrong way. The search now keeps the balance
+bracketed and halves the kept end's difference when one end is kept twice (false position
+with the Illinois step), six steps after the two end points.
+
+### Cascode off at ss, -40 C on the first read
+The first read after en finds the mirror diodes at vdd, so the output units carry nothing
+and the mirror outputs sit near 0.48 V, where a cascode with its well at vdd is off at
+ss_n40C_1v62. A first read of 5 kOhm with the strobe 40 ns after sense then resolves
+16.5 ns after the strobe (bitread, `--at strobe_shift=-20n`). Holding the mirror outputs
+at vdd in power-down, with each cascode in a well tied to its source and its gate on an
+inverted en, was tried. The 10/0.15 cascodes then sat off across vdd in power-down and
+leaked 3.27 uA at ff_125C_1v98 (limit 5 uA), and the 5 kOhm read gained only 3 ns, so the
+change was taken back. Sense to strobe stays 60 ns, which SETTLE 6 gives at 100 MHz.
+
+### Test stand-ins without the limit
+The measurement and model bench tests build the loop and the whole path from stand-in
+cells, and their configurations had no limit cell, so the loop and trip decks failed with
+an unknown subcircuit. Each now has a stand-in limit that draws nothing from vg.
+
 ## Benches
 
 ### Shorts in the readout pattern
