@@ -46,14 +46,15 @@ xload q qb vio 0 output_load
 
 * fuse pattern
 * An open fuse comes first, where a bias or park that is not ready shows.
-* 200 Ohm comes before 50 kOhm and before a blown 10 MOhm fuse, 1 kOhm before 5 kOhm.
-* A short drives vg to the top of its swing, and an open fuse and a 50 kOhm fuse each follow one.
+* 200 Ohm comes before 50 kOhm, and 1 kOhm before 5 kOhm. An unprogrammed 100 Ohm fuse
+* runs in the current limit at ff, -40 C, and a blown 10 MOhm fuse follows it.
+* A short drives the limit hardest, and an open fuse and a 50 kOhm fuse each follow one.
 rf0 fuse0 0 1g
 rf1 fuse1 0 200
 rf2 fuse2 0 50k
 rf3 fuse3 0 1k
 rf4 fuse4 0 5k
-rf5 fuse5 0 200
+rf5 fuse5 0 100
 rf6 fuse6 0 10meg
 rf7 fuse7 0 5k
 rf8 fuse8 0 1k
@@ -79,7 +80,7 @@ let half = 0.5*v(vdd)[0]
 
 * compare the final shadow word with the fuses
 compose expected values 1 0 1 0 1 0 1 1 0 0 1 0 1 1 0 0
-compose ohms values 1e9 200 50e3 1e3 5e3 200 10e6 5e3 1e3 1e-3 1e9 1e-3 50e3 50e3 200 1e3
+compose ohms values 1e9 200 50e3 1e3 5e3 100 10e6 5e3 1e3 1e-3 1e9 1e-3 50e3 50e3 200 1e3
 meas tran done_end find v(done) at=2.79u
 let bit_errors = 0
 let fuse_v_max = 0

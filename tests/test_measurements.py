@@ -102,6 +102,42 @@ def test_off_ua_after_power_down():
     assert figure("read_path", "idd", "tt_27C_1v80", "off_ua") == pytest.approx(3, rel=1e-4)
 
 
+# Read current limit bench
+# Sense stays high from 50 to 350 ns, and the stand-in's bit line holds 0.2 V after 10 ns.
+def short_figure(name):
+    return figure("read_path", "short", "tt_27C_1v80", name, at="rfuse=1000")
+
+
+def test_read_ua_of_the_short_bench_with_sense_high():
+    assert short_figure("read_ua") == pytest.approx(403, rel=1e-4)
+
+
+def test_fuse_ua_is_the_fuse_current():
+    assert short_figure("fuse_ua") == pytest.approx(200, rel=1e-3)
+
+
+def test_ripple_pct_of_a_settled_fuse_current():
+    assert short_figure("ripple_pct") == pytest.approx(0, abs=1e-3)
+
+
+def test_early_pct_while_the_outputs_wait_for_the_strobe():
+    assert short_figure("early_pct") == pytest.approx(0, abs=1e-3)
+
+
+# Latch decision bench
+# With track set the stand-in's hold currents balance at rtrip. Above it q rises in
+# 2 ns and below it qb in 1 ns, so the slower side is q.
+def test_balance_kohm_is_the_stand_in_trip():
+    balance = figure("read_path", "decide", "tt_tracking", "balance_kohm")
+    assert balance == pytest.approx(2.7, rel=1e-3)
+
+
+def test_decide_ns_is_the_slower_output():
+    decide = figure("read_path", "decide", "tt_tracking", "decide_ns")
+    expected = 0.1 + 2 * math.log(2)
+    assert expected <= decide <= expected + DRIVE_NS
+
+
 # Fuse voltage
 def overshoot_peak(overshoot):
     return (0.2 + 4 * overshoot) ** 2 / (16 * overshoot)

@@ -10,7 +10,7 @@ name = "tt_27C_1v80"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 2700, peakfuse = 0, undecided = -1}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0}
 
 # Extremes that an analog configuration must list, never run here
 [[corner]]
@@ -20,7 +20,7 @@ vdd = 1.62
 temp = -40
 res = "high"
 cap = "high"
-params = {rtrip = 2700, peakfuse = 0, undecided = -1}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0}
 
 [[corner]]
 name = "ff_125C_1v98"
@@ -29,7 +29,7 @@ vdd = 1.98
 temp = 125
 res = "low"
 cap = "low"
-params = {rtrip = 2700, peakfuse = 0, undecided = -1}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0}
 
 # stand-in cases at the typical corner
 [[corner]]
@@ -37,21 +37,28 @@ name = "tt_trip500_peak3"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 500, peakfuse = 3, undecided = -1}
+params = {rtrip = 500, peakfuse = 3, undecided = -1, track = 0}
 
 [[corner]]
 name = "tt_trip7000_peak12"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 7000, peakfuse = 12, undecided = -1}
+params = {rtrip = 7000, peakfuse = 12, undecided = -1, track = 0}
 
 [[corner]]
 name = "tt_undecided9"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 2700, peakfuse = 0, undecided = 9}
+params = {rtrip = 2700, peakfuse = 0, undecided = 9, track = 0}
+
+[[corner]]
+name = "tt_tracking"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 1}
 
 [[cell]]
 name = "culfuse"
@@ -81,3 +88,11 @@ deck = "benches/readout.sp"
 [[bench]]
 name = "read_error"
 deck = "benches/read_error.sp"
+
+[[bench]]
+name = "short"
+deck = "benches/short.sp"
+
+[[bench]]
+name = "decide"
+deck = "benches/decide.sp"

@@ -81,18 +81,27 @@ rqb qbdrive qb 1k
 cqb qb vss 1p
 
 * hold switches carrying the mirror currents, 4 uA apart once settled
-xlatch vss settle hold_pair
+* With track at 1 the reference switch carries 1 mA/V of margin instead, so the currents
+* balance at rtrip.
+xlatch vss settle margin hold_pair
 
 * latch input nets that bitread writes out with its waveforms
 rofuse ofuse vss 1meg
 roref oref vss 1meg
+
+* nets that short writes out
+rsref sref vss 1meg
+rdfuse dfuse vss 1meg
+xlimit vss limit_nets
 .ends culfuse
 
 * Force the hold switch currents, so that the probes of bitread read them exactly.
-.subckt hold_pair vss settle
+.subckt hold_pair vss settle margin
 vhold hold vss 1
+rfnode fnode vss 1meg
+rrnode rnode vss 1meg
 ifuse hold fusein 20u
-bref hold refin i = 20u + 4u*v(settle,vss)
+bref hold refin i = 20u + (1 - track)*4u*v(settle,vss) + track*1m*v(margin,vss)
 xmfusereset fusein hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrefreset refin hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends hold_pair
@@ -100,3 +109,7 @@ xmrefreset refin hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 .subckt ota_nets vss
 vo1 o1 vss 0.5
 .ends ota_nets
+
+.subckt limit_nets vss
+rexcess excess vss 1meg
+.ends limit_nets

@@ -7,13 +7,17 @@ ID there. A fuse at or below 1 kOhm reads 0 and a fuse at or above 5 kOhm reads 
 by an OTA and an NMOS clamp, and its current is compared with that of a 2.4 kOhm
 res_high_po reference leg behind a replica switch and a replica clamp on the same gate.
 At the trip point both legs carry the same current, so switch resistance and clamp drop
-cancel to first order. Both currents are mirrored at 1:1 into a current-input latch.
+cancel to first order. Both currents are mirrored at 1:1 into a current-input latch with
+cascoded inputs, which resolves a fuse 0.5 % from the balance within 5 ns of its strobe.
+A current limit copies the fuse leg's diode and pulls the clamp gate down above about
+0.9 mA, so an unprogrammed or shorted fuse draws at most 2.5 mA and leaves both latch
+outputs low until the strobe.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
 and powers the path down, and it raises read_error when a bit's q and qb are equal at the
 capture. The core of the read path (ota, clamp_pair, mirror and ref_res)
 is drawn in Magic from the kit's device generators, and every bench simulates its
-extracted netlists. The mux and the latch stay schematic, with estimated wire loads
-between the blocks.
+extracted netlists. The mux, the latch and the limit stay schematic, with estimated wire
+loads between the blocks.
 
 ```
  vdd ──┬──────────────── mirror (1:1 fuse side, 1:1 reference side) ──────────────┐
@@ -101,10 +105,20 @@ dummy of the clamp row left floating) was caught by LVS.
 
 ## Using it
 
-You need ngspice 45 with its XSPICE code models, Icarus Verilog 13, Magic 8.3 for the
-layout, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout module for the
-layout pictures), the sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under
-`$FLOW_HOME` for the sequencer's flow, and `signoff`, the project's sign-off tool.
+You need the tools below. The figures in this README and the datasheet were made with
+these versions, and another version of ngspice, of the co-simulation library or of the PDK
+can move them.
+
+| Tool | Version |
+|---|---|
+| signoff, the project's sign-off tool | 1.6c |
+| ngspice, with KLU, its XSPICE code models and its Icarus co-simulation library (ivlng.so and ivlng.vpi) | 45 |
+| Icarus Verilog | 13.0 |
+| Magic, for the layout | 8.3.629 |
+| sky130A PDK under `$PDK_ROOT` | built by open_pdks 1.0.493, sky130_fd_pr afc63d2 |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, for the sequencer's flow | OpenROAD 26Q2 |
+| Python 3 with numpy, scipy, pytest and matplotlib, and the klayout module for the layout pictures | 3.11 |
+
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
@@ -147,7 +161,7 @@ lowercases the path that it hands to Icarus.
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit a block, and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
+| cells | One SPICE subcircuit a block (`limit.spice` is the read current limit), and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
 | benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | `core.tcl`, the Magic script that draws the four core cells |
