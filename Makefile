@@ -28,7 +28,7 @@ pictures: layout
 PLOTS_DOC ?= doc
 plots:
 	mkdir -p $(PLOTS_DOC)
-	$(PYTHON) scripts/datasheet_plots.py --doc $(PLOTS_DOC)
+	$(PYTHON) scripts/datasheet_plots.py --jobs $(JOBS) --doc $(PLOTS_DOC)
 
 # gm/ID table at the typical corner, in build/gmid/table.md
 gmid:

@@ -161,6 +161,28 @@ vss whenever sense or en is low, so charge left on the bitline by one fuse never
 the next one, also after an asynchronous reset. The ibias pin is released, so the host's
 sink pulls it to vss.
 
+## Read current
+
+The supply current during a read follows the fuse, because the mirror copies each leg at
+1:1 into the latch and every microamp of the fuse leg counts twice. With a 1 kOhm fuse the
+read draws 691 uA at tt_27C_1v80 (row read_current, limit 900 uA). An unprogrammed fuse of
+100 to 200 Ohm draws 1.63 to 2.24 mA at the three main corners, and a blown fuse of
+10 MOhm 220 to 254 uA.
+
+Below about 200 Ohm the current limit holds the fuse leg. It copies the fuse diode at about
+1/100 into a sense node against an 8 uA sink and pulls the clamp gate down with the excess,
+so a short draws at most 2.31 mA at any of the five corners (row read_current_short, limit
+2.5 mA). The limit settles within 30 ns and leaves no ripple on the fuse current (row
+limit_settling), and it holds q and qb low until the strobe (row outputs_before_strobe).
+At ff, 1.98 V, -40 C a 200 Ohm fuse sits at the onset of the limit, with bl 4 mV below
+the read reference.
+
+![Supply current during read against the fuse resistance](read_current.png)
+
+The figures above come from the short bench (`make plots`, `signoff sim
+signoff/culfuse.toml short --at rfuse=...`, 2026-12-26), which averages the supply current
+with sense held 300 ns before the strobe.
+
 ## Electrical characteristics
 
 The figures below are those of the whole `signoff run signoff/culfuse.toml` and `signoff
