@@ -36,58 +36,70 @@ misread rate.
 ## Results
 
 The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-26 in `.ci/run` on a fresh clone of commit 08caada, whose verdict was SIGNOFF
-PASS. Its analog figures come
+of 2026-12-26 at commit 0611eb7, whose verdict was SIGNOFF PASS. Its analog figures come
 from the extracted netlists of the drawn core (ota, clamp_pair, mirror, ref_res), with
-the mux, the latch and the kit's inverters simulated from their schematics, which is why
-signoff marks them "on the schematic". The schematic phase-margin row holds the clamp
-loop on its schematic on purpose. The rows without corners of their own run at the three
-main corners and at two crossings, typical process at 1.8 V with the resistor corner high
-at 125 C and low at -40 C. The trip rows are the mean and 3 sigma of 30 fixed-seed
-mismatch samples. The model rows come from the model bench, which takes the trip
-model's parameters from block runs at each corner and compares the model with a
-nominal bisection of the whole path. Its trip window rows use the model's own sigma,
-which lies within 15 % of that of 200 whole-path samples at each main corner (design
-notes, "Model sigma against the whole path"). The project's row fuse_voltage_margin holds
-every fuse at 0.25 V, 50 mV inside the specification's limit, with a readout pattern that
-reads a shorted fuse just before an open fuse and just before a 50 kOhm fuse.
+the mux, the latch, the current limit and the kit's inverters simulated from their
+schematics, which is why signoff marks them "on the schematic". The schematic
+phase-margin row holds the clamp loop on its schematic on purpose. The rows without
+corners of their own run at the three main corners and at two crossings, typical process
+at 1.8 V with the resistor corner high at 125 C and low at -40 C. The trip rows are the
+mean and 3 sigma of 30 fixed-seed mismatch samples. The model rows come from the model
+bench, which takes the trip model's parameters from block runs at each corner and
+compares the model with a nominal bisection of the whole path. Its trip window rows use
+the model's own sigma, which was 11 % and 8 % below that of 200 whole-path samples at
+tt_27C_1v80 and ff_125C_1v98 and 20 % above it at ss_n40C_1v62 (design notes, "Model
+sigma after the latch change"). The project's row fuse_voltage_margin holds every fuse at
+0.25 V, 50 mV inside the specification's limit, with a readout pattern that reads a
+shorted fuse just before an open fuse and just before a 50 kOhm fuse, and an unprogrammed
+100 Ohm fuse just before a blown one. The rows on the read current limit hold a short at
+2.5 mA, the fuse current free of ripple and q and qb low until the strobe, and the latch
+decision row holds a fuse 0.5 % from the balance of the currents to its capture.
 
-All six planted faults of this configuration were caught, each by the shortest row that
+All eight planted faults of this configuration were caught, each by the shortest row that
 catches it: a layout slip that leaves the bleed switches' gate contacts out of clamp_pair
-(readout at typical), two circuit slips, a mux that gives the replica switch the
-decoder's NMOS width (model_trip_high) and an OTA whose Miller capacitor is drawn and
-netlisted 4 um long in place of 14 um (phase_margin), and three sequencer bugs (sequencer
-rows).
+(readout at typical, 1 bit misread), two circuit slips, a mux that gives the replica
+switch the decoder's NMOS width (model_trip_high at 5.15 kOhm) and an OTA whose Miller
+capacitor is drawn and netlisted 4 um long in place of 14 um (phase_margin at 25.3 deg),
+and five sequencer bugs (sequencer rows), two of which take read_error from the live
+outputs and let it fall after a bad bit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0804 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0804 | 2.8141 | met on the schematic |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0804 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0804 | 2.8141 | met on the schematic (stretch) |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22412 | V | ff_125C_1v98 | 0.20104 | 0.22412 | met on the schematic |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 78.082 | deg | ff_125C_1v98 rfuse=50000 | 78.082 | 97.031 | met on the schematic |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 76.334 | deg | ff_125C_1v98 rfuse=50000 | 76.334 | 93.629 | met on the schematic |
-| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 95.114 | ns | ss_n40C_1v62 rfuse=5000 | 91.835 | 95.114 | met on the schematic |
-| One bit read, enable to latched output (stretch) | at most 100 | 95.114 | ns | ss_n40C_1v62 rfuse=5000 | 91.835 | 95.114 | met on the schematic (stretch) |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0538 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0538 | 2.7528 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0538 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0538 | 2.7528 | met on the schematic (stretch) |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22192 | V | ff_125C_1v98 | 0.20139 | 0.22192 | met on the schematic |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 76.277 | deg | ff_125C_1v98 rfuse=50000 | 76.277 | 95.399 | met on the schematic |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 74.478 | deg | ff_125C_1v98 rfuse=50000 | 74.478 | 92.152 | met on the schematic |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 91.706 | ns | ss_n40C_1v62 rfuse=5000 | 90.819 | 91.706 | met on the schematic |
+| One bit read, enable to latched output (stretch) | at most 100 | 91.706 | ns | ss_n40C_1v62 rfuse=5000 | 90.819 | 91.706 | met on the schematic (stretch) |
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| Supply current during read, 1 kOhm fuse selected | at most 900 | 697.77 | uA | tt_27C_1v80 | 697.77 | 697.77 | met on the schematic |
-| Supply current of the analog path in power-down | at most 5 | 0.02294 | uA | ff_125C_1v98 | 0.02294 | 0.02294 | met on the schematic |
-| Model trip resistance against the transistors | at most 10 | 1.1373 | % | ss_n40C_1v62 | 0.0127 | 1.1373 | met on the schematic |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | 691.46 | uA | tt_27C_1v80 | 691.46 | 691.46 | met on the schematic |
+| Supply current of the analog path in power-down | at most 5 | 0.03624 | uA | ff_125C_1v98 | 0.03624 | 0.03624 | met on the schematic |
+| Model trip resistance against the transistors | at most 10 | 0.199 | % | ss_n40C_1v62 | 0.0067 | 0.199 | met on the schematic |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 4.889 | ns | tt_27C_1v80 | 4.889 | 4.889 | met |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.157 | ns | tt_27C_1v80 | 0.157 | 0.157 | met |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | 5.058 | ns | tt_27C_1v80 | 5.058 | 5.058 | met |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.158 | ns | tt_27C_1v80 | 0.158 | 0.158 | met |
 | Sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
 | On-chip variation derate used for the slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
-| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22339 | V | ff_125C_1v98 | 0.20067 | 0.22339 | met on the schematic |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22412 | V | ff_125C_1v98 | 0.20104 | 0.22412 | met on the schematic |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9128 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.9128 | 3.0307 | met on the schematic |
-| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9174 | kOhm | tt_n40C_1v80_rlow | 1.9174 | 2.7481 | met on the schematic |
-| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9863 | kOhm | tt_125C_1v80_rhigh | 2.1075 | 2.9863 | met on the schematic |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22193 | V | ff_125C_1v98 | 0.20124 | 0.22193 | met on the schematic |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22192 | V | ff_125C_1v98 | 0.20139 | 0.22192 | met on the schematic |
+| Sequencer read_error at the end of the readout, 1 if high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Bits misread in the normal read that follows a starved one | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Supply current during read, shorted fuse selected | at most 2500 | 2307.1 | uA | ff_125C_1v98 rfuse=0.001 | 1840.1 | 2307.1 | met on the schematic |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.69229 | % | tt_125C_1v80_rhigh rfuse=100 | 0.00064368 | 0.69229 | met on the schematic |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.00016502 | % | ss_n40C_1v62 rfuse=0.001 | 5.8974e-07 | 0.00016502 | met on the schematic |
+| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | 4.2879 | ns | tt_125C_1v80_rhigh | 1.2692 | 4.2879 | met on the schematic |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8899 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8899 | 3.0094 | met on the schematic |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9173 | kOhm | tt_n40C_1v80_rlow | 1.9173 | 2.7424 | met on the schematic |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9804 | kOhm | tt_125C_1v80_rhigh | 2.1 | 2.9804 | met on the schematic |
 
-The second table is that of `signoff run signoff/core.toml` in the same `.ci/run`, whose
+The second table is that of `signoff run signoff/core.toml` at the same commit, whose
 verdict was SIGNOFF PASS. Each drawn cell has no DRC error, matches its schematic and is
 held to one row of its own on its extracted netlist, and the planted layout fault (a
 dummy of the clamp row left floating) was caught by LVS.

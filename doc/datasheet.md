@@ -144,7 +144,7 @@ capture                                                  ^
 |---|---|---|---|
 | en to first sense | 30 ns (WAKE 3) | 20 ns. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
 | sense to strobe | 60 ns (SETTLE 6) | 60 ns. With 40 ns a first read of 5 kOhm still resolves right, but 16.5 ns after the strobe, after the capture | ss_n40C_1v62 |
-| strobe to q or qb valid | 10 ns (capture) | 1.5 ns for fuses of 1 and 5 kOhm, and at most @DECIDE@ ns for a fuse 0.5 % from the balance of the currents (row latch_decision) | @DECIDE_CORNER@ |
+| strobe to q or qb valid | 10 ns (capture) | 1.5 ns for fuses of 1 and 5 kOhm, and at most 4.3 ns at the five corners (row latch_decision) and 4.7 ns at ss_125C_1v62 (`make crossings`) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh, ss_125C_1v62 |
 | sense low before and after an address change | 10 ns | 10 ns, in which the park returns vg from the top of its swing after a short (row fuse_voltage_margin, a short read before an open fuse) | all |
 
 The first read after en is the slowest, because the mirror diodes start from vdd and the
@@ -186,10 +186,11 @@ with sense held 300 ns before the strobe.
 ## Electrical characteristics
 
 The figures below are those of the whole `signoff run signoff/culfuse.toml` and `signoff
-run signoff/core.toml` of 2026-12-26 in `.ci/run` on a fresh clone of commit 08caada,
-whose verdicts were both SIGNOFF PASS. The tables are printed from those runs by `scripts/datasheet_tables.py`. "Extracted
+run signoff/core.toml` of 2026-12-26 at commit 0611eb7, whose verdicts were both SIGNOFF
+PASS. The tables are printed from those runs by `scripts/datasheet_tables.py`. "Extracted
 core" means that ota, clamp_pair, mirror and ref_res are simulated from their extracted
-layout (C only) and the mux, the latch and the kit's inverters from their schematics.
+layout (C only), and the mux, the latch, the current limit and the kit's inverters from
+their schematics.
 Rows with 3 sigma give the range of the mean less and plus 3 sigma of 30 fixed-seed
 mismatch samples, and every other figure is the worst case over its conditions (fuses of
 200 Ohm to 50 kOhm for the phase margin, 1 and 5 kOhm for the read time). An empty cell
@@ -201,31 +202,39 @@ low at -40 C, where the nominal trip is highest and lowest.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core | 2.297 to 2.521 | 2.551 to 2.814 | 2.08 to 2.264 |  |  |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted core | 2.297 to 2.521 | 2.551 to 2.814 | 2.08 to 2.264 |  |  |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted core | 0.2011 | 0.2024 | 0.2241 | 0.2208 | 0.201 |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted core | 87.16 | 92.71 | 78.08 | 90.96 | 81.31 |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 84.51 | 90.83 | 76.33 | 88.2 | 78.77 |
-| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted core | 94.07 | 95.11 | 93.7 | 94.49 | 93.75 |
-| One bit read, enable to latched output (stretch) | at most 100 | ns | extracted core | 94.07 | 95.11 | 93.7 | 94.49 | 93.75 |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core | 2.268 to 2.522 | 2.527 to 2.753 | 2.054 to 2.278 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted core | 2.268 to 2.522 | 2.527 to 2.753 | 2.054 to 2.278 |  |  |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted core | 0.2014 | 0.2028 | 0.2219 | 0.2171 | 0.2018 |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted core | 85.24 | 92.82 | 76.28 | 89.11 | 79.39 |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 82.56 | 89.26 | 74.48 | 86.31 | 76.8 |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted core | 91.38 | 91.71 | 91.39 | 91.47 | 91.29 |
+| One bit read, enable to latched output (stretch) | at most 100 | ns | extracted core | 91.38 | 91.71 | 91.39 | 91.47 | 91.29 |
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 |  | extracted core | 0 |  |  |  |  |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted core | 0 | 0 | 0 | 0 | 0 |
-| Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted core | 697.8 |  |  |  |  |
-| Supply current of the analog path in power-down | at most 5 | uA | extracted core |  |  | 0.02294 |  |  |
-| Model trip resistance against the transistors | at most 10 | % | model and extracted core | 0.198 | 1.137 | 0.0482 | 1.045 | 0.0127 |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted core | 691.5 |  |  |  |  |
+| Supply current of the analog path in power-down | at most 5 | uA | extracted core |  |  | 0.03624 |  |  |
+| Model trip resistance against the transistors | at most 10 | % | model and extracted core | 0.0678 | 0.199 | 0.0634 | 0.0305 | 0.0067 |
 | Sequencer self-checking bench failures | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed sequencer | 0 |  |  |  |  |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 4.889 |  |  |  |  |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 0.157 |  |  |  |  |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 5.058 |  |  |  |  |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 0.158 |  |  |  |  |
 | Sequencer clock period that the slack is timed at | at most 10 | ns | routed sequencer | 10 |  |  |  |  |
 | On-chip variation derate used for the slack | at least 5 | % | routed sequencer | 5 |  |  |  |  |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | % | extracted core | 0 |  |  |  |  |
-| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted core | 0.2007 | 0.2022 | 0.2234 | 0.2205 | 0.201 |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted core | 0.2011 | 0.2024 | 0.2241 | 0.2208 | 0.201 |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core |  |  |  | 2.765 to 3.031 | 1.913 to 2.112 |
-| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.299 | 2.521 | 2.086 | 2.748 | 1.917 |
-| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.509 | 2.795 | 2.253 | 2.986 | 2.108 |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted core | 0.2012 | 0.2026 | 0.2219 | 0.2171 | 0.2015 |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted core | 0.2014 | 0.2028 | 0.2219 | 0.2171 | 0.2018 |
+| Sequencer read_error at the end of the readout, 1 if high | at most 0 |  | extracted core | 0 | 0 | 0 | 0 | 0 |
+| Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 |  | extracted core | 1 |  |  |  |  |
+| Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 |  | extracted core | 0 |  |  |  |  |
+| Bits misread in the normal read that follows a starved one | at most 0 |  | extracted core | 0 |  |  |  |  |
+| Supply current during read, shorted fuse selected | at most 2500 | uA | extracted core | 2144 | 1840 | 2307 | 2267 | 2004 |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted core | 0.004429 | 0.001029 | 0.08349 | 0.6923 | 0.002707 |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted core | 8.441e-05 | 0.000165 | 5.267e-05 | 6.933e-05 | 8.174e-05 |
+| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted core | 3.06 | 1.691 | 4.141 | 4.288 | 1.269 |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core |  |  |  | 2.709 to 3.009 | 1.89 to 2.12 |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.3 | 2.523 | 2.077 | 2.742 | 1.917 |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.499 | 2.782 | 2.255 | 2.98 | 2.1 |
 
 ### Drawn core cells
 
@@ -246,8 +255,8 @@ The path has no trim, so its offsets are stated untrimmed. The OTA holds bl 0.6 
 1.1 mV below the 0.2 V reference (V_bl in the model parameters below), which moves bl
 and sref together and so does not move the trip to first order. The clamp pair's bl to
 sref offset is 0.91 to 0.92 mV one sigma, the fuse to reference mirror ratio 0.63 to
-0.97 % one sigma, and the latch 0.42 to 0.49 uA one sigma at its 95 uA inputs (model
-parameters below). Their effect on the trip at each corner is the table of terms under the trip
+0.97 % one sigma, and the latch 0.22 to 0.63 uA one sigma at its 85 to 102 uA inputs
+(model parameters below). Their effect on the trip at each corner is the table of terms under the trip
 model.
 
 ## Trip model
@@ -283,45 +292,47 @@ added with their measured correlation (mirror_correlation).
 | keep-alive sink on dref (reference_keepalive_ua) | 3.075 | 2.427 | 2.876 | 2.761 | 2.663 |
 | bleed on bl (fuse_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
 | bleed on sref (reference_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
-| latch offset I_os, fuse less reference input (latch_offset_ua) | -0.16 | -0.1316 | -0.1264 | -0.1456 | -0.1692 |
+| latch offset I_os, fuse less reference input (latch_offset_ua) | 0.00446 | 0.003664 | 0.00352 | 0.00406 | 0.004715 |
 | one sigma of k_r / k_f (ratio_sigma_pct) | 0.6328 | 0.9731 | 0.6662 | 0.7894 | 0.9025 |
 | one sigma of V_bl - V_r (clamp_offset_sigma_mv) | 0.9084 | 0.9141 | 0.9214 | 0.9135 | 0.9062 |
 | one sigma of the bleed difference (bleed_sigma_ua) | 0.2879 | 0.3687 | 0.2819 | 0.3323 | 0.379 |
 | one sigma of the keep-alive difference (keepalive_sigma_ua) | 0.164 | 0.197 | 0.1469 | 0.1763 | 0.2459 |
-| one sigma of I_os (latch_offset_sigma_ua) | 0.4839 | 0.4432 | 0.4193 | 0.4459 | 0.4923 |
+| one sigma of I_os (latch_offset_sigma_ua) | 0.6316 | 0.2152 | 0.4257 | 0.2951 | 0.3098 |
 | one sigma of R_ref (reference_sigma_pct) | 0.4161 | 0.4257 | 0.4092 | 0.4224 | 0.4333 |
 | one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.5625 | 0.7068 | 0.6653 | 0.5331 | 0.4101 |
 | correlation of k_r / k_f with the keep-alive difference (mirror_correlation) | 0.4896 | 0.5253 | 0.3397 | 0.4514 | 0.6959 |
-| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.7369 | 0.5055 | 0.7578 | 0.6037 | 0.4899 |
+| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5437 | 0.3777 | 0.5428 | 0.4438 | 0.3817 |
 | upper end of the noise integral (noise_band_hz) | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 |
 
 The trip spread by term, one sigma in % of the model trip:
 
 | Term | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| mirror ratio | 0.777 | 1.194 | 0.843 | 0.965 | 1.070 |
-| clamp pair offset | 0.481 | 0.477 | 0.484 | 0.478 | 0.473 |
-| bleeds | 0.347 | 0.530 | 0.441 | 0.434 | 0.412 |
-| keep-alive sinks | 0.198 | 0.283 | 0.230 | 0.230 | 0.267 |
-| latch offset | 0.576 | 0.639 | 0.650 | 0.579 | 0.534 |
-| reference resistor | 0.417 | 0.426 | 0.410 | 0.423 | 0.434 |
+| mirror ratio | 0.776 | 1.192 | 0.842 | 0.963 | 1.068 |
+| clamp pair offset | 0.480 | 0.476 | 0.483 | 0.477 | 0.472 |
+| bleeds | 0.346 | 0.529 | 0.441 | 0.433 | 0.411 |
+| keep-alive sinks | 0.197 | 0.283 | 0.230 | 0.230 | 0.267 |
+| latch offset | 0.750 | 0.310 | 0.659 | 0.383 | 0.335 |
+| reference resistor | 0.416 | 0.426 | 0.409 | 0.422 | 0.433 |
 | switches | 0.026 | 0.027 | 0.023 | 0.022 | 0.020 |
-| mirror ratio with keep-alive sinks | 0.891 | 1.364 | 0.947 | 1.088 | 1.270 |
+| mirror ratio with keep-alive sinks | 0.889 | 1.362 | 0.945 | 1.086 | 1.268 |
 
 The model's predictions:
 
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| trip resistance (kOhm) | 2.17 | 2.658 | 2.867 | 2.404 | 2.012 |
-| trip sigma (%) | 1.285 | 1.721 | 1.384 | 1.455 | 1.575 |
-| largest fuse read as 0 (kOhm) | 1.983 | 2.389 | 2.583 | 2.187 | 1.829 |
-| smallest fuse read as 1 (kOhm) | 2.393 | 2.992 | 3.217 | 2.668 | 2.234 |
-| population misread rate, log10 | -307.6 | -147.2 | -128.9 | -228.6 | -298.9 |
+| trip resistance (kOhm) | 2.166 | 2.653 | 2.861 | 2.4 | 2.009 |
+| trip sigma (%) | 1.37 | 1.625 | 1.386 | 1.386 | 1.517 |
+| largest fuse read as 0 (kOhm) | 1.984 | 2.405 | 2.606 | 2.201 | 1.835 |
+| smallest fuse read as 1 (kOhm) | 2.382 | 2.955 | 3.169 | 2.636 | 2.217 |
+| population misread rate, log10 | -326.3 | -174.9 | -161.7 | -277.4 | -334.5 |
 
-The model's sigma is 1.455, 1.721 and 1.285 % at tt_27C_1v80, ss_n40C_1v62 and
-ff_125C_1v98, against 1.68, 1.76 and 1.53 % over 200 whole-path samples (`make
-trip200`). It is therefore 2 to 16 % narrower than the transistor trip rows, which are
-the binding ones.
+The model's sigma is 1.386, 1.625 and 1.370 % at tt_27C_1v80, ss_n40C_1v62 and
+ff_125C_1v98, against 1.552, 1.359 and 1.484 % over 200 whole-path samples (`make
+trip200`, 2026-12-26). It is 11 % and 8 % narrower than the whole path at the first and
+last corner, and 20 % wider at ss_n40C_1v62, where the whole path decides on a first read
+whose mirror is still settling (Known limitations). The transistor trip rows are the
+binding ones.
 
 ## Noise (estimate)
 
@@ -334,10 +345,10 @@ is referred to the fuse leg current.
 
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| fuse leg current noise, rms (uA) | 0.7369 | 0.5055 | 0.7578 | 0.6037 | 0.4899 |
-| share of the output noise from ref_res (%) | 0.8908 | 0.8277 | 0.737 | 0.8691 | 1.027 |
-| noise alone, log10 misread at 1 kOhm | -3372 | -1.002e+04 | -4643 | -6216 | -7325 |
-| noise alone, log10 misread at 5 kOhm | -934.5 | -936.3 | -292.6 | -983.8 | -2860 |
+| fuse leg current noise, rms (uA) | 0.5437 | 0.3777 | 0.5428 | 0.4438 | 0.3817 |
+| share of the output noise from ref_res (%) | 1.678 | 1.475 | 1.499 | 1.617 | 1.673 |
+| noise alone, log10 misread at 1 kOhm | -6172 | -1.79e+04 | -9028 | -1.146e+04 | -1.202e+04 |
+| noise alone, log10 misread at 5 kOhm | -1727 | -1689 | -574 | -1832 | -4738 |
 
 With the earlier 1:4 mirror the latch's two reset devices, which hold its inputs at vss
 until the strobe, made about 89 % of the output noise in that band at tt_27C_1v80 (a
@@ -364,7 +375,30 @@ fuse from 3.217 kOhm up reads 1, each with a misread probability of 10^-9 or les
 trip is far from both read levels at every corner, so the misread rate is set by the
 tails of the normal distribution and is far below any rate that a test could observe.
 It holds only as far as mismatch and noise are normal and the model's sigma holds. The
-model's sigma lies within 15 % of that of 200 whole-path samples at each main corner.
+model's sigma was 11 % and 8 % below that of 200 whole-path samples at tt_27C_1v80 and
+ff_125C_1v98, and 20 % above it at ss_n40C_1v62 (Trip model).
+
+## Known limitations
+
+- The path has no trim, so every offset and the trip spread are untrimmed.
+- The core (ota, clamp_pair, mirror and ref_res) is drawn and extracted. The mux, the latch
+  and the current limit are simulated from their schematics, with estimated wire loads
+  between the blocks.
+- The trip rows are bisected on the first read after en, whose mirror diodes start at vdd
+  and are still settling at the strobe at ss, -40 C. A later bit starts from diodes held
+  near their level, and 30 samples bisected with the strobe 200 ns after sense spread
+  1.95 % (one sigma) at ss_n40C_1v62, against 1.43 % with the product's 60 ns.
+  Three sigma of the wider spread still lies inside the 2.0 to 3.0 kOhm window there.
+- The model's sigma is 20 % above the whole path's at ss_n40C_1v62, and the aim of 15 %
+  is open in signoff/pending (model_sigma_ss).
+- At ff, 1.98 V, -40 C a 200 Ohm fuse reads at the onset of the current limit, with bl
+  4 mV below the read reference. It still reads 0 with a wide margin.
+- Sense must lead the strobe by 60 ns on the first read (Analog timing).
+- The noise figure is an estimate from .noise (Noise).
+- The crossings ss_125C_1v62 and ff_n40C_1v98 and the 200-sample trip runs are outside the
+  sign-off run (`make crossings`, `make trip200`), and their last results are in the design
+  notes.
+- The 64-bit bank with redundant fuse pairs is not built.
 
 ## Plots
 

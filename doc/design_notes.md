@@ -779,6 +779,30 @@ stays in signoff/pending with its figure. The trip window rows use the model's s
 model_trip_low is lowest at tt_n40C_1v80_rlow with 1.917 kOhm (limit 1.7) and
 model_trip_high highest at tt_125C_1v80_rhigh with 2.986 kOhm (limit 3.5).
 
+### Model sigma after the latch change
+With the cascoded latch, the 8/1 pair and the current limit, `make trip200` (200
+samples a corner, 2026-12-26) gave the whole-path sigma below, with no undecided bisection
+step in any of the 600 samples. The model column is the model bench at each corner
+(`signoff sim signoff/culfuse.toml model`, the same figures as the whole run of the tables).
+
+| Corner | Model (%) | Whole path, 200 samples (%) | Ratio | Whole-path mean (kOhm) |
+|---|---|---|---|---|
+| tt_27C_1v80 | 1.386 | 1.552 | 0.89 | 2.401 |
+| ss_n40C_1v62 | 1.625 | 1.359 | 1.20 | 2.648 |
+| ff_125C_1v98 | 1.370 | 1.484 | 0.92 | 2.168 |
+
+The aim of 15 % is now met at tt_27C_1v80 and ff_125C_1v98 and missed at ss_n40C_1v62,
+where the model is the wider. The model's mirror fixtures hold the outputs at 0.5 V,
+while the cascodes now hold them near 1.15 V at ss, -40 C. Moving the fixtures to 1.15 V
+changed the model's sigma there from 1.6247 to 1.6254 % (one attempt, in a scratch copy),
+because the output units stay saturated either way. The cause is the first read that the
+trip bench makes: the mirror diodes start at vdd after en and are still settling at the
+strobe, 60 ns after sense, at ss, -40 C. The same 30 samples bisected with the strobe 60 ns
+and 200 ns after sense (`signoff sim benches/trip200.toml trip_spread --corner ss_n40C_1v62
+--samples 30 --at tsettle=60n,200n`) gave 1.43 and 1.95 %, so the settled read
+that the model describes is the wider one, and the model lies between the two. The model's block runs are all settled, and the
+miss stays in signoff/pending with its figures.
+
 ### Quiet copies of a cell inside a mismatch run
 A subcircuit that wraps a cell and sets `.param MC_MM_SWITCH=0` inside itself makes every
 kit device below it free of mismatch, while the rest of the deck keeps its draws. A scratch
