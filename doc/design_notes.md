@@ -444,6 +444,25 @@ margin work the same target gave 0.274 V on the fuses at ss, 1.62 V, 125 C and 0
 the high resistor crossing, with 1.806 kOhm as the low crossing's 3-sigma bound in the
 whole run.
 
+With the current limit, the cascoded latch and the 8/1 pair, `make crossings JOBS=6`
+(2026-12-26, work tree at commit 0611eb7, which adds the short and decide benches to the
+target) held every row at every crossing again:
+
+| Crossing | Trip | Fuse voltage | Open first bit | Phase margin | Read time | Short | Ripple | Decision |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 2.851 kOhm | 0.223 V | 0.223 V | 85.19 deg | 91.59 ns | 2.161 mA | 0.038 % | 4.71 ns |
+| ff, 1.98 V, -40 C | 2.017 kOhm | 0.208 V | 0.218 V | 78.30 deg | 91.27 ns | 1.957 mA | 0.002 % | 2.39 ns |
+| tt, 1.8 V, 125 C, resistor high | 2.862 kOhm | 0.217 V | 0.217 V | 86.31 deg | 91.47 ns | 2.267 mA | 0.692 % | 4.29 ns |
+| tt, 1.8 V, -40 C, resistor low | 2.009 kOhm | 0.202 V | 0.201 V | 76.80 deg | 91.29 ns | 2.004 mA | 0.003 % | 1.27 ns |
+
+No bisection step was undecided, and the trip at ss, 1.62 V, 125 C now lies at the balance
+of the currents that the decide bench finds (2.851 kOhm). q and qb stayed below 0.0002 %
+of vdd before the strobe for a short, 100 Ohm, 5 kOhm and an open fuse, and the readout
+read every bit right with read_error low. The ripple at the high resistor crossing is a
+slow rise of 0.7 % of a 100 Ohm fuse that sits at the onset of the limit, not a ringing.
+The loop at ff, 1.98 V, -40 C with 200 Ohm, at the onset of the limit, has 160 deg of
+margin on the extracted core and 175 deg on the schematic.
+
 The nominal trip is highest with the resistor high at 125 C and lowest with it low at
 -40 C, so those two crossings are corners of `signoff/culfuse.toml`, where every row
 without corners of its own runs and the project row trip_resistance_crossings takes
