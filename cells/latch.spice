@@ -17,7 +17,7 @@ XMfusecascode fnode vss ofuse vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=
 XMrefcascode rnode vss oref vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Hold the latch nodes at vss
-* 8/0.15 holds 1.35 mA, one and a half times the read current bound, at ss, 125 C.
+* 8/0.15 holds 1.35 mA, one and a half times the fuse leg limit, at 0.24 V at ss, 1.62 V, 125 C.
 XMfusereset fnode reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrefreset rnode reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

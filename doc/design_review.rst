@@ -269,7 +269,8 @@ are not built yet.
      - Minor
      - A cascode at each latch input keeps the mirror's 370 fF off the latch nodes, so they
        reach the pair's threshold and regenerate within a few ns. A fuse 0.5 % from the
-       balance decides 1.5 to 4.0 ns after the strobe at the five corners and two crossings.
+       balance decides 1.3 to 4.3 ns after the strobe at the five corners of culfuse.toml,
+       and in 2.4 and 4.7 ns at the two other crossings.
      - row latch_decision at every corner, ``make crossings`` (decide), and undecided_steps
        in the trip logs.
    * - 27

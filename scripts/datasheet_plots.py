@@ -30,7 +30,7 @@ LEAST_MARGIN = "ff_125C_1v98"
 READ_FUSES = [1000, 5000]
 LOOP_FUSES = [200, 1000, 5000, 50000]
 MAIN_CORNERS = ["tt_27C_1v80", "ss_n40C_1v62", "ff_125C_1v98"]
-CURRENT_FUSES = [0.001, 50, 100, 200, 500, 1000, 5000, 1e7]
+CURRENT_FUSES = [0.001, 100, 200, 500, 1000, 5000, 1e7]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 MAX_PNG_BYTES = 60_000

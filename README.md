@@ -153,7 +153,8 @@ parameter files of several corners:
 `make layout` draws the core into `build/gds`, one GDS a cell, and
 `signoff run signoff/core.toml` checks its DRC, LVS and extraction and holds each drawn
 cell to its own row. `make plots` draws the datasheet's plots into doc from the last
-whole `signoff run signoff/culfuse.toml` and from runs of its bitread and loop benches, and
+whole `signoff run signoff/culfuse.toml` and from runs of its bitread, loop and short
+benches (the read current against the fuse), and
 `scripts/datasheet_tables.py` prints the datasheet's tables from the same run. `make
 pictures` renders the layout pictures in doc from the GDS.
 

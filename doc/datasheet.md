@@ -388,11 +388,13 @@ ff_125C_1v98, and 20 % above it at ss_n40C_1v62 (Trip model).
   and are still settling at the strobe at ss, -40 C. A later bit starts from diodes held
   near their level, and 30 samples bisected with the strobe 200 ns after sense spread
   1.95 % (one sigma) at ss_n40C_1v62, against 1.43 % with the product's 60 ns.
-  Three sigma of the wider spread still lies inside the 2.0 to 3.0 kOhm window there.
+  Three sigma of the wider spread still lies inside the 2.0 to 3.0 kOhm window there
+  (design notes, "Model sigma after the latch change").
 - The model's sigma is 20 % above the whole path's at ss_n40C_1v62, and the aim of 15 %
   is open in signoff/pending (model_sigma_ss).
 - At ff, 1.98 V, -40 C a 200 Ohm fuse reads at the onset of the current limit, with bl
-  4 mV below the read reference. It still reads 0 with a wide margin.
+  4 mV below the read reference (short bench with 200 Ohm, design notes, "Limit against a
+  200 Ohm fuse"). It still reads 0 with a wide margin.
 - Sense must lead the strobe by 60 ns on the first read (Analog timing).
 - The noise figure is an estimate from .noise (Noise).
 - The crossings ss_125C_1v62 and ff_n40C_1v98 and the 200-sample trip runs are outside the
