@@ -36,7 +36,8 @@ misread rate.
 ## Results
 
 The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-26 at commit 0611eb7, whose verdict was SIGNOFF PASS. Its analog figures come
+of 2026-12-26 at commit 0611eb7, whose verdict was SIGNOFF PASS, and `.ci/run` on a fresh
+clone of commit 5001c4e printed the same table to the last digit. Its analog figures come
 from the extracted netlists of the drawn core (ota, clamp_pair, mirror, ref_res), with
 the mux, the latch, the current limit and the kit's inverters simulated from their
 schematics, which is why signoff marks them "on the schematic". The schematic
@@ -135,7 +136,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 that everything that failed is listed in `signoff/pending`.
 
 Read the 16 fuses of the readout bench at the typical corner and print each bit against
-its fuse:
+its fuse. On a fresh clone the target builds the co-simulation and the layout first, and
+it took 2.2 min:
 
     make read
 
@@ -195,11 +197,14 @@ largest that leaves the trip unchanged to four digits. The model bench took 60 s
 tt_27C_1v80 on one thread, a third of it in the whole-path trip (design notes, "Model bench
 time").
 
-`.ci/run` on a fresh clone of commit c0212ed, with an empty HOME and nothing else running
-on the 8-core machine, ended with exit 0 in 20.7 min: its installs, `make test` (109 tests
-in 3.1 min), `signoff run signoff/core.toml`, `signoff run signoff/culfuse.toml` (11.1 min
-for the rows and 4.3 min for the six planted faults) and the plots. Its tables were those
-above to the last digit. The aim of 20 min is missed by 0.7 min. Under the planted
-faults the Miller capacitor slip took phase_margin to 25.8 deg (ff_125C_1v98, 50 kOhm),
-the bleed slip misread 3 bits of the readout at typical, and the replica switch slip took
-model_trip_high to 5.23 kOhm (tt_125C_1v80_rhigh).
+`.ci/run` on a fresh clone of commit 5001c4e, with an empty HOME and nothing else running
+on the 8-core machine, ended with exit 0 in 29.2 min of wall time and 132.8 min of user
+CPU time (`time bash .ci/run`), under the 30 min aim. On 2 cores that CPU time would take
+about 70 min, within the 120 min that CI allows. It ran its installs, `make read` first, `make test` (124
+tests in 4.2 min), `signoff run signoff/core.toml` (SIGNOFF PASS), `signoff run
+signoff/culfuse.toml` (SIGNOFF PASS, 14.1 min for the rows and 5.6 min for the eight planted
+faults) and the plots (2.5 min). Its tables were those above to the last digit. `make read`
+alone on a fresh clone took 2.2 min, most of it the 16-bit readout on one thread. Under the
+planted faults the Miller capacitor slip took phase_margin to 25.3 deg (ff_125C_1v98,
+50 kOhm), the bleed slip misread 1 bit of the readout at typical, and the replica switch slip
+took model_trip_high to 5.15 kOhm (tt_125C_1v80_rhigh).
