@@ -326,7 +326,7 @@ are not built yet.
    * - 32
      - The first limit, a sense current compared with a sink and mirrored onto vg, relaxed at
        about 70 MHz on a short at ff, -40 C and at ss, -40 C: the sense node fell to vss each
-       time the current dipped under the limit, and vg swung 0.8 to 1.08 V.
+       time the current dipped under the limit, and vg swung 0.79 to 0.98 V at ff, -40 C.
      - Serious
      - A 50 fF capacitor from vg to the sense node splits the poles of the limiting loop.
        The short and 100 Ohm reads settle within 30 ns.

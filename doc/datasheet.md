@@ -142,15 +142,15 @@ capture                                                  ^
 
 | Interval | Sequencer at 100 MHz | What the macro needs | Worst corner |
 |---|---|---|---|
-| en to first sense | 30 ns (WAKE 3) | 20 ns. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
-| sense to strobe | 60 ns (SETTLE 6) | 60 ns. With 40 ns a first read of 5 kOhm still resolves right, but 16.5 ns after the strobe, after the capture | ss_n40C_1v62 |
+| en to first sense | 30 ns (WAKE 3) | 20 ns, the shortest simulated. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
+| sense to strobe | 60 ns (SETTLE 6) | 60 ns. A first read of 5 kOhm still resolves right with less, but 9.7 ns after the strobe with 50 ns, at the capture, and 19.7 ns after it with 40 ns | ss_n40C_1v62 |
 | strobe to q or qb valid | 10 ns (capture) | 1.5 ns for fuses of 1 and 5 kOhm, and at most 4.3 ns at the five corners (row latch_decision) and 4.7 ns at ss_125C_1v62 (`make crossings`) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh, ss_125C_1v62 |
 | sense low before and after an address change | 10 ns | 10 ns, in which the park returns vg from the top of its swing after a short (row fuse_voltage_margin, a short read before an open fuse) | all |
 
 The first read after en is the slowest, because the mirror diodes start from vdd and the
 fuse current must discharge them. The en to sense and sense to strobe figures come from
 bitread runs with the sense and strobe edges moved (`signoff sim signoff/culfuse.toml
-bitread --corner ss_n40C_1v62 --at twake=20n` and `--at strobe_shift=-20n`, 2026-12-26).
+bitread --corner ss_n40C_1v62 --at twake=20n` and `--at strobe_shift=-20n,-10n`, 2026-12-26).
 
 ## Power-down
 

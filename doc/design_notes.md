@@ -533,7 +533,8 @@ with the Illinois step), six steps after the two end points.
 The first read after en finds the mirror diodes at vdd, so the output units carry nothing
 and the mirror outputs sit near 0.48 V, where a cascode with its well at vdd is off at
 ss_n40C_1v62. A first read of 5 kOhm with the strobe 40 ns after sense then resolves
-16.5 ns after the strobe (bitread, `--at strobe_shift=-20n`). Holding the mirror outputs
+19.7 ns after the strobe, and with 50 ns 9.7 ns after it (bitread, `--at
+strobe_shift=-20n,-10n`). Holding the mirror outputs
 at vdd in power-down, with each cascode in a well tied to its source and its gate on an
 inverted en, was tried. The 10/0.15 cascodes then sat off across vdd in power-down and
 leaked 3.27 uA at ff_125C_1v98 (limit 5 uA), and the 5 kOhm read gained only 3 ns, so the
