@@ -45,31 +45,21 @@ let tstrobe = 110e-9
 let tcapture = 120e-9
 let tstop = 135e-9
 
-* Find the balance by secant on the current difference at the strobe
-* The reset switches carry the mirror outputs while the strobe is low.
+* Find the balance by false position on the current difference at the strobe
+* The reset switches carry the mirror outputs while the strobe is low. The first two
+* steps read the ends, 1.5 and 4 kOhm, which bracket the specification's trip window.
+* After them the balance stays bracketed, and the kept end's difference is halved when
+* one end is kept twice, so that a curved difference cannot stall the search.
 let rs = vector(2)
 let ds = vector(2)
-let rs[0] = 2000
-let rs[1] = 3000
-let k = 0
-while k lt 2
-  let rnow = rs[k]
-  alter rf0 = $&rnow
-  save @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
-  tran 0.05n 109n
-  let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
-  meas tran dnow find idiff at=108.9e-9
-  setplot const
-  let ds[k] = tran.dnow
-  destroy all
-  let k = k + 1
-end
-* Keep the balance bracketed, and halve the kept end's difference when one end
-* is kept twice, so that a curved difference cannot stall the search.
 let kept = -1
 let step = 0
-while step lt 6
-  let rnew = rs[1] - ds[1]*(rs[1] - rs[0])/(ds[1] - ds[0])
+while step lt 9
+  if step lt 2
+    let rnew = 1500 + 2500*step
+  else
+    let rnew = rs[1] - ds[1]*(rs[1] - rs[0])/(ds[1] - ds[0])
+  end
   alter rf0 = $&rnew
   save @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
   tran 0.05n 109n
@@ -78,23 +68,29 @@ while step lt 6
   setplot const
   let dnew = tran.dnow
   destroy all
-  if dnew*ds[0] gt 0
-    let rs[0] = rnew
-    let ds[0] = dnew
-    if kept = 1
-      let ds[1] = ds[1]/2
-    end
-    let kept = 1
+  if step lt 2
+    let rs[step] = rnew
+    let ds[step] = dnew
   else
-    let rs[1] = rnew
-    let ds[1] = dnew
-    if kept = 0
-      let ds[0] = ds[0]/2
+    if dnew*ds[0] gt 0
+      let rs[0] = rnew
+      let ds[0] = dnew
+      if kept = 1
+        let ds[1] = ds[1]/2
+      end
+      let kept = 1
+    else
+      let rs[1] = rnew
+      let ds[1] = dnew
+      if kept = 0
+        let ds[0] = ds[0]/2
+      end
+      let kept = 0
     end
-    let kept = 0
   end
   let step = step + 1
 end
+let bracketed = ds[0]*ds[1] le 0
 if abs(ds[0]) lt abs(ds[1])
   let rs[1] = rs[0]
   let ds[1] = ds[0]
@@ -143,11 +139,11 @@ while side lt 2
   let side = side + 1
 end
 
-* Report only a read that went the right way on both sides
-if wrong = 0
+* Report only a read that went the right way on both sides, about a bracketed balance
+if wrong = 0 and bracketed = 1
   echo "decide_ns = $&worst"
 else
-  echo "decide: the wrong latch output rose"
+  echo "decide: the wrong latch output rose, or 1.5 to 4 kOhm did not bracket the balance"
 end
 .endc
 .end

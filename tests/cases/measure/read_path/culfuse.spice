@@ -81,7 +81,7 @@ rqb qbdrive qb 1k
 cqb qb vss 1p
 
 * hold switches carrying the mirror currents, 4 uA apart once settled
-* With track at 1 the reference switch carries 1 mA/V of margin instead, so the currents
+* With track at 1 the reference switch carries 0.1 mA/V of margin instead, so the currents
 * balance at rtrip.
 xlatch vss settle margin hold_pair
 
@@ -101,7 +101,7 @@ vhold hold vss 1
 rfnode fnode vss 1meg
 rrnode rnode vss 1meg
 ifuse hold fusein 20u
-bref hold refin i = 20u + (1 - track)*4u*v(settle,vss) + track*1m*v(margin,vss)
+bref hold refin i = 20u + (1 - track)*4u*v(settle,vss) + track*100u*v(margin,vss)
 xmfusereset fusein hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrefreset refin hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends hold_pair

@@ -527,7 +527,11 @@ The decide bench first found the balance by four secant steps on the current dif
 at the strobe. At ss_n40C_1v62 the difference is curved, the search stopped 2 uA away,
 and the read 0.5 % below the balance went the wrong way. The search now keeps the balance
 bracketed and halves the kept end's difference when one end is kept twice (false position
-with the Illinois step), six steps after the two end points.
+with the Illinois step), seven steps after the two ends. The ends were first 2 and 3 kOhm,
+only 0.4 % below the balance at ff_n40C_1v98 (2.016 kOhm), so they are now 1.5 and
+4 kOhm, and a run whose ends do not bracket the balance prints no figure. The stand-in's
+tracking gain was cut from 1 mA/V to 0.1 mA/V so that its hold currents stay positive at
+the wider ends. Every corner gave the same decision times to four digits.
 
 ### Cascode off at ss, -40 C on the first read
 The first read after en finds the mirror diodes at vdd, so the output units carry nothing
