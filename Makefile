@@ -15,7 +15,7 @@ cosim:
 
 # drawn core, one GDS a cell in build/gds
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
 
 # layout pictures for the docs, from the GDS
 PYTHON_EXE ?= python3

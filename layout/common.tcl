@@ -1,0 +1,65 @@
+# Drawing procedures that more than one cell uses
+# Every length is in um.
+
+# Paint a rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Paint a rectangle in um, or draw a kit via that fills it
+proc fill {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    if {$layer in {mcon via1 via2}} {
+        sky130::${layer}_draw
+    } else {
+        paint $layer
+    }
+}
+
+# Place a generated transistor with its diffusion centred on x, y
+proc place_fet {name type w l nf x y} {
+    set params [sky130::${type}_defaults]
+    foreach {key value} [list w $w l $l nf $nf guard 0 topc 1 botc 0] {
+        dict set params $key $value
+    }
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$params
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+
+    # The generator centres the device on its poly, not on its diffusion, when only the top
+    # gate contact is drawn, so the diffusion sits this far below the cell origin.
+    set to_contact [expr {$type eq "sky130_fd_pr__pfet_01v8" ? 0.32 : 0.275}]
+    set offset [expr {round(($to_contact + 0.035) / 2 / 0.005) * 0.005}]
+    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y + $offset}]]
+    identify $name
+}
+
+# Draw a kit guard ring in its own cell, centred on the rectangle given
+proc guard_ring {name tap x1 y1 x2 y2} {
+    set params $sky130::ruleset
+    if {$tap eq "n"} {
+        dict set params plus_diff_type nsd
+        dict set params plus_contact_type nsc
+        dict set params sub_type nwell
+        dict set params viagl 100
+        dict set params viagr 100
+    } else {
+        dict set params plus_diff_type psd
+        dict set params plus_contact_type psc
+        dict set params sub_type psub
+        dict set params viagb 100
+    }
+    cellname create $name
+    pushstack $name
+    box values 0 0 0 0
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+
+    # Drop the boundary that the ring sets, which Magic writes at twice its size
+    property FIXED_BBOX {}
+    popstack
+    getcell $name child 0 0 parent [format %.3fum [expr {($x1 + $x2) / 2.0}]] \
+        [format %.3fum [expr {($y1 + $y2) / 2.0}]]
+}
