@@ -1,6 +1,6 @@
 * one read after power-up
 .include $ROOT/benches/rig.spice
-.include $ROOT/cells/culfuse.spice
+.include $ROOT/benches/culfuse_wired.spice
 
 .param rfuse=1000
 .param strobe_shift=0
@@ -39,12 +39,12 @@ rf14 fuse14 0 5k
 rf15 fuse15 0 5k
 
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
-+ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse_wired
 
 .control
 set num_threads=1
-* The hold switches of the latch carry the mirror output currents until the strobe.
-save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+* The latch input ammeters read the mirror output currents.
+save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
 + v(en) v(sense) v(strobe) v(xdut.bl) v(fuse0) v(xdut.vg) v(xdut.ofuse) v(xdut.oref)
 
 * read with the first-bit timing
@@ -54,12 +54,12 @@ let tend = tstrobe + 15e-9
 tran 0.05n 170n
 
 * Write the read's waveforms into the run folder, for the datasheet plots
-let ifuse = @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
-let iref = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+let ifuse = i(v.xdut.vifuse)
+let iref = i(v.xdut.viref)
 set wr_singlescale
 set wr_vecnames
 wrdata bitread_wave.txt v(en) v(sense) v(strobe) v(xdut.bl) v(fuse0) v(xdut.vg) v(xdut.ofuse) v(xdut.oref) v(q) v(qb) ifuse iref
-let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
+let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
 let half = 0.5*v(vdd)[0]
 meas tran dstrobe find idiff at=$&tstrobe
 if rfuse ge 5000
@@ -81,9 +81,9 @@ let dstrobe = tran1.dstrobe
 * settled difference with the strobe 1 us late
 alterparam strobe_shift = 1u
 reset
-save v(q) v(qb) v(vdd) @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
 tran 0.05n 1.2u
-let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
+let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
 let tlate = 79e-9 + twake + 1e-6
 meas tran dsettled find idiff at=$&tlate
 meas tran qearly max v(q) from=200e-9 to=$&tlate

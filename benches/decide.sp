@@ -1,6 +1,6 @@
 * latch decision 0.5 % either side of the balance
 .include $ROOT/benches/rig.spice
-.include $ROOT/cells/culfuse.spice
+.include $ROOT/benches/culfuse_wired.spice
 
 .param away_pct=0.5
 .csparam away_pct={away_pct}
@@ -35,7 +35,7 @@ rf14 fuse14 0 5k
 rf15 fuse15 0 5k
 
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
-+ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse_wired
 
 .control
 set num_threads=1
@@ -46,10 +46,9 @@ let tcapture = 120e-9
 let tstop = 135e-9
 
 * Find the balance by false position on the current difference at the strobe
-* The reset switches carry the mirror outputs while the strobe is low. The first two
-* steps read the ends, 1.5 and 4 kOhm, which bracket the specification's trip window.
-* After them the balance stays bracketed, and the kept end's difference is halved when
-* one end is kept twice, so that a curved difference cannot stall the search.
+* The first two steps read the ends, 1.5 and 4 kOhm, which bracket the specification's
+* trip window. After them the balance stays bracketed, and the kept end's difference is
+* halved when one end is kept twice, so that a curved difference cannot stall the search.
 let rs = vector(2)
 let ds = vector(2)
 let kept = -1
@@ -61,9 +60,9 @@ while step lt 9
     let rnew = rs[1] - ds[1]*(rs[1] - rs[0])/(ds[1] - ds[0])
   end
   alter rf0 = $&rnew
-  save @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id]
+  save i(v.xdut.vifuse) i(v.xdut.viref)
   tran 0.05n 109n
-  let idiff = @m.xdut.xlatch.xmrefreset.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xlatch.xmfusereset.msky130_fd_pr__nfet_01v8[id]
+  let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
   meas tran dnow find idiff at=108.9e-9
   setplot const
   let dnew = tran.dnow

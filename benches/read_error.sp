@@ -1,6 +1,6 @@
 * read_error of the sequencer after a starved read and a normal read
 .include $ROOT/benches/rig.spice
-.include $ROOT/cells/culfuse.spice
+.include $ROOT/benches/culfuse_wired.spice
 
 * Sink the bias current with its reference stepped
 * The reference is zero through the first read, so neither the OTA nor the keep-alive
@@ -75,7 +75,7 @@ rf14 fuse14 0 200
 rf15 fuse15 0 1k
 
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
-+ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse_wired
 
 .control
 set num_threads=1

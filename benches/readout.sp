@@ -1,6 +1,6 @@
 * 16-bit readout with the sequencer in co-simulation
 .include $ROOT/benches/rig.spice
-.include $ROOT/cells/culfuse.spice
+.include $ROOT/benches/culfuse_wired.spice
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -67,7 +67,7 @@ rf14 fuse14 0 200
 rf15 fuse15 0 1k
 
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
-+ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse_wired
 
 .control
 set num_threads=1

@@ -16,17 +16,4 @@ xref rtop vss ref_res
 * current compare
 xmirror vdd vss en ibias dfuse dref ofuse oref mirror
 xlatch vdd vss en strobe ofuse oref q qb latch
-
-* estimated wire loads
-* Routing between the blocks is not drawn yet. Each net gets about 0.2 fF/um of metal
-* over its expected run, from the floorplan of the core (bl and sref run the length of the mux).
-cw_bl bl vss 40f
-cw_sref sref vss 40f
-cw_vg vg vss 25f
-cw_nbias nbias vss 15f
-cw_dfuse dfuse vss 20f
-cw_dref dref vss 20f
-cw_ofuse ofuse vss 10f
-cw_oref oref vss 10f
-cw_rtop rtop vss 10f
 .ends culfuse

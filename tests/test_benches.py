@@ -58,3 +58,44 @@ def test_read_time_follows_the_strobe():
     late = read_ns(simulate("bitread", "bitread_late", rfuse=5000, strobe_shift="10n"), "late")
     print(f"read_ns {early} early, {late} late", flush=True)
     assert late - early == pytest.approx(10, abs=0.5)
+
+
+def blocks(path, subckt):
+    """Ports and instance lines of a subcircuit, continuations joined, comments dropped."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    words = [line.split() for line in lines]
+    start = next(i for i, line in enumerate(words)
+                 if line[0].lower() == ".subckt" and line[1] == subckt)
+    end = next(i for i in range(start, len(words)) if words[i][0].lower() == ".ends")
+    return words[start][2:], words[start + 1:end]
+
+
+def test_bench_copy_has_the_macro_blocks():
+    """The benches' copy of the macro holds exactly its blocks, nets and all."""
+    ports, macro = blocks(ROOT / "cells" / "culfuse.spice", "culfuse")
+    wired_ports, wired = blocks(ROOT / "benches" / "culfuse_wired.spice", "culfuse_wired")
+    assert wired_ports == ports
+    print(f"{len(macro)} blocks in the macro, {len(wired)} lines in the bench copy", flush=True)
+    assert macro and all(line[0].lower().startswith("x") for line in macro)
+
+    # Join each latch input ammeter's two nets back into one
+    joined = {}
+    for line in wired:
+        if line[0].lower().startswith("v") and line[3] == "0":
+            joined[line[2]] = line[1]
+    wired_blocks = [[joined.get(net, net) for net in line]
+                    for line in wired if line[0].lower().startswith("x")]
+    assert wired_blocks == macro
+
+    # Allow nothing else but the ammeters and wire-load capacitors
+    others = [line for line in wired
+              if not line[0].lower().startswith(("x", "cw_")) and line[1] not in joined.values()]
+    assert others == []

@@ -61,9 +61,9 @@ temp = 27
 params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 1}
 
 [[cell]]
-name = "culfuse"
+name = "culfuse_wired"
 layout = ""
-schematic = "tests/cases/measure/read_path/culfuse.spice"
+schematic = "tests/cases/measure/read_path/culfuse_wired.spice"
 
 [[bench]]
 name = "trip"

@@ -1,6 +1,6 @@
 * Read path stand-in
 
-.subckt culfuse vdd vss en sense strobe a0 a1 a2 a3 ibias vref q qb
+.subckt culfuse_wired vdd vss en sense strobe a0 a1 a2 a3 ibias vref q qb
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15
 
 * hold the bias and reference pins
@@ -80,31 +80,30 @@ cq q vss 1p
 rqb qbdrive qb 1k
 cqb qb vss 1p
 
-* hold switches carrying the mirror currents, 4 uA apart once settled
-* With track at 1 the reference switch carries 0.1 mA/V of margin instead, so the currents
+* latch input currents, 4 uA apart once settled
+* With track at 1 the reference input carries 0.1 mA/V of margin instead, so the currents
 * balance at rtrip.
-xlatch vss settle margin hold_pair
+vhold hold vss 1
+ifuse hold ofuse 20u
+bref hold oref i = 20u + (1 - track)*4u*v(settle,vss) + track*100u*v(margin,vss)
+vifuse ofuse ofuse_latch 0
+viref oref oref_latch 0
+vfuse_sink ofuse_latch vss 0
+vref_sink oref_latch vss 0
 
-* latch input nets that bitread writes out with its waveforms
-rofuse ofuse vss 1meg
-roref oref vss 1meg
+* latch nets that decide writes out
+xlatch vss latch_nets
 
 * nets that short writes out
 rsref sref vss 1meg
 rdfuse dfuse vss 1meg
 xlimit vss limit_nets
-.ends culfuse
+.ends culfuse_wired
 
-* Force the hold switch currents, so that the probes of bitread read them exactly.
-.subckt hold_pair vss settle margin
-vhold hold vss 1
+.subckt latch_nets vss
 rfnode fnode vss 1meg
 rrnode rnode vss 1meg
-ifuse hold fusein 20u
-bref hold refin i = 20u + (1 - track)*4u*v(settle,vss) + track*100u*v(margin,vss)
-xmfusereset fusein hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrefreset refin hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends hold_pair
+.ends latch_nets
 
 .subckt ota_nets vss
 vo1 o1 vss 0.5

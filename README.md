@@ -176,8 +176,8 @@ lowercases the path that it hands to Icarus.
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit a block (`limit.spice` is the read current limit), and `culfuse.spice`, the top level with estimated wire loads. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
+| cells | One SPICE subcircuit a block (`limit.spice` is the read current limit), and `culfuse.spice`, the macro's top level, which holds its blocks only. `mux.spice` is typed out by `mux_gen.py` beside it |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, the benches' copy of the macro with estimated wire loads and latch input ammeters (`culfuse_wired.spice`), the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | one Magic script a cell, `common.tcl` with the procedures that several cells share, and `draw.tcl`, which draws the cells and writes their GDS |
 | rtl | The sequencer and its co-simulation wrapper |
