@@ -1,6 +1,6 @@
 * read path noise at the strobe for the trip model
 .include $ROOT/benches/rig.spice
-.include $ROOT/cells/culfuse.spice
+.include $ROOT/benches/culfuse_wired.spice
 
 .param rfuse=2400
 
@@ -40,7 +40,7 @@ rf14 fuse14 0 5k
 rf15 fuse15 0 5k
 
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
-+ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
++ fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse_wired
 
 .control
 set num_threads=1
