@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "tests" / "logic"
+MODEL = ROOT / "rtl" / "culfuse_model.sv"
 RESULT = re.compile(r"^RESULT failures=(\d+) checks=(\d+) unknown_outputs=(\d+)$")
 
 # Parameter sets: the first cut, the shortest legal sequence and a slow one
@@ -29,7 +30,7 @@ def run_setting(name, parameters, rtl, build):
     image = build / f"tb_culfuse_seq_{tag}.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_culfuse_seq"]
     command += [f"-Ptb_culfuse_seq.{key}={value}" for key, value in parameters.items()]
-    command += [str(rtl), str(BENCH / "read_path_model.sv"), str(BENCH / "tb_culfuse_seq.sv")]
+    command += [str(rtl), str(MODEL), str(BENCH / "tb_culfuse_seq.sv")]
 
     print(f"compiling {name} {parameters or '(default parameters)'}", flush=True)
     compiled = subprocess.run(command, capture_output=True, text=True)

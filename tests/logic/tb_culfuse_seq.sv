@@ -13,6 +13,16 @@ module tb_culfuse_seq;
   localparam int POWER_DOWN_EDGE = WAKE + (BITS - 1) * BIT_CYCLES + SETTLE + 3;
   localparam int IDLE_CYCLES = 5;
   localparam int OUTPUT_BITS = 26;
+  localparam int RESOLVE_PS = 5000;
+  localparam int RANDOM_READS = 8;
+
+  // Patterns read by the tests, each held by a model instance of its own
+  // Listed here are those that are neither walking bits nor random.
+  localparam int FIXED_PATTERNS = 18;
+  localparam logic [16*FIXED_PATTERNS-1:0] FIXED = {
+      16'hffff, 16'h0000, 16'haaaa, 16'h5555, 16'h1234, 16'hfedc, 16'hc3a5, 16'h9b6d, 16'h2cb1,
+      16'h5a3c, 16'h7e81, 16'h5a7a, 16'h5a5a, 16'h0ff0, 16'h3c3c, 16'hbeef, 16'h8421, 16'h1248};
+  localparam int PATTERNS = FIXED_PATTERNS + 2 * BITS + RANDOM_READS;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -23,8 +33,8 @@ module tb_culfuse_seq;
   logic [15:0] late = 16'h0000;
   realtime late_resolve = PERIOD;
   logic late_last = 1'b0;
-  logic q;
-  logic qb;
+  wire q;
+  wire qb;
   logic en;
   logic sense;
   logic strobe;
@@ -38,7 +48,6 @@ module tb_culfuse_seq;
   int checks = 0;
   int unknown_outputs = 0;
   bit monitors_on = 1'b0;
-  integer seed = 1234;
 
   culfuse_seq #(
       .WAKE(WAKE),
@@ -59,20 +68,91 @@ module tb_culfuse_seq;
       .read_error(read_error)
   );
 
-  read_path_model path (
-      .en(en),
-      .sense(sense),
-      .strobe(strobe),
-      .addr(addr),
-      .fuses(fuses),
-      .undecided(undecided),
-      .both_high(both_high),
-      .late(late),
-      .late_resolve(late_resolve),
-      .late_last(late_last),
-      .q(q),
-      .qb(qb)
-  );
+  // Draw a random pattern from a fixed seed
+  // Every pattern needs its own model instance, so the draw is a constant function of
+  // the index in place of $random.
+  function automatic logic [15:0] random_pattern(input int index);
+    logic [31:0] state;
+    state = 32'd1234;
+    for (int i = 0; i <= index; i++) state = state * 32'd1664525 + 32'd1013904223;
+    return state[31:16];
+  endfunction
+
+  // Give the pattern of one model instance
+  function automatic logic [15:0] pattern_of(input int index);
+    if (index < FIXED_PATTERNS) return FIXED[16 * (FIXED_PATTERNS - 1 - index) +: 16];
+    if (index < FIXED_PATTERNS + BITS) return 16'(1 << (index - FIXED_PATTERNS));
+    if (index < FIXED_PATTERNS + 2 * BITS) return ~16'(1 << (index - FIXED_PATTERNS - BITS));
+    return random_pattern(index - FIXED_PATTERNS - 2 * BITS);
+  endfunction
+
+  // Find the model instance that holds a pattern, -1 if none does
+  function automatic int path_of(input logic [15:0] pattern);
+    for (int i = 0; i < PATTERNS; i++) if (pattern_of(i) === pattern) return i;
+    return -1;
+  endfunction
+
+  // Place one macro model for each pattern
+  // The fuse pins are left open, since the model takes its fuses from FUSES.
+  supply1 vdd;
+  supply0 vss;
+  wire [PATTERNS-1:0] q_of;
+  wire [PATTERNS-1:0] qb_of;
+
+  for (genvar i = 0; i < PATTERNS; i++) begin : paths
+    culfuse #(
+        .FUSES(pattern_of(i)),
+        .RESOLVE_PS(RESOLVE_PS)
+    ) path (
+        .vdd(vdd),
+        .vss(vss),
+        .en(en),
+        .sense(sense),
+        .strobe(strobe),
+        .a0(addr[0]),
+        .a1(addr[1]),
+        .a2(addr[2]),
+        .a3(addr[3]),
+        .ibias(),
+        .vref(),
+        .q(q_of[i]),
+        .qb(qb_of[i]),
+        .fuse0(), .fuse1(), .fuse2(), .fuse3(), .fuse4(), .fuse5(), .fuse6(), .fuse7(),
+        .fuse8(), .fuse9(), .fuse10(), .fuse11(), .fuse12(), .fuse13(), .fuse14(), .fuse15()
+    );
+  end
+
+  // Connect the instance that holds the pattern under read
+  int path;
+  always_comb path = path_of(fuses);
+  always @(path) check(path >= 0, $sformatf("no model instance holds the pattern %h", fuses));
+
+  // Inject latch faults between the model and the sequencer
+  // An undecided latch keeps both outputs low through its strobe, a faulty one raises
+  // both when the model resolves, and a late one shows the model's outputs only
+  // late_resolve after the strobe.
+  logic [3:0] strobed_addr = 4'd0;
+  logic hold_low = 1'b0;
+  wire raise_both = both_high[strobed_addr] === 1'b1;
+
+  always @(posedge strobe) begin
+    strobed_addr = addr;
+    hold_low = undecided[addr] === 1'b1 || late[addr] === 1'b1;
+    if (late[addr] === 1'b1) begin
+      #(late_resolve);
+
+      // Yield to the clock edge of the same time step
+      // With late_last set, a late address resolves after every flop triggered in
+      // that step has sampled, so an edge on the capture edge is missed by the capture.
+      if (late_last === 1'b1) #0;
+      hold_low = 1'b0;
+    end
+  end
+
+  always @(negedge strobe) hold_low = 1'b0;
+
+  assign q = !hold_low && (q_of[path] || (raise_both && qb_of[path]));
+  assign qb = !hold_low && (qb_of[path] || (raise_both && q_of[path]));
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -512,8 +592,8 @@ module tb_culfuse_seq;
     for (int i = 0; i < BITS; i++) read_pattern($sformatf("walking zero %0d", i), ~16'(1 << i));
 
     // Read random patterns from a fixed seed
-    for (int i = 0; i < 8; i++) begin
-      pattern = 16'($random(seed));
+    for (int i = 0; i < RANDOM_READS; i++) begin
+      pattern = random_pattern(i);
       read_pattern($sformatf("random %0d", i), pattern);
     end
 

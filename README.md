@@ -180,7 +180,7 @@ lowercases the path that it hands to Icarus.
 | benches | ngspice decks of the sign-off benches, the shared bench rig, the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | one Magic script a cell, `common.tcl` with the procedures that several cells share, and `draw.tcl`, which draws the cells and writes their GDS |
-| rtl | The sequencer and its co-simulation wrapper |
+| rtl | The sequencer, its co-simulation wrapper, and a behavioural view of the macro (`culfuse_model.sv`) for the logic simulation of a chip that uses it |
 | tests | pytest tests of the model, of every measurement that the benches and scripts make (against stand-in cells of known behaviour), the sequencer's Icarus bench, and the planted faults; their inputs are in `cases` |
 | flow | The stock OpenROAD flow for the sequencer on sky130hd |
 | scripts | The gm/ID sweep, the co-simulation build, the layout pictures, and the datasheet's plots and tables |

@@ -38,6 +38,26 @@ Both q and qb are low while strobe is low, and exactly one of them rises after s
 They are held low for about 1 ns after the strobe while the latch nodes leave vss, so a
 glitch of both outputs cannot reach the sequencer.
 
+### Behavioural view
+
+`rtl/culfuse_model.sv` holds a module named culfuse with the pins of the macro, in the
+order of `cells/culfuse.spice`, for the logic simulation of a chip that uses the macro.
+It simulates in Icarus (`iverilog -g2012`), and the sequencer bench (`make logic`) uses it
+in place of the macro. vdd, vss, ibias, vref and the fuse pins are inout wires that the
+view neither drives nor reads. Yosys's read_slang reads the view without options, but the
+view is not meant to be synthesised, and read_slang ignores its resolution delay.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| FUSES | 16'h0000 | Bit n is 1 for a blown fuse at address n, which reads 1 |
+| RESOLVE_PS | 5000 | Time from the rising strobe to the resolved outputs, in ps |
+
+q and qb stay low until a strobe resolves. On a rising strobe with en and sense high the
+view takes the address on a0 to a3, and after RESOLVE_PS it drives q to the addressed bit
+of FUSES and qb to its complement. Both outputs fall as soon as strobe or en falls, and a
+strobe that ends before the resolution time leaves them low. A strobe without en and
+sense high leaves both low, as the macro does with no fuse current.
+
 ### Pin limits
 
 Every device in the macro is a 1.8 V device of the PDK (nfet_01v8, pfet_01v8), and every
