@@ -53,8 +53,8 @@ proc draw_limit {} {
     set size(cap) {5 5}
 
     # NMOS row, diffusion bottoms on y = 0
-    # The four sink units sit side by side in one orientation between two dummies, so
-    # each sees the same neighbours. Source strips are on the left of every device.
+    # The four sink units sit side by side in one orientation between two dummies, which
+    # gives each the same neighbours. Source strips are on the left of every device.
     set row {
         xdummy1 sink 0
         xmsink1 sink 2
@@ -81,6 +81,8 @@ proc draw_limit {} {
     set column(vdd) 1.2
     set column(dfuse) 3.0
     set column(nbias) 5.5
+    # Keep vg's metal3 1.4 um clear of the capacitor, which the MIM rules ask of any
+    # metal3 not on its bottom plate.
     set column(vg) 14.7
     set excess_sense 3.645
     set excess_cap 9.3
