@@ -14,10 +14,10 @@ A current limit copies the fuse leg's diode and pulls the clamp gate down above 
 outputs low until the strobe.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
 and powers the path down, and it raises read_error when a bit's q and qb are equal at the
-capture. The core of the read path (ota, clamp_pair, mirror and ref_res)
-is drawn in Magic from the kit's device generators, and every bench simulates its
-extracted netlists. The mux, the latch and the limit stay schematic, with estimated wire
-loads between the blocks.
+capture. The core of the read path (ota, clamp_pair, mirror and ref_res) and the current
+limit are drawn in Magic from the kit's device generators, and every bench simulates their
+extracted netlists. The mux and the latch stay schematic, with estimated wire loads
+between the blocks.
 
 ```
  vdd ──┬──────────────── mirror (1:1 fuse side, 1:1 reference side) ──────────────┐
@@ -180,7 +180,7 @@ lowercases the path that it hands to Icarus.
 | benches | ngspice decks of the sign-off benches, the shared bench rig, the benches' copy of the macro with estimated wire loads and latch input ammeters (`culfuse_wired.spice`), the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | one Magic script a cell, `common.tcl` with the procedures that several cells share, and `draw.tcl`, which draws the cells and writes their GDS |
-| rtl | The sequencer and its co-simulation wrapper |
+| rtl | The sequencer, its co-simulation wrapper, and a behavioural view of the macro (`culfuse_model.sv`) for the logic simulation of a chip that uses it |
 | tests | pytest tests of the model, of every measurement that the benches and scripts make (against stand-in cells of known behaviour), the sequencer's Icarus bench, and the planted faults; their inputs are in `cases` |
 | flow | The stock OpenROAD flow for the sequencer on sky130hd |
 | scripts | The gm/ID sweep, the co-simulation build, the layout pictures, and the datasheet's plots and tables |
