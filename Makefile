@@ -13,14 +13,16 @@ all: cosim gmid layout
 cosim:
 	sh scripts/cosim_build.sh
 
-# drawn core, one GDS a cell in build/gds
+# drawn leaves, one GDS a cell in build/gds, then the macro's GDS and its LEF in build/lef
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
+	CELLS="$(CELLS)" $(MAGIC) layout/draw.tcl
+	$(MAGIC) layout/culfuse.tcl
 
 # layout pictures for the docs, from the GDS
 PYTHON_EXE ?= python3
 pictures: layout
-	for cell in ota clamp_pair mirror ref_res limit; do \
+	for cell in ota clamp_pair mirror ref_res limit culfuse; do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 

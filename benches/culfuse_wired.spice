@@ -25,12 +25,11 @@ vifuse ofuse ofuse_latch 0
 viref oref oref_latch 0
 
 * estimated wire loads
-* Each net gets about 0.2 fF/um of metal over its run in the macro's floorplan
-* (bl and sref run the length of the mux).
+* Each is at least the wiring that the extracted macro adds to the net.
 cw_bl bl vss 40f
 cw_sref sref vss 40f
-cw_vg vg vss 25f
-cw_nbias nbias vss 15f
+cw_vg vg vss 40f
+cw_nbias nbias vss 30f
 cw_dfuse dfuse vss 20f
 cw_dref dref vss 20f
 cw_ofuse ofuse vss 10f

@@ -93,7 +93,6 @@ proc pin {name layer x1 y1 x2 y2 class {use signal}} {
 # the mirror above. The clamp pair faces the mirror across a gap that holds the drain and
 # output straps, and the latch sits over the clamp pair, flipped so that its inputs face
 # the mirror's outputs. The north channel joins the control pins.
-set south_top 52.5
 set row 66.0
 set top 188.0
 place mux xmux 0 0
@@ -232,28 +231,28 @@ foreach {name x track class} {
     ibias 100.0 ibias input
 } {
     stack $x $track_y($track) 3 4
-    vstrap m4 $x $track_y($track) $top
+    vstrap m4 $x $track_y($track) [expr {$top - 0.2}]
     pin $name m4 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top $class
 }
 # vref leaves the OTA between its metal3 columns and steps west of the ibias column.
 stack 11.4 134.94 2 4
 vstrap m4 11.4 134.94 150.0
 hstrap m4 150.0 2.0 11.4
-vstrap m4 2.0 150.0 $top
+vstrap m4 2.0 150.0 [expr {$top - 0.2}]
 pin vref m4 1.8 [expr {$top - 0.5}] 2.2 $top input
 foreach {name x} {a0 45.0 a1 45.9 a2 46.8 a3 47.7} {
     stack $x $track_y($name) 3 4
-    vstrap m4 $x $track_y($name) $top
+    vstrap m4 $x $track_y($name) [expr {$top - 0.2}]
     pin $name m4 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top input
 }
 foreach {name x class} {strobe 68.7 input q 61.5 output qb 69.5 output} {
     stack $x 176.0 3 4
-    vstrap m4 $x 176.0 $top
+    vstrap m4 $x 176.0 [expr {$top - 0.2}]
     pin $name m4 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top $class
 }
 foreach {name x track use} {vdd 20.0 vdd_n power vss 24.0 vss_n ground} {
     stack $x $track_y($track) 3 4
-    vstrap m4 $x $track_y($track) $top 1.0
+    vstrap m4 $x $track_y($track) [expr {$top - 0.5}] 1.0
     pin $name m4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top inout $use
 }
 
@@ -272,6 +271,6 @@ for {set i 0} {$i < 16} {incr i} {
 select top cell
 file mkdir build/lef
 gds write build/gds/culfuse.gds
-lef write build/lef/culfuse.lef
+lef write build/lef/culfuse.lef -hide -pinonly
 puts "layout: wrote build/gds/culfuse.gds and build/lef/culfuse.lef"
 quit -noprompt
