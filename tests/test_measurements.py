@@ -256,6 +256,16 @@ def test_r_kohm_leaves_out_the_switch():
     assert figure("cells", "cell_ref_res", "tt_27C_1v80", "r_kohm") == pytest.approx(2.4, abs=1e-4)
 
 
+# The latch bench halves -6 to 6.2 uA 10 times around 95 uA.
+LATCH_UA_STEP = 12.2 / 2 ** 10
+
+
+def test_latch_offset_ua_is_the_fuse_less_the_reference_current():
+    # The stand-in's q rises once the reference input exceeds the fuse input by 0.6 uA.
+    offset = figure("cells", "cell_latch", "tt_27C_1v80", "latch_offset_ua")
+    assert offset == pytest.approx(-0.6, abs=LATCH_UA_STEP / 2 + 1e-4)
+
+
 # Trip split benches
 # The latch bench halves -3 to 3.1 uA 10 times around 24 uA.
 LATCH_CORNERS = ("tt_27C_1v80", "tt_offset_negative")

@@ -44,6 +44,9 @@ name = "mirror"
 [[cell]]
 name = "ref_res"
 
+[[cell]]
+name = "latch"
+
 [[bench]]
 name = "cell_ota"
 deck = "benches/cell_ota.sp"
@@ -59,3 +62,7 @@ deck = "benches/cell_mirror.sp"
 [[bench]]
 name = "cell_ref_res"
 deck = "benches/cell_ref_res.sp"
+
+[[bench]]
+name = "cell_latch"
+deck = "benches/cell_latch.sp"
