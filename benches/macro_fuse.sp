@@ -58,8 +58,8 @@ set num_threads=1
 save v(fuse0) v(fuse2) v(q) v(qb) v(vdd)
 tran 0.05n 350n
 let half = 0.5*v(vdd)[0]
-meas tran open_first_v max v(fuse0) from=0 to=140n
-meas tran after_short_v max v(fuse2) from=240n to=340n
+meas tran peak_first max v(fuse0) from=0 to=140n
+meas tran peak_after max v(fuse2) from=240n to=340n
 
 * outputs 10 ns after each strobe
 meas tran q1 find v(q) at=120n
@@ -74,8 +74,8 @@ let right3 = q3 gt half and qb3 lt half
 
 * report only a sequence that read open, short, open
 if right1 and right2 and right3
-  echo "open_first_v = $&open_first_v"
-  echo "after_short_v = $&after_short_v"
+  echo "open_first_v = $&peak_first"
+  echo "after_short_v = $&peak_after"
 else
   echo "macro_fuse: the reads gave $&right1 $&right2 $&right3 right"
 end

@@ -42,7 +42,7 @@ save v(fuse0) v(q) v(qb) v(vdd) v(xdut.vg) v(xdut.xota.o1)
 * sequencer, and the outputs are read 10 ns after the strobe.
 tran 0.05n 140n
 let half = 0.5*v(vdd)[0]
-meas tran fuse_v_max max v(fuse0)
+meas tran peak max v(fuse0)
 meas tran vg_at_sense find v(xdut.vg) at=49.5n
 meas tran o1_at_sense find v(xdut.xota.o1) at=49.5n
 meas tran qend find v(q) at=120n
@@ -50,7 +50,7 @@ meas tran qbend find v(qb) at=120n
 
 * report only an open fuse that read 1
 if qend gt half and qbend lt half
-  echo "fuse_v_max = $&fuse_v_max"
+  echo "fuse_v_max = $&peak"
   echo "vg_at_sense = $&vg_at_sense"
   echo "o1_at_sense = $&o1_at_sense"
 else

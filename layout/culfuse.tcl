@@ -101,7 +101,7 @@ place limit xlimit 130 30
 place ota xota 0 $row
 place clamp_pair xclamp 50 97.03
 place mirror xmirror 86.5 $row
-place latch xlatch 52.5 122.5 sideways
+place latch xlatch 54.33 122.5 sideways
 
 # Channel tracks
 array set track_y {
@@ -196,24 +196,24 @@ hstrap m3 117.76 82.0 88.2
 hstrap m3 118.56 83.0 88.2
 stack 82.0 117.76 3 4
 stack 83.0 118.56 3 4
-vstrap m4 82.0 117.76 123.7
-vstrap m4 83.0 118.56 125.2
-stack 82.0 123.7 2 4
-stack 83.0 125.2 2 4
-hstrap m2 123.7 79.3 82.0
-hstrap m2 125.2 79.3 83.0
+vstrap m4 82.0 117.76 125.2
+vstrap m4 83.0 118.56 123.7
+stack 82.0 125.2 2 4
+stack 83.0 123.7 2 4
+hstrap m2 125.2 79.3 82.0
+hstrap m2 123.7 79.3 83.0
 
 # North channel straps
-hstrap m3 $track_y(en_n) 6.6 64.7
+hstrap m3 $track_y(en_n) 6.6 67.265
 hstrap m3 $track_y(ibias) 11.4 124.35
 hstrap m3 $track_y(sense_n) 15.4 30.0
-hstrap m3 $track_y(vdd_n) 5.8 63.1 0.8
-hstrap m3 $track_y(vss_n) 13.8 62.3 0.8
+hstrap m3 $track_y(vdd_n) 5.8 68.065 0.8
+hstrap m3 $track_y(vss_n) 13.8 63.265 0.8
 
 # Latch pins on its north edge
-drop 64.7 176.0 3 en_n
-drop 63.1 176.0 3 vdd_n
-drop 62.3 176.0 3 vss_n
+drop 67.265 176.0 3 en_n
+drop 68.065 176.0 3 vdd_n
+drop 63.265 176.0 3 vss_n
 
 # Supply ties between the channels
 drop 5.8 156.0 3 vdd_n
@@ -245,7 +245,7 @@ foreach {name x} {a0 45.0 a1 45.9 a2 46.8 a3 47.7} {
     vstrap m4 $x $track_y($name) [expr {$top - 0.2}]
     pin $name m4 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top input
 }
-foreach {name x class} {strobe 68.7 input q 61.5 output qb 69.5 output} {
+foreach {name x class} {strobe 69.665 input q 62.465 output qb 70.465 output} {
     stack $x 176.0 3 4
     vstrap m4 $x 176.0 [expr {$top - 0.2}]
     pin $name m4 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top $class

@@ -148,6 +148,36 @@ def test_fuse_v_max_of_open_first_is_the_overshoot():
     assert peak == pytest.approx(overshoot_peak(0.15), abs=1e-4)
 
 
+def test_open_first_gives_no_figure_when_the_fuse_reads_wrong():
+    """An undecided first fuse leaves both outputs low, so the bench must print no voltage."""
+    returncode, runs = simulate("read_path", "open_first", ("tt_undecided0",))
+    text, printed = runs["tt_undecided0"]
+    assert "did not read 1" in text
+    assert "fuse_v_max" not in printed
+
+
+# Macro benches
+def test_macro_read_ns_matches_the_read_path():
+    macro = figure("read_path", "macro_read", "tt_27C_1v80", "read_ns", at="rfuse=5000")
+    path = figure("read_path", "bitread", "tt_27C_1v80", "read_ns", at="rfuse=5000")
+    assert macro == pytest.approx(path, abs=0.05)
+
+
+def test_macro_fuse_voltages_are_the_overshoots():
+    """Fuse 0 overshoots most; fuse 2, read after the short on fuse 1, overshoots less."""
+    first = figure("read_path", "macro_fuse", "tt_27C_1v80", "open_first_v")
+    after = figure("read_path", "macro_fuse", "tt_27C_1v80", "after_short_v")
+    assert first == pytest.approx(overshoot_peak(0.15), abs=1e-4)
+    assert after == pytest.approx(overshoot_peak(0.1), abs=1e-4)
+
+
+def test_macro_fuse_gives_no_figure_when_a_read_is_wrong():
+    returncode, runs = simulate("read_path", "macro_fuse", ("tt_undecided0",))
+    text, printed = runs["tt_undecided0"]
+    assert "right" in text
+    assert "open_first_v" not in printed and "after_short_v" not in printed
+
+
 # Readout bench
 # Fuse 3 overshoots most in the first case and fuse 12 in the second.
 READOUT_CORNERS = ("tt_trip500_peak3", "tt_trip7000_peak12")

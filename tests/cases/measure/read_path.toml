@@ -54,11 +54,24 @@ temp = 27
 params = {rtrip = 2700, peakfuse = 0, undecided = 9, track = 0}
 
 [[corner]]
+name = "tt_undecided0"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 2700, peakfuse = 0, undecided = 0, track = 0}
+
+[[corner]]
 name = "tt_tracking"
 process = "tt"
 vdd = 1.8
 temp = 27
 params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 1}
+
+# The macro as the core configuration's benches see it
+[[cell]]
+name = "culfuse"
+layout = ""
+schematic = "tests/cases/measure/read_path/culfuse.spice"
 
 [[cell]]
 name = "culfuse_wired"
@@ -96,3 +109,11 @@ deck = "benches/short.sp"
 [[bench]]
 name = "decide"
 deck = "benches/decide.sp"
+
+[[bench]]
+name = "macro_read"
+deck = "benches/macro_read.sp"
+
+[[bench]]
+name = "macro_fuse"
+deck = "benches/macro_fuse.sp"
