@@ -4,7 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here common.tcl]
-set cells {ota clamp_pair mirror ref_res}
+set cells {ota clamp_pair mirror ref_res mux}
 if {[info exists env(CELLS)] && $env(CELLS) ne ""} {
     set cells $env(CELLS)
 }
