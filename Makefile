@@ -20,7 +20,7 @@ layout:
 # layout pictures for the docs, from the GDS
 PYTHON_EXE ?= python3
 pictures: layout
-	for cell in ota clamp_pair mirror ref_res; do \
+	for cell in ota clamp_pair mirror ref_res mux; do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 

@@ -171,7 +171,7 @@ proc draw_mux {} {
     set west(en) -4.0
     set east(bl) 115.5
     set east(sref) 117.0
-    set east(rtop) 118.5
+    set east(rtop) 119.0
     set bus(bl) [expr {$ys + 3.0}]
     set bus(sref) [expr {$ys + 1.5}]
     set bus(rtop) [expr {$ys - 2.5}]
@@ -259,10 +259,17 @@ proc draw_mux {} {
     set bus_start(bl) [expr {7 * $pitch - 0.5}]
     set bus_start(sref) -0.5
     set bus_start(rtop) [expr {$replica_slot * $pitch - 0.5}]
+    # rtop runs 2 um wide, so that the reference leg carries about as much metal resistance
+    # from the sref pin to the rtop pin as the fuse leg does from the bl pin to a fuse pin.
+    # Wire resistance is not extracted, so no simulation sees this.
+    set half(bl) 0.5
+    set half(sref) 0.5
+    set half(rtop) 1.0
     foreach net {bl sref rtop} {
-        rect m3 $bus_start($net) [expr {$bus($net) - 0.5}] [expr {$east($net) + 0.5}] \
-            [expr {$bus($net) + 0.5}]
-        rect m3 [expr {$east($net) - 0.5}] [expr {$bus($net) - 0.5}] [expr {$east($net) + 0.5}] $top
+        rect m3 $bus_start($net) [expr {$bus($net) - $half($net)}] [expr {$east($net) + $half($net)}] \
+            [expr {$bus($net) + $half($net)}]
+        rect m3 [expr {$east($net) - $half($net)}] [expr {$bus($net) - $half($net)}] \
+            [expr {$east($net) + $half($net)}] $top
     }
 
     # Draw the logic columns
@@ -406,7 +413,7 @@ proc draw_mux {} {
         lappend ports a$bit m2 [expr {$x - 0.25}] [expr {$x + 0.25}]
     }
     foreach net {bl sref rtop} {
-        lappend ports $net m3 [expr {$east($net) - 0.5}] [expr {$east($net) + 0.5}]
+        lappend ports $net m3 [expr {$east($net) - $half($net)}] [expr {$east($net) + $half($net)}]
     }
     set number 1
     foreach {net layer x1 x2} $ports {
