@@ -348,8 +348,9 @@ proc draw_mux {} {
     # Lay the metal3 lines and rails
     set column_left [expr {-$pitch / 2.0}]
     set column_right [expr {31 * $pitch + $pitch / 2.0}]
-    rect m3 [expr {$west(en) - 0.25}] [expr {[mux_line_y en 0] - 0.2}] $column_right \
-        [expr {[mux_line_y en 0] + 0.2}]
+    # End en at the last switch column to keep its load down
+    rect m3 [expr {$west(en) - 0.25}] [expr {[mux_line_y en 0] - 0.2}] \
+        [expr {23 * $pitch + $pitch / 2.0}] [expr {[mux_line_y en 0] + 0.2}]
     for {set i 1} {$i < 9} {incr i} {
         set y [mux_line_y en $i]
         rect m3 $column_left [expr {$y - 0.2}] $column_right [expr {$y + 0.2}]

@@ -14,10 +14,10 @@ A current limit copies the fuse leg's diode and pulls the clamp gate down above 
 outputs low until the strobe.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
 and powers the path down, and it raises read_error when a bit's q and qb are equal at the
-capture. The core of the read path (ota, clamp_pair, mirror and ref_res)
-is drawn in Magic from the kit's device generators, and every bench simulates its
-extracted netlists. The mux, the latch and the limit stay schematic, with estimated wire
-loads between the blocks.
+capture. The core of the read path (ota, clamp_pair, mirror and ref_res) and the mux
+are drawn in Magic from the kit's device generators, and every bench simulates their
+extracted netlists. The latch and the limit stay schematic, with estimated wire loads
+between the blocks.
 
 ```
  vdd ──┬──────────────── mirror (1:1 fuse side, 1:1 reference side) ──────────────┐
@@ -115,6 +115,7 @@ dummy of the clamp row left floating) was caught by LVS.
 
 ![OTA](doc/layout_ota.png) ![clamp pair](doc/layout_clamp_pair.png)
 ![mirror](doc/layout_mirror.png) ![reference resistor](doc/layout_ref_res.png)
+![mux](doc/layout_mux.png)
 
 ## Using it
 
