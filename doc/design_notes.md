@@ -995,3 +995,90 @@ mean of -0.11 to -0.08 %. The row mirror_ratio_mismatch now allows 4.5 % in plac
 %, so a return to 1:4 fails it. At the budget of 1.3 % of the trip (1.0 % of the ratio at
 the weight of 1.30, 3.0 % at three sigma) the mirror alone is still over at ss, -40 C,
 and the whole path meets its 2 % because the rest of the spread fell with it.
+
+### Mux drawn
+The mux is drawn as one row of 32 nfets of 9/0.15 with a column of logic above each slot.
+The row holds the 16 pass switches, the replica switch and the 15 dummies on sref, each
+the same generated device with the same neighbours. The replica sits in slot 15, between
+switches 7 and 8, so that a gradient along the row moves it with the middle of the
+switches, and the farthest switches (0 and 15) are eight slots away. The dummies fill the
+ends. Above each switch and the replica a column holds the driver, the NAND with en and
+the row NOR, and the columns above the dummies hold the address buffers and the
+predecoders. Every column routes its nets on four metal2 tracks, and en, the address
+terms, lowsel, highsel and the supply rails run across the columns on metal3. Every
+device and size is that of the schematic, so `cells/mux_gen.py` is unchanged.
+
+The replica rows of `signoff/core.toml` take the replica's resistance less that of the
+selected switch at 80 uA, with bl and sref held at 0.2 V and 2.4 kOhm on every fuse pin
+and on rtop (`signoff sim signoff/core.toml cell_mux --samples 30 -j 2`, work tree). The
+switch measures about 96 Ohm at typical, 103 Ohm at ss, -40 C and 111 Ohm at ff, 125 C.
+
+| Corner | Switch 0, mean | Switch 0, mean and 3 sigma | Switch 15, mean | Switch 15, mean and 3 sigma |
+|---|---|---|---|---|
+| tt_27C_1v80 | -0.03 Ohm | -1.88 to 1.82 Ohm | -0.13 Ohm | -2.22 to 1.96 Ohm |
+| ss_n40C_1v62 | -0.04 Ohm | -2.49 to 2.41 Ohm | -0.17 Ohm | -2.93 to 2.60 Ohm |
+| ff_125C_1v98 | -0.03 Ohm | -1.99 to 1.93 Ohm | -0.13 Ohm | -2.34 to 2.07 Ohm |
+
+The limits come from the trip budget, which gives the switches 0.2 % of the trip
+at one sigma. At the lowest nominal trip (2.17 kOhm at ff, 125 C) that is 4.3 Ohm, the
+limit of the mean, and three times that is 13 Ohm, the limit of the 3-sigma bounds. The
+extraction holds no wire resistance and the kit's models no gradient, so the simulated
+mean is that of the mismatch draws alone.
+
+With the mux drawn, the trip, readout, open_first and bitread benches at the three main
+corners match the runs with the mux on its schematic (`signoff sim signoff/culfuse.toml
+trip readout open_first bitread --corner tt_27C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples
+0 -j 2`, work tree, with and without the mux's layout key):
+
+| Corner | Trip, schematic / drawn | Readout fuse voltage | Open first bit | Read time, 5 kOhm |
+|---|---|---|---|---|
+| tt_27C_1v80 | 2.4014 / 2.4014 kOhm | 0.2014 / 0.2010 V | 0.2012 / 0.2009 V | 91.383 / 91.383 ns |
+| ss_n40C_1v62 | 2.6475 / 2.6475 kOhm | 0.2028 / 0.2024 V | 0.2026 / 0.2021 V | 91.706 / 91.716 ns |
+| ff_125C_1v98 | 2.1670 / 2.1670 kOhm | 0.2219 / 0.2233 V | 0.2219 / 0.2233 V | 91.388 / 91.388 ns |
+
+No bit was misread and read_error stayed low at every corner. The open first bit at the
+two crossings of `signoff/culfuse.toml` gave 0.2171 / 0.2179 V (resistor high, 125 C) and
+0.2015 / 0.2011 V (resistor low, -40 C). The model bench on the drawn mux gave
+model_trip_high 2.980 kOhm at worst (tt_125C_1v80_rhigh), as before.
+
+### Open first bit decides late at slow and cold
+At ss, 1.62 V, -40 C the open fuse read first after en takes q past half the supply 9.8 ns
+after the strobe with the mux on its schematic, against the capture 10 ns after it. The
+first drawn mux put 56 fF of wiring on en, which the schematic did not have, and the
+bench's inverter then raised en 0.75 ns later. The loop started later and q crossed half
+the supply 10.0 ns after the strobe (q at the capture 1.107 V against 1.610 V). The en line
+now ends at the last switch column (50.7 fF), which gives 1.368 V at the capture. The row
+fuse_voltage_open_first still reads the bit as 1 at every corner, but the margin at
+ss, -40 C is a fraction of a nanosecond whether or not the mux is drawn, and it was not
+traced further (scratch copies of the open_first deck with en, vg, q, ofuse and oref
+written out, not kept).
+
+### Wire loads and resistance of the mux
+The extracted mux carries 68.7 fF of wiring on bl and 70.9 fF on sref, most of it on the
+metal3 buses over the switch row and their runs to the north edge. `cells/culfuse.spice`
+still adds its 40 fF estimates on bl and sref, which were meant for the run along the mux,
+so that run is now counted twice until the estimates move into the macro's wrapper.
+
+Wire resistance is not extracted. From the drawn widths (125 mOhm a square on metal2, 47
+on metal3) the fuse leg carries about 4.1 Ohm of metal from the bl pin to fuse 15 and 7.2
+Ohm to fuse 0, and the reference leg about 7.7 Ohm from the sref pin through the replica
+to the rtop pin. rtop runs 2 um wide to bring the two legs this close. The difference
+would raise the trip by 0.5 to 3.6 Ohm, under the 4.3 Ohm that the mean row allows.
+
+### Mux layout slips
+- LVS first found 125 nfet bodies on an untied substrate. The metal1 stub from the vss
+  strip ended at the p ring's corner, but the kit ring's metal1 starts 0.025 um inside
+  it. The stub now runs 0.5 um into the ring's side.
+- DRC found metal1 notches where a 0.23 um stub met a 0.26 um via pad next to a strip.
+  Stubs are now as high as the via pads.
+- The dummies' gate contacts are tied to the ring by local interconnect, which left their
+  metal1 (0.067 um2) under the minimum area. It is widened to 0.4 by 0.26 um.
+
+### Replica fault drawn too
+The planted replica fault gave the replica the decoder's width in `cells/mux_gen.py`
+alone, which a drawn mux would show as an LVS mismatch rather than as the circuit slip it
+stands for. The patch now sets the same width in `layout/mux.tcl`, LVS still matches, and
+its build is `make mux layout`. Under it the transistor trip at typical rises from 2.401
+to 3.925 kOhm and model_trip_high reads 4.195 kOhm against 3.5 (`signoff sim
+signoff/culfuse.toml model --corner tt_27C_1v80 --samples 0`, scratch copy of the work
+tree with the patch applied).
