@@ -14,9 +14,10 @@ A current limit copies the fuse leg's diode and pulls the clamp gate down above 
 outputs low until the strobe.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
 and powers the path down, and it raises read_error when a bit's q and qb are equal at the
-capture. The core of the read path (ota, clamp_pair, mirror and ref_res) and the current
-limit are drawn in Magic from the kit's device generators, and every bench simulates their
-extracted netlists. The mux and the latch stay schematic, with estimated wire loads
+capture. Every block of the read path (ota, clamp_pair, mirror, ref_res, mux, latch and
+the current limit) is drawn in Magic from the kit's device generators, and every bench
+simulates their extracted netlists. The macro is assembled from the drawn blocks, with
+the estimated wire loads of the read path benches
 between the blocks.
 
 ```
@@ -115,6 +116,7 @@ dummy of the clamp row left floating) was caught by LVS.
 
 ![OTA](doc/layout_ota.png) ![clamp pair](doc/layout_clamp_pair.png)
 ![mirror](doc/layout_mirror.png) ![reference resistor](doc/layout_ref_res.png)
+![mux](doc/layout_mux.png)
 
 ## Using it
 
