@@ -16,7 +16,7 @@ xbias ibias vio 0 bias_sink
 xvref vref 0 vref_source
 
 * sequence and loads
-xread en sense strobe vio 0 first_read twake={twake} tsettle={60n+strobe_shift}
+xread en sense strobe vio 0 first_read twake={twake} tsettle={90n+strobe_shift}
 xaddr a0 a1 a2 a3 vio 0 address_zero
 xload q qb vio 0 output_load
 
@@ -49,9 +49,9 @@ save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
 
 * read with the first-bit timing
 let ten = 20e-9
-let tstrobe = 80e-9 + twake + strobe_shift
+let tstrobe = 110e-9 + twake + strobe_shift
 let tend = tstrobe + 15e-9
-tran 0.05n 170n
+tran 0.05n 200n
 
 * Write the read's waveforms into the run folder, for the datasheet plots
 let ifuse = i(v.xdut.vifuse)
@@ -84,7 +84,7 @@ reset
 save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
 tran 0.05n 1.2u
 let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
-let tlate = 79e-9 + twake + 1e-6
+let tlate = 109e-9 + twake + 1e-6
 meas tran dsettled find idiff at=$&tlate
 meas tran qearly max v(q) from=200e-9 to=$&tlate
 meas tran qbearly max v(qb) from=200e-9 to=$&tlate

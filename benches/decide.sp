@@ -40,10 +40,10 @@ xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 .control
 set num_threads=1
 
-* The strobe rises at 110 ns, and the sequencer stores the outputs 10 ns later.
-let tstrobe = 110e-9
-let tcapture = 120e-9
-let tstop = 135e-9
+* The strobe rises at 140 ns, and the sequencer stores the outputs 10 ns later.
+let tstrobe = 140e-9
+let tcapture = 150e-9
+let tstop = 165e-9
 
 * Find the balance by false position on the current difference at the strobe
 * The first two steps read the ends, 1.5 and 4 kOhm, which bracket the specification's
@@ -61,9 +61,9 @@ while step lt 9
   end
   alter rf0 = $&rnew
   save i(v.xdut.vifuse) i(v.xdut.viref)
-  tran 0.05n 109n
+  tran 0.05n 139n
   let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
-  meas tran dnow find idiff at=108.9e-9
+  meas tran dnow find idiff at=138.9e-9
   setplot const
   let dnew = tran.dnow
   destroy all
@@ -112,11 +112,11 @@ while side lt 2
   tran 0.05n $&tstop
   let half = 0.5*v(vdd)[0]
   if side = 1
-    meas tran tright when v(q)=half rise=1 from=110e-9
-    meas tran wrongmax max v(qb) from=110e-9
+    meas tran tright when v(q)=half rise=1 from=140e-9
+    meas tran wrongmax max v(qb) from=140e-9
   else
-    meas tran tright when v(qb)=half rise=1 from=110e-9
-    meas tran wrongmax max v(q) from=110e-9
+    meas tran tright when v(qb)=half rise=1 from=140e-9
+    meas tran wrongmax max v(q) from=140e-9
   end
   set wr_singlescale
   set wr_vecnames

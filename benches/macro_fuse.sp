@@ -3,16 +3,17 @@
 .include $ROOT/cells/culfuse.spice
 
 * Read three fuses at 100 MHz
-* en rises at 20 ns and the first sense 30 ns later. Each read holds sense 80 ns with the
-* strobe in its last 20 ns, and the address moves 10 ns after sense falls, as the sequencer does.
+* en rises at 20 ns and the first sense 30 ns later. The first read holds sense 110 ns
+* and each later one 80 ns, with the strobe in the last 20 ns, and the address moves
+* 10 ns after sense falls, as the sequencer does.
 .subckt three_reads en sense strobe a0 a1 vio vss
 ven en_in vss pwl(0 0 20n 0 20.2n {vdd})
-vsense sense_in vss pwl(0 0 50n 0 50.2n {vdd} 130n {vdd} 130.2n 0
-+ 150n 0 150.2n {vdd} 230n {vdd} 230.2n 0 250n 0 250.2n {vdd} 330n {vdd} 330.2n 0)
-vstrobe strobe_in vss pwl(0 0 110n 0 110.2n {vdd} 130n {vdd} 130.2n 0
-+ 210n 0 210.2n {vdd} 230n {vdd} 230.2n 0 310n 0 310.2n {vdd} 330n {vdd} 330.2n 0)
-va0 a0_in vss pwl(0 0 140n 0 140.2n {vdd} 240n {vdd} 240.2n 0)
-va1 a1_in vss pwl(0 0 240n 0 240.2n {vdd})
+vsense sense_in vss pwl(0 0 50n 0 50.2n {vdd} 160n {vdd} 160.2n 0
++ 180n 0 180.2n {vdd} 260n {vdd} 260.2n 0 280n 0 280.2n {vdd} 360n {vdd} 360.2n 0)
+vstrobe strobe_in vss pwl(0 0 140n 0 140.2n {vdd} 160n {vdd} 160.2n 0
++ 240n 0 240.2n {vdd} 260n {vdd} 260.2n 0 340n 0 340.2n {vdd} 360n {vdd} 360.2n 0)
+va0 a0_in vss pwl(0 0 170n 0 170.2n {vdd} 270n {vdd} 270.2n 0)
+va1 a1_in vss pwl(0 0 270n 0 270.2n {vdd})
 xen en_in en vio vss drive
 xsense sense_in sense vio vss drive
 xstrobe strobe_in strobe vio vss drive
@@ -56,18 +57,18 @@ xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 .control
 set num_threads=1
 save v(fuse0) v(fuse2) v(q) v(qb) v(vdd)
-tran 0.05n 350n
+tran 0.05n 380n
 let half = 0.5*v(vdd)[0]
-meas tran peak_first max v(fuse0) from=0 to=140n
-meas tran peak_after max v(fuse2) from=240n to=340n
+meas tran peak_first max v(fuse0) from=0 to=170n
+meas tran peak_after max v(fuse2) from=270n to=370n
 
 * outputs 10 ns after each strobe
-meas tran q1 find v(q) at=120n
-meas tran qb1 find v(qb) at=120n
-meas tran q2 find v(q) at=220n
-meas tran qb2 find v(qb) at=220n
-meas tran q3 find v(q) at=320n
-meas tran qb3 find v(qb) at=320n
+meas tran q1 find v(q) at=150n
+meas tran qb1 find v(qb) at=150n
+meas tran q2 find v(q) at=250n
+meas tran qb2 find v(qb) at=250n
+meas tran q3 find v(q) at=350n
+meas tran qb3 find v(qb) at=350n
 let right1 = q1 gt half and qb1 lt half
 let right2 = qb2 gt half and q2 lt half
 let right3 = q3 gt half and qb3 lt half

@@ -43,9 +43,9 @@ save v(q) v(qb) v(vdd)
 
 * read with the first-bit timing
 let ten = 20e-9
-let tstrobe = 110e-9
+let tstrobe = 140e-9
 let tend = tstrobe + 15e-9
-tran 0.05n 140n
+tran 0.05n 170n
 let half = 0.5*v(vdd)[0]
 if rfuse ge 5000
   meas tran tright when v(q)=$&half rise=1 from=$&tstrobe

@@ -38,15 +38,15 @@ xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 set num_threads=1
 save v(fuse0) v(q) v(qb) v(vdd) v(xdut.vg) v(xdut.xota.o1)
 
-* Sense rises 30 ns after en and the strobe 60 ns later, as in the first bit of the
+* Sense rises 30 ns after en and the strobe 90 ns later, as in the first bit of the
 * sequencer, and the outputs are read 10 ns after the strobe.
-tran 0.05n 140n
+tran 0.05n 170n
 let half = 0.5*v(vdd)[0]
 meas tran peak max v(fuse0)
 meas tran vg_at_sense find v(xdut.vg) at=49.5n
 meas tran o1_at_sense find v(xdut.xota.o1) at=49.5n
-meas tran qend find v(q) at=120n
-meas tran qbend find v(qb) at=120n
+meas tran qend find v(q) at=150n
+meas tran qbend find v(qb) at=150n
 
 * report only an open fuse that read 1
 if qend gt half and qbend lt half

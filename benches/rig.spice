@@ -23,8 +23,9 @@ rsrc src vref 1k
 
 * First-bit timing of the sequencer at 100 MHz
 * en rises at ten, sense twake later, strobe tsettle after sense; strobe and sense
-* fall together 20 ns after the strobe, and en falls at toff.
-.subckt first_read en sense strobe vio vss ten=20n twake=30n tsettle=60n toff=1
+* fall together 20 ns after the strobe, and en falls at toff. The first bit after en
+* settles 90 ns, where later bits settle 60 ns.
+.subckt first_read en sense strobe vio vss ten=20n twake=30n tsettle=90n toff=1
 ven en_in vss pwl(0 0 {ten} 0 {ten+0.2n} {vdd} {toff} {vdd} {toff+0.2n} 0)
 vsense sense_in vss pwl(0 0 {ten+twake} 0 {ten+twake+0.2n} {vdd}
 + {ten+twake+tsettle+20n} {vdd} {ten+twake+tsettle+20.2n} 0)

@@ -3,7 +3,7 @@
 .include $ROOT/benches/culfuse_wired.spice
 
 .param passes=1
-.param tsettle=60n
+.param tsettle=90n
 .csparam passes={passes}
 .csparam tsettle={tsettle}
 

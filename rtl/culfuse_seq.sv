@@ -4,7 +4,9 @@
 
 module culfuse_seq #(
     parameter int WAKE = 3,
-    parameter int SETTLE = 6
+    parameter int SETTLE = 6,
+    // The first bit after en waits longer, since its mirror diodes start from vdd
+    parameter int FIRST_SETTLE = 9
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,7 +23,8 @@ module culfuse_seq #(
     output logic        read_error
 );
 
-  localparam int COUNT_MAX = (WAKE > SETTLE) ? WAKE : SETTLE;
+  localparam int LONGEST_SETTLE = (FIRST_SETTLE > SETTLE) ? FIRST_SETTLE : SETTLE;
+  localparam int COUNT_MAX = (WAKE > LONGEST_SETTLE) ? WAKE : LONGEST_SETTLE;
   localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
 
   typedef enum logic [2:0] {
@@ -86,7 +89,7 @@ module culfuse_seq #(
         POWER_UP: begin
           if (count == 0) begin
             state <= SETTLING;
-            count <= COUNT_BITS'(SETTLE - 1);
+            count <= COUNT_BITS'(FIRST_SETTLE - 1);
             sense <= 1'b1;
           end else begin
             count <= count - 1'b1;
@@ -144,8 +147,8 @@ module culfuse_seq #(
   end
 
   // Check parameters
-  if (WAKE < 1 || SETTLE < 1) begin : bad_parameters
-    $error("WAKE and SETTLE must be at least 1");
+  if (WAKE < 1 || SETTLE < 1 || FIRST_SETTLE < 1) begin : bad_parameters
+    $error("WAKE, SETTLE and FIRST_SETTLE must be at least 1");
   end
 
 endmodule

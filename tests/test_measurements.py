@@ -71,24 +71,24 @@ def test_repeat_error_pct_is_zero_for_a_repeatable_trip():
 
 
 # Bit read bench
-# The strobe rises at 110.1 ns and en at 20 ns. Then q rises in 2 ns or qb in 1 ns.
+# The strobe rises at 140.1 ns and en at 20 ns. Then q rises in 2 ns or qb in 1 ns.
 def test_read_ns_follows_q_for_a_blown_fuse():
     read = figure("read_path", "bitread", "tt_27C_1v80", "read_ns", at="rfuse=5000")
-    expected = 110.1 - 20 + 2 * math.log(2)
+    expected = 140.1 - 20 + 2 * math.log(2)
     assert expected <= read <= expected + DRIVE_NS
 
 
 def test_read_ns_follows_qb_for_an_intact_fuse():
     read = figure("read_path", "bitread", "tt_27C_1v80", "read_ns", at="rfuse=1000")
-    expected = 110.1 - 20 + 1 * math.log(2)
+    expected = 140.1 - 20 + 1 * math.log(2)
     assert expected <= read <= expected + DRIVE_NS
 
 
 def test_settled_pct_of_a_30_ns_settling():
-    # Sense rises at 50.1 ns, and the hold currents are read at 110 ns and 1.109 us.
+    # Sense rises at 50.1 ns, and the latch input currents are read at 140 ns and 1.139 us.
     settled = figure("read_path", "bitread", "tt_27C_1v80", "settled_pct", at="rfuse=5000")
-    latest = 100 * (1 - math.exp(-(110 - 50.1) / 30))
-    earliest = 100 * (1 - math.exp(-(110 - 50.1 - DRIVE_NS) / 30))
+    latest = 100 * (1 - math.exp(-(140 - 50.1) / 30))
+    earliest = 100 * (1 - math.exp(-(140 - 50.1 - DRIVE_NS) / 30))
     assert earliest <= settled <= latest
 
 

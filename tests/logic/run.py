@@ -15,8 +15,8 @@ RESULT = re.compile(r"^RESULT failures=(\d+) checks=(\d+) unknown_outputs=(\d+)$
 # Parameter sets: the first cut, the shortest legal sequence and a slow one
 SETTINGS = [
     ("first cut", {}),
-    ("shortest", {"WAKE": 1, "SETTLE": 1}),
-    ("slow", {"WAKE": 6, "SETTLE": 17}),
+    ("shortest", {"WAKE": 1, "SETTLE": 1, "FIRST_SETTLE": 1}),
+    ("slow", {"WAKE": 6, "SETTLE": 17, "FIRST_SETTLE": 23}),
 ]
 
 

@@ -6,11 +6,13 @@ module tb_culfuse_seq;
 
   parameter int WAKE = 3;
   parameter int SETTLE = 6;
+  parameter int FIRST_SETTLE = 9;
 
   localparam realtime PERIOD = 10ns;
   localparam int BITS = 16;
   localparam int BIT_CYCLES = SETTLE + 4;
-  localparam int POWER_DOWN_EDGE = WAKE + (BITS - 1) * BIT_CYCLES + SETTLE + 3;
+  localparam int FIRST_EXTRA = FIRST_SETTLE - SETTLE;
+  localparam int POWER_DOWN_EDGE = WAKE + FIRST_EXTRA + (BITS - 1) * BIT_CYCLES + SETTLE + 3;
   localparam int IDLE_CYCLES = 5;
   localparam int OUTPUT_BITS = 26;
   localparam int RESOLVE_PS = 5000;
@@ -51,7 +53,8 @@ module tb_culfuse_seq;
 
   culfuse_seq #(
       .WAKE(WAKE),
-      .SETTLE(SETTLE)
+      .SETTLE(SETTLE),
+      .FIRST_SETTLE(FIRST_SETTLE)
   ) dut (
       .clk(clk),
       .rst_n(rst_n),
@@ -182,6 +185,7 @@ module tb_culfuse_seq;
     logic e_en, e_sense, e_strobe, e_busy, e_done;
     logic [3:0] e_addr;
     int sense_edge;
+    int settle;
     e_en = 1'b1;
     e_sense = 1'b0;
     e_strobe = 1'b0;
@@ -194,10 +198,11 @@ module tb_culfuse_seq;
       e_done = 1'b1;
     end else begin
       for (int b = 0; b < BITS; b++) begin
-        sense_edge = WAKE + b * BIT_CYCLES;
+        sense_edge = WAKE + b * BIT_CYCLES + (b > 0 ? FIRST_EXTRA : 0);
+        settle = b > 0 ? SETTLE : FIRST_SETTLE;
         if (b > 0 && k >= sense_edge - 1) e_addr = 4'(b);
-        if (k >= sense_edge && k < sense_edge + SETTLE + 2) e_sense = 1'b1;
-        if (k >= sense_edge + SETTLE && k < sense_edge + SETTLE + 2) e_strobe = 1'b1;
+        if (k >= sense_edge && k < sense_edge + settle + 2) e_sense = 1'b1;
+        if (k >= sense_edge + settle && k < sense_edge + settle + 2) e_strobe = 1'b1;
       end
     end
     return {e_en, e_sense, e_strobe, e_addr, e_busy, e_done};
@@ -222,6 +227,7 @@ module tb_culfuse_seq;
   int cycles_since_address_change = 0;
   bit first_sense = 1'b0;
   int captures = 0;
+  int expected_settle;
 
   always @(negedge clk) begin
     if (monitors_on) begin
@@ -267,9 +273,12 @@ module tb_culfuse_seq;
         check(previous_strobe === 1'b1 && strobe === 1'b0, "sense fell without strobe falling with it");
       end
 
-      if (strobe === 1'b1 && previous_strobe !== 1'b1)
-        check(cycles_since_sense_rise == SETTLE,
-              $sformatf("strobe %0d cycles after sense, expected %0d", cycles_since_sense_rise, SETTLE));
+      if (strobe === 1'b1 && previous_strobe !== 1'b1) begin
+        expected_settle = captures == 0 ? FIRST_SETTLE : SETTLE;
+        check(cycles_since_sense_rise == expected_settle,
+              $sformatf("strobe %0d cycles after sense, expected %0d", cycles_since_sense_rise,
+                        expected_settle));
+      end
 
       if (en !== 1'b1 && previous_en === 1'b1) begin
         check(cycles_since_sense_fall == 1, "en did not fall one cycle after sense");
@@ -568,8 +577,8 @@ module tb_culfuse_seq;
 
   initial begin
     $timeformat(-9, 3, "", 0);
-    $display("sequencer bench, WAKE = %0d, SETTLE = %0d, %0d edges to power-down", WAKE, SETTLE,
-             POWER_DOWN_EDGE);
+    $display("sequencer bench, WAKE = %0d, SETTLE = %0d, FIRST_SETTLE = %0d, %0d edges to power-down",
+             WAKE, SETTLE, FIRST_SETTLE, POWER_DOWN_EDGE);
 
     // Reset from power-up before any clock edge
     #1ns;
@@ -602,9 +611,9 @@ module tb_culfuse_seq;
     read_pattern("start while busy", 16'hfedc, 1, POWER_DOWN_EDGE / 2);
 
     // Reset during settling and during the strobe, then read again
-    reset_mid_read("while settling", WAKE + 6 * BIT_CYCLES + SETTLE / 2, 3.3ns, 1'b0);
+    reset_mid_read("while settling", WAKE + FIRST_EXTRA + 6 * BIT_CYCLES + SETTLE / 2, 3.3ns, 1'b0);
     read_pattern("after reset 1", 16'h9b6d);
-    reset_mid_read("while strobed", WAKE + 9 * BIT_CYCLES + SETTLE, 1.7ns, 1'b1);
+    reset_mid_read("while strobed", WAKE + FIRST_EXTRA + 9 * BIT_CYCLES + SETTLE, 1.7ns, 1'b1);
     read_pattern("after reset 2", 16'h2cb1);
 
     // Start at reset release, over before the third edge and still high at it
