@@ -9,10 +9,10 @@ the first cut, whose benches were run with other inputs, at the crossings and wi
 mismatch draw. Rows 16 to 18 come from a review of the plan past the specification
 (margin, every block drawn, margin-read modes and a 64-bit bank), and rows 19 to 26 were
 found while the margin was built. Rows 27 to 30 come from a review of the landed margin
-work and of the plan's next parts, and rows 31 to 34 were found while the read current
-limit, the latch and the read error were built. Rows 16, 18 and 30 are fixed in the plan,
-and the parts that they cover (every block drawn, margin-read modes and the 64-bit bank)
-are not built yet.
+work and of the plan's next parts, rows 31 to 34 were found while the read current
+limit, the latch and the read error were built, and rows 35 to 39 while every block was
+drawn and the macro assembled. Rows 16, 18 and 30 are fixed in the plan, and the parts that
+they cover (margin-read modes and the 64-bit bank) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,8 @@ are not built yet.
        starts from the state of the first read after en. vg's swing is not cut, so the 200 Ohm
        read keeps its headroom.
      - readout pattern with a short before an open fuse and before a 50 kOhm fuse, rows
-       fuse_voltage and fuse_voltage_margin (0.25 V) at every corner, ``make crossings``.
+       fuse_voltage and fuse_voltage_margin (0.25 V) at every corner, ``make crossings``,
+       and row macro_fuse_voltage_after_short on the extracted macro at the three corners.
    * - 18
      - A whole 64-bit read on transistors does not fit in CI: 128 reads of 10 cycles are
        12.8 us, which take 15 to 30 min on one thread.
@@ -345,3 +346,47 @@ are not built yet.
      - Sections on the analog timing in ns, the pin limits and the known limitations; every
        sentence on the model's sigma gives the figures measured.
      - the datasheet.
+   * - 35
+     - At ss, 1.62 V, -40 C an open fuse read first after en put q up 10.55 ns after the
+       strobe once the mux and the latch were drawn, past the capture at 10 ns, so a blown
+       first fuse would have read with read_error high. The reference mirror's diode gate
+       (about 8 pF) starts at vdd and reaches its level only about 60 ns after sense.
+     - Serious
+     - The sequencer gives the first bit after en 9 cycles from sense to strobe
+       (FIRST_SETTLE), and q rises 4.7 ns after that strobe. The first bit reads in 122 to
+       125 ns, inside 200 ns and over the 100 ns stretch row.
+     - rows fuse_voltage_open_first at every corner and macro_fuse_voltage_open_first on
+       the extracted macro, both of which give no figure unless the open fuse read 1, and
+       the sequencer bench's timing checks.
+   * - 36
+     - The open_first deck named its measure after its figure, so ngspice printed the peak
+       voltage even when the open fuse did not read 1, and the row passed on a wrong read.
+     - Moderate
+     - The deck measures the peak under another name and prints the figure only after a
+       right read; the macro's deck does the same.
+     - stand-in tests that an undecided first fuse prints no figure, for open_first and
+       macro_fuse.
+   * - 37
+     - bitread and decide read the latch's reset device currents with device probes, which
+       an extracted latch, whose devices are renumbered, cannot answer.
+     - Moderate
+     - The benches read a copy of the macro with an ammeter in each latch input, and the
+       estimated wire loads moved into the same copy.
+     - a test that keeps the copy's blocks equal to the macro's schematic, and the
+       stand-in tests of bitread and decide.
+   * - 38
+     - Two wire-load estimates were under the wiring of the assembled macro: vg 25 fF
+       against 33.6 fF and nbias 15 fF against 26.5 fF.
+     - Moderate
+     - Raised to 40 and 30 fF, and every read path row rerun with them.
+     - tests/test_wire_loads.py, which extracts the macro and its blocks and compares every
+       estimate with its net's wiring.
+   * - 39
+     - The four core cells keep their pins inside the cell, and the mirror's drain and
+       output tracks end under a vdd strap that closes the row, so a strap drawn to the
+       edge shorted them to vdd.
+     - Minor
+     - The macro takes such pins up to metal3 or metal4 where they lie, and only the new
+       cells bring theirs to the edge.
+     - DRC and LVS of the macro, and the planted fault macro_dref_open in the core
+       configuration.

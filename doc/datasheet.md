@@ -13,9 +13,9 @@ fuse cannot pull the read current past 2.5 mA. The path has no trim, so every of
 is untrimmed.
 
 A SystemVerilog sequencer (culfuse_seq) runs the read from a 100 MHz clock and fills a
-16-bit shadow register. The core of the analog path (ota, clamp_pair, mirror and ref_res)
-is drawn and extracted. The mux, the latch and the current limit are simulated from their
-schematics with estimated wire loads.
+16-bit shadow register. Every block of the analog path is drawn and extracted, and the
+macro is assembled from the drawn blocks, DRC clean and LVS matched, with a LEF view for
+the chip that places it (Layout and views).
 
 ## Pins and timing
 
@@ -90,22 +90,22 @@ vss and vdd whenever the macro is powered.
 | done | output | High after a complete read, until the next start |
 | read_error | output | High when q and qb were equal at the capture of any bit since the start, until the next start |
 
-WAKE and SETTLE are parameters of culfuse_seq. The values below are those that were
-signed off (WAKE = 3, SETTLE = 6).
+WAKE, FIRST_SETTLE and SETTLE are parameters of culfuse_seq. The values below are those
+that were signed off (WAKE = 3, FIRST_SETTLE = 9, SETTLE = 6).
 
 | Step | Clock edge | Action |
 |---|---|---|
 | Power-up | 0 | en rises, address 0 is applied |
 | Sense | WAKE (3) | sense rises |
-| Strobe | sense + SETTLE (6) | strobe rises |
+| Strobe | sense + FIRST_SETTLE (9) for the first bit, sense + SETTLE (6) for the others | strobe rises |
 | Capture | strobe + 1 | q and qb are stored together in a two-bit capture register |
 | Release | strobe + 2 | strobe and sense fall, and shadow[addr] and read_error are derived from the capture register |
 | Next address | strobe + 3 | the address steps, with sense low |
 | Next sense | strobe + 4 | sense rises for the next fuse |
 | Power-down | after bit 15 is released | en falls and done rises |
 
-The first bit is captured 10 cycles after en, each further bit takes 10 cycles, and a
-complete read takes 162 cycles (1.62 us at 100 MHz) from en to done. The address never
+The first bit is captured 13 cycles after en, each further bit takes 10 cycles, and a
+complete read takes 165 cycles (1.65 us at 100 MHz) from en to done. The address never
 changes while sense is high. Bits of the previous read stay in the shadow register until
 they are overwritten, so the register is valid only while done is high.
 
@@ -146,7 +146,7 @@ low.
 
 ### Analog timing
 
-WAKE and SETTLE count clock cycles, while the macro needs the times below. The sequencer
+WAKE, FIRST_SETTLE and SETTLE count clock cycles, while the macro needs the times below. The sequencer
 meets them at any clock up to 100 MHz. A slower clock lengthens every interval, and the
 read current and output rows hold sense 300 ns before the strobe, as a 20 MHz clock would.
 
@@ -163,14 +163,20 @@ capture                                                  ^
 | Interval | Sequencer at 100 MHz | What the macro needs | Worst corner |
 |---|---|---|---|
 | en to first sense | 30 ns (WAKE 3) | 20 ns, the shortest simulated. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
-| sense to strobe | 60 ns (SETTLE 6) | 60 ns. A first read of 5 kOhm still resolves right with less, but 9.7 ns after the strobe with 50 ns, at the capture, and 19.7 ns after it with 40 ns | ss_n40C_1v62 |
+| sense to strobe, first bit after en | 90 ns (FIRST_SETTLE 9) | 90 ns. An open fuse read first puts q up 4.7 ns after the strobe with 90 ns, and 10.55 ns after it with 60 ns, past the capture | ss_n40C_1v62 |
+| sense to strobe, later bits | 60 ns (SETTLE 6) | 60 ns. A read of 5 kOhm still resolves right with less, but 9.7 ns after the strobe with 50 ns, at the capture, and 19.7 ns after it with 40 ns | ss_n40C_1v62 |
 | strobe to q or qb valid | 10 ns (capture) | 1.5 ns for fuses of 1 and 5 kOhm, and at most 4.3 ns at the five corners (row latch_decision) and 4.7 ns at ss_125C_1v62 (`make crossings`) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh, ss_125C_1v62 |
 | sense low before and after an address change | 10 ns | 10 ns, in which the park returns vg from the top of its swing after a short (row fuse_voltage_margin, a short read before an open fuse) | all |
 
 The first read after en is the slowest, because the mirror diodes start from vdd and the
-fuse current must discharge them. The en to sense and sense to strobe figures come from
-bitread runs with the sense and strobe edges moved (`signoff sim signoff/culfuse.toml
-bitread --corner ss_n40C_1v62 --at twake=20n` and `--at strobe_shift=-20n,-10n`, 2026-12-26).
+leg currents must discharge their gates, about 8 pF each. At ss, 1.62 V, -40 C the
+reference diode reaches its level about 60 ns after sense, so the first bit gets 90 ns.
+The en to sense and later sense to strobe figures come from bitread runs with the sense
+and strobe edges moved (`signoff sim signoff/culfuse.toml bitread --corner ss_n40C_1v62
+--at twake=20n` and `--at strobe_shift=-20n,-10n`, 2026-12-26, with the mux, latch and
+limit on their schematics). The first-bit figures come from bitread with 1 GOhm at
+ss_n40C_1v62 on every block drawn, with the strobe 60 and 90 ns after sense (design notes,
+"Open first bit decides late at slow and cold").
 
 ## Power-down
 

@@ -904,8 +904,9 @@ lowest each time at tt, 125 C with the high resistor corner. After 25 ns it rang
 The nominal trip bisected with the strobe 60 ns and 30 ns after sense (`--at
 tsettle=60n,30n`) equals the one with 100 ns to the bisection's 0.1 % at all seven
 corners. SETTLE is now 6 cycles, which keeps 30 ns over the earliest strobe at which the
-trip still held, and the first bit reads in 92 to 94 ns, inside the 100 ns stretch row.
-WAKE stays at 3 cycles, since bias, catch and park are ready within 25 ns of en.
+trip still held. WAKE stays at 3 cycles, since bias, catch and park are ready within 25 ns
+of en. The first bit after en later got 9 cycles of its own (FIRST_SETTLE), since its
+mirror diodes start from vdd (Open first bit decides late at slow and cold).
 
 ## Logic and co-simulation
 
@@ -1042,22 +1043,36 @@ two crossings of `signoff/culfuse.toml` gave 0.2171 / 0.2179 V (resistor high, 1
 model_trip_high 2.980 kOhm at worst (tt_125C_1v80_rhigh), as before.
 
 ### Open first bit decides late at slow and cold
-At ss, 1.62 V, -40 C the open fuse read first after en takes q past half the supply 9.8 ns
-after the strobe with the mux on its schematic, against the capture 10 ns after it. The
-first drawn mux put 56 fF of wiring on en, which the schematic did not have, and the
-bench's inverter then raised en 0.75 ns later. The loop started later and q crossed half
-the supply 10.0 ns after the strobe (q at the capture 1.107 V against 1.610 V). The en line
-now ends at the last switch column (50.7 fF), which gives 1.368 V at the capture. The row
-fuse_voltage_open_first still reads the bit as 1 at every corner, but the margin at
-ss, -40 C is a fraction of a nanosecond whether or not the mux is drawn, and it was not
-traced further (scratch copies of the open_first deck with en, vg, q, ofuse and oref
-written out, not kept).
+At ss, 1.62 V, -40 C the open fuse read first after en took q past half the supply 9.8 ns
+after the strobe with every block on its schematic, against the capture 10 ns after it.
+The drawn mux (56 fF on en at first, 50.7 fF once its en line was shortened) and the
+drawn latch (31 fF of wiring on each latch node) made it 10.55 ns, so the sequencer would
+have stored both outputs low and raised read_error on a blown first fuse. The row
+fuse_voltage_open_first did not show it, because the open_first deck's measure was named
+after the figure and ngspice printed it whether or not the fuse read 1.
+
+The cause is the reference mirror. Its diode gate carries the gates of eight 125/1 units,
+about 8 pF, and sits at vdd until the first sense. The reference leg then pulls it down
+at about 22 mV/ns, so the diode reaches its level (0.48 V) only about 60 ns after sense,
+and until then the reference output sources under 1 uA into the latch (bitread with
+1 GOhm at ss_n40C_1v62, nodes written with wrdata in a scratch copy). Later bits start
+from diodes that the keep-alive sinks hold near their level.
+
+The sequencer now gives the first bit after en 9 cycles from sense to strobe
+(FIRST_SETTLE), and every later bit keeps 6. With the strobe 90 ns after sense the open
+first fuse at ss_n40C_1v62 reads 1 with q up 4.7 ns after the strobe (bitread with 1 GOhm
+and the strobe moved 30 ns later, work tree at 75d7618). A bit read takes 121.8 to
+124.8 ns from en at the three main corners (`signoff sim signoff/culfuse.toml bitread
+--corner tt_27C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0`, same tree), inside the
+specification's 200 ns and over its 100 ns stretch row, which the first bit met before
+(91 to 94 ns). The deck now measures the peak under another name and prints fuse_v_max
+only when the fuse read 1, and a stand-in test checks that an undecided first fuse prints
+no figure.
 
 ### Wire loads and resistance of the mux
 The extracted mux carries 68.7 fF of wiring on bl and 70.9 fF on sref, most of it on the
-metal3 buses over the switch row and their runs to the north edge. `cells/culfuse.spice`
-still adds its 40 fF estimates on bl and sref, which were meant for the run along the mux,
-so that run is now counted twice until the estimates move into the macro's wrapper.
+metal3 buses over the switch row and their runs to the north edge. The estimates of the
+benches' copy of the macro stand for the wiring between the blocks only (Macro assembled).
 
 Wire resistance is not extracted. From the drawn widths (125 mOhm a square on metal2, 47
 on metal3) the fuse leg carries about 4.1 Ohm of metal from the bl pin to fuse 15 and 7.2
@@ -1082,3 +1097,94 @@ its build is `make mux layout`. Under it the transistor trip at typical rises fr
 to 3.925 kOhm and model_trip_high reads 4.195 kOhm against 3.5 (`signoff sim
 signoff/culfuse.toml model --corner tt_27C_1v80 --samples 0`, scratch copy of the work
 tree with the patch applied).
+
+### Latch drawn
+The latch is drawn in five rows, from north to south: PMOS logic, NMOS logic, the cross
+pair, the reset devices and the cascodes. The logic rows mirror each other about the
+centre, with the fuse side to the west and the reset and arm gates in the middle. The
+cross pair is two fingers of 4/1 a side (ABBA), the reset devices and the cascodes four
+fingers of 2/0.15 and 2.5/0.15 a side (ABBA ABBA), each row with a dummy at both ends. LVS
+merges the fingers into the schematic's devices, which are unchanged.
+
+In an ABBA row the two latch nodes have different neighbours, so the order of their
+tracks in the four channels of the matched rows sets a systematic offset. Over the 16
+orders the nominal offset at typical ranged from -0.65 to +1.45 uA, and the order kept
+gives +0.12, +0.04 and +0.11 uA at tt, ss and ff (0.001 uA on the schematic). The two
+nodes carry 30.7 and 31.5 fF of wiring.
+
+Row latch_offset takes the input current difference at which q and qb change places,
+with 95 uA and 370 fF on each input, by bisection over 6 uA with the outputs read 10 ns
+after the strobe. The budget gives the latch 1 % of the trip at one sigma, and 1 uA moves
+the trip 1.28 % at typical (1.42 % at ss and 1.17 % at ff), so 3 sigma is held to 2.3 uA.
+A tighter 2.1 uA from the ss sensitivity would pass or fail on the draw alone: an earlier
+layout gave 2.00 and 2.13 uA at ff over 30 samples, where 200 samples give about 1.6.
+
+| Corner | Sigma, drawn (30 samples) | Sigma, schematic (30 samples) |
+|---|---|---|
+| tt_27C_1v80 | 0.312 uA | 0.339 uA |
+| ss_n40C_1v62 | 0.301 uA | 0.277 uA |
+| ff_125C_1v98 | 0.482 uA | 0.485 uA |
+
+At ff, 200 samples give 0.502 uA and a range of -1.38 to 1.63 uA (`signoff sim
+signoff/core.toml cell_latch`, work tree of the latch). The wiring on armed (about 8 fF)
+slows the weak 0.42/1 pull-up, so hold now falls 1.99 ns after the strobe at tt, 3.30 ns
+at ss and 1.41 ns at ff, against 0.73, 1.09 and 0.55 ns on the schematic. No row depends
+on it, since q waits for the latch nodes longer.
+
+### Limit drawn
+The four 2/1 sinks sit in one row between two dummies on one nbias track, with the diode
+and the pull-down in the same p-tap ring. The sense PMOS has its own n-well ring. The
+first cut put vg's metal3 column 0.44 um from the capacitor's bottom plate, which both DRC
+decks refused (1.2 um to the bottom plate, 1.34 um from capm). The column now sits 1.4 um
+away. The MIM generator draws the bottom plate's metal4 strap on its east side whatever
+its options say, so the capacitor is flipped to bring the top plate's strap to vg on the
+free side. With the drawn limit the fuse-current ripple with 100 Ohm at
+tt_125C_1v80_rhigh is 0.773 %, against 0.692 % with the limit on its schematic (limit 1 %),
+and a short draws 1840 to 2307 uA at the three main corners.
+
+### Macro assembled
+`layout/culfuse.tcl` reads the seven GDS files and places the cells as they are, with the
+latch flipped east-west so that its inputs face the mirror's outputs. The mux lies along
+the south edge with its fuse pins on it. A south channel above it joins the mux, the
+limit and the reference resistor below to the OTA, the clamp pair and the mirror above,
+and a north channel joins the control pins. Straps run straight: metal3 east-west in the
+channels, metal4 north-south over the cells, metal2 for short stubs. Every control, bias
+and supply pin is on metal4 at the north edge. The macro is 170.68 by 188.0 um. DRC is
+clean and LVS matches, and Magic writes the LEF with every pin on its label only and the
+rest as obstruction.
+
+Three slips met on the way:
+- The mirror's west end is closed by a metal2 strap of vdd that runs across the ends of
+  its drain and output tracks, so stubs drawn west from them shorted all four to vdd.
+  The tracks are now taken up to metal3 just inside the end.
+- The first ground contact on the mirror landed on the metal1 of a sink device, read
+  from a merged bounding box instead of the label's own strip, and shorted dref to vss.
+  It now lands on the ring strip at the south edge with an east-west pad.
+- The first via for vref landed on a metal3 column of the OTA's hold net. It now drops
+  between columns and steps west of the ibias column on metal4.
+
+The macro's schematic holds the seven blocks only. The benches of the read path read
+`benches/culfuse_wired.spice`, a copy with the same blocks, the estimated wire load of
+each net and an ammeter in each latch input, since an extracted latch renumbers the
+devices whose currents bitread and decide read before. A test keeps the copy's blocks equal
+to the macro's. `scripts/wire_loads.py` takes each net's capacitance in the extracted
+macro less that of the same net in the blocks extracted alone, coupling included. The
+first estimates on vg (25 fF) and nbias (15 fF) were under their wiring, whose straps run
+to the limit in the south-east corner, and they are now 40 and 30 fF. With them every
+estimate covers its net (`signoff extract signoff/core.toml` of the macro and the seven
+blocks, then `python3 scripts/wire_loads.py`, at 75d7618; the test
+tests/test_wire_loads.py repeats it on every run):
+
+| Net | Estimate (fF) | Macro (fF) | Blocks alone (fF) | Wiring (fF) |
+|---|---|---|---|---|
+| bl | 40.0 | 128.1 | 98.5 | 29.6 |
+| sref | 40.0 | 109.0 | 94.4 | 14.6 |
+| vg | 40.0 | 94.4 | 60.8 | 33.6 |
+| nbias | 30.0 | 88.0 | 61.4 | 26.5 |
+| dfuse | 20.0 | 277.1 | 260.1 | 17.0 |
+| dref | 20.0 | 263.7 | 260.8 | 2.9 |
+| ofuse | 10.0 | 159.0 | 158.1 | 0.8 |
+| oref | 10.0 | 160.2 | 159.6 | 0.6 |
+| rtop | 10.0 | 24.9 | 23.8 | 1.0 |
+
+The loop bench keeps its own 50 fF on bl, vg, dfuse and dref, above each of these.
