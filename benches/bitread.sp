@@ -5,7 +5,9 @@
 .param rfuse=1000
 .param strobe_shift=0
 .param twake=30n
+.param settled_run=0
 .csparam rfuse={rfuse}
+.csparam settled_run={settled_run}
 .csparam strobe_shift={strobe_shift}
 .csparam twake={twake}
 
@@ -78,27 +80,35 @@ let wrong = tran1.wrong
 let half = tran1.half
 let dstrobe = tran1.dstrobe
 
-* settled difference with the strobe 1 us late
-alterparam strobe_shift = 1u
-reset
-save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
-tran 0.05n 1.2u
-let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
-let tlate = 109e-9 + twake + 1e-6
-meas tran dsettled find idiff at=$&tlate
-meas tran qearly max v(q) from=200e-9 to=$&tlate
-meas tran qbearly max v(qb) from=200e-9 to=$&tlate
-setplot const
-let settled_pct = 100*dstrobe/tran2.dsettled
-let early = tran2.qearly + tran2.qbearly
-
-* report only a read that went the right way
+* Settled difference with the strobe 1 us late, on request
 * An output that rose before the late strobe means the strobe did not move.
-if wrong lt half and early lt half
-  echo "read_ns = $&read_ns"
-  echo "settled_pct = $&settled_pct"
+if settled_run
+  alterparam strobe_shift = 1u
+  reset
+  save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
+  tran 0.05n 1.2u
+  let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
+  let tlate = 109e-9 + twake + 1e-6
+  meas tran dsettled find idiff at=$&tlate
+  meas tran qearly max v(q) from=200e-9 to=$&tlate
+  meas tran qbearly max v(qb) from=200e-9 to=$&tlate
+  setplot const
+  let settled_pct = 100*dstrobe/tran2.dsettled
+  let early = tran2.qearly + tran2.qbearly
+  if wrong lt half and early lt half
+    echo "read_ns = $&read_ns"
+    echo "settled_pct = $&settled_pct"
+  else
+    echo "bitread: the wrong latch output rose, or the settling run decided early"
+  end
 else
-  echo "bitread: the wrong latch output rose, or the settling run decided early"
+
+  * Report only a read that went the right way
+  if wrong lt half
+    echo "read_ns = $&read_ns"
+  else
+    echo "bitread: the wrong latch output rose"
+  end
 end
 .endc
 .end

@@ -21,11 +21,11 @@ DRIVE_NS = 0.15
 @functools.lru_cache(maxsize=None)
 def simulate(config, bench, corners, at=None):
     """Run one bench on the stand-ins of a configuration, and return its logs and figures by corner."""
-    out = BUILD / "_".join([config, bench, *corners] + ([at.replace("=", "_")] if at else []))
+    out = BUILD / "_".join([config, bench, *corners] + ([at.replace("=", "_").replace(" ", "_")] if at else []))
     command = ["signoff", "sim", str(CASES / f"{config}.toml"), bench, "--corner", ",".join(corners),
                "--samples", "0", "-j", "1", "--out", str(out)]
-    if at:
-        command += ["--at", at]
+    for setting in (at or "").split():
+        command += ["--at", setting]
     print(f"simulating {bench} on the {config} stand-ins at {', '.join(corners)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     print(done.stdout + done.stderr, flush=True)
@@ -86,7 +86,8 @@ def test_read_ns_follows_qb_for_an_intact_fuse():
 
 def test_settled_pct_of_a_30_ns_settling():
     # Sense rises at 50.1 ns, and the latch input currents are read at 140 ns and 1.139 us.
-    settled = figure("read_path", "bitread", "tt_27C_1v80", "settled_pct", at="rfuse=5000")
+    settled = figure("read_path", "bitread", "tt_27C_1v80", "settled_pct",
+                     at="rfuse=5000 settled_run=1")
     latest = 100 * (1 - math.exp(-(140 - 50.1) / 30))
     earliest = 100 * (1 - math.exp(-(140 - 50.1 - DRIVE_NS) / 30))
     assert earliest <= settled <= latest

@@ -38,6 +38,34 @@ Both q and qb are low while strobe is low, and exactly one of them rises after s
 They are held low for about 1 ns after the strobe while the latch nodes leave vss, so a
 glitch of both outputs cannot reach the sequencer.
 
+### Layout and views
+
+The macro is 170.68 um wide and 188.0 um tall (32,088 um2), with its origin at the
+south-west corner. The 16 fuse pins lie on the south edge on metal2, and every other pin
+on the north edge on metal4. `make layout` writes the GDS to build/gds/culfuse.gds and the
+LEF abstract to build/lef/culfuse.lef, in which each pin is its labelled rectangle and
+the rest of the metal, down to the wells, is obstruction. Neither file is committed.
+
+| Pin | Edge | Layer | x of the pin centre (um) | Width (um) |
+|---|---|---|---|---|
+| vref | north | metal4 | 2.0 | 0.4 |
+| vdd | north | metal4 | 20.0 | 1.0 |
+| vss | north | metal4 | 24.0 | 1.0 |
+| sense | north | metal4 | 30.0 | 0.4 |
+| en | north | metal4 | 40.0 | 0.4 |
+| a0, a1, a2, a3 | north | metal4 | 45.0, 45.9, 46.8, 47.7 | 0.4 |
+| q | north | metal4 | 62.465 | 0.4 |
+| strobe | north | metal4 | 69.665 | 0.4 |
+| qb | north | metal4 | 70.465 | 0.4 |
+| ibias | north | metal4 | 100.0 | 0.4 |
+| fuse0 to fuse7 | south | metal2 | 32.48 + 3.6 n | 0.5 |
+| fuse8 to fuse15 | south | metal2 | 36.08 + 3.6 n | 0.5 |
+
+Each pin is 0.5 um deep (1.0 um for vdd and vss). Every pin of the macro is on metal4 or
+below, so metal5 is free over the whole macro.
+
+![culfuse macro layout](layout_culfuse.png)
+
 ### Behavioural view
 
 `rtl/culfuse_model.sv` holds a module named culfuse with the pins of the macro, in the
@@ -407,9 +435,15 @@ ff_125C_1v98, and 20 % above it at ss_n40C_1v62 (Trip model).
 ## Known limitations
 
 - The path has no trim, so every offset and the trip spread are untrimmed.
-- The core (ota, clamp_pair, mirror and ref_res) is drawn and extracted. The mux, the latch
-  and the current limit are simulated from their schematics, with estimated wire loads
-  between the blocks.
+- The read path rows simulate the drawn blocks on their extracted netlists joined by the
+  macro's schematic, with an estimate of each net's wiring between the blocks that is at
+  least its extracted value (design notes, "Macro assembled"). The whole extracted macro
+  is held to its own rows of read time and fuse voltage at the three main corners.
+- Wire resistance is not extracted. The drawn widths put 0.5 to 3.6 Ohm more metal in the
+  reference leg than in the fuse leg, which would raise the trip by under 0.2 % (design
+  notes, "Wire loads and resistance of the mux").
+- The first bit after en reads in 122 to 125 ns, inside the specification's 200 ns but
+  over its 100 ns stretch row, because its mirror diodes start from vdd (Analog timing).
 - The trip rows are bisected on the first read after en, whose mirror diodes start at vdd
   and are still settling at the strobe at ss, -40 C. A later bit starts from diodes held
   near their level, and 30 samples bisected with the strobe 200 ns after sense spread
@@ -421,7 +455,8 @@ ff_125C_1v98, and 20 % above it at ss_n40C_1v62 (Trip model).
 - At ff, 1.98 V, -40 C a 200 Ohm fuse reads at the onset of the current limit, with bl
   4 mV below the read reference (short bench with 200 Ohm, design notes, "Limit against a
   200 Ohm fuse"). It still reads 0 with a wide margin.
-- Sense must lead the strobe by 60 ns on the first read (Analog timing).
+- Sense must lead the strobe by 90 ns on the first read after en, and by 60 ns on the
+  others (Analog timing).
 - The noise figure is an estimate from .noise (Noise).
 - The crossings ss_125C_1v62 and ff_n40C_1v98 and the 200-sample trip runs are outside the
   sign-off run (`make crossings`, `make trip200`), and their last results are in the design
@@ -444,7 +479,8 @@ write their waveforms with wrdata.
 ![Clamp-loop gain and phase at tt_27C_1v80](loop_tt_27C_1v80.png)
 ![Clamp-loop gain and phase at ff_125C_1v98](loop_ff_125C_1v98.png)
 
-The drawn core cells, from their GDS (`make pictures`):
+The drawn cells, from their GDS (`make pictures`):
 
 ![OTA](layout_ota.png) ![clamp pair](layout_clamp_pair.png)
 ![mirror](layout_mirror.png) ![reference resistor](layout_ref_res.png)
+![mux](layout_mux.png) ![latch](layout_latch.png) ![current limit](layout_limit.png)

@@ -908,6 +908,10 @@ trip still held. WAKE stays at 3 cycles, since bias, catch and park are ready wi
 of en. The first bit after en later got 9 cycles of its own (FIRST_SETTLE), since its
 mirror diodes start from vdd (Open first bit decides late at slow and cold).
 
+bitread takes settled_pct from a second transient with the strobe 1 us late only when it
+is run with `--at settled_run=1`. That run took three quarters of each bitread's 95 s,
+and no row reads its figure, so the sign-off run leaves it out.
+
 ## Logic and co-simulation
 
 ### Icarus and Yosys front ends
