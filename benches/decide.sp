@@ -46,6 +46,7 @@ let tcapture = 150e-9
 let tstop = 165e-9
 
 * Find the balance by false position on the current difference at the strobe
+* A 0.5 ns output step in the search moved the balance by 0.004 % at typical.
 * The first two steps read the ends, 1.5 and 4 kOhm, which bracket the specification's
 * trip window. After them the balance stays bracketed, and the kept end's difference is
 * halved when one end is kept twice, so that a curved difference cannot stall the search.
@@ -61,7 +62,7 @@ while step lt 9
   end
   alter rf0 = $&rnew
   save i(v.xdut.vifuse) i(v.xdut.viref)
-  tran 0.05n 139n
+  tran 0.5n 139n
   let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
   meas tran dnow find idiff at=138.9e-9
   setplot const
@@ -88,6 +89,13 @@ while step lt 9
     end
   end
   let step = step + 1
+
+  * Stop once the difference is under 10 nA, a fortieth of the read's 0.5 %
+  if step gt 2
+    if abs(dnew) lt 10e-9
+      break
+    end
+  end
 end
 let bracketed = ds[0]*ds[1] le 0
 if abs(ds[0]) lt abs(ds[1])

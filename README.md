@@ -114,9 +114,14 @@ dummy of the clamp row left floating) was caught by LVS.
 | Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -4.5, at most 4.5 | -3.1666 | % | ss_n40C_1v62, 3sigma of 30 samples | -3.1666 | 3.1453 | met |
 | Fuse to reference mirror ratio error at the trip current, mean of mismatch | at least -1.5, at most 1.5 | -0.01066 | % | ss_n40C_1v62, mean of 30 samples | -0.01066 | -0.0056141 | met (stretch) |
 
+The macro, 170.68 by 188.0 um, with the mux and its fuse pins along the south edge and
+every other pin on the north edge (datasheet, "Layout and views"):
+
+![culfuse macro](doc/layout_culfuse.png)
+
 ![OTA](doc/layout_ota.png) ![clamp pair](doc/layout_clamp_pair.png)
 ![mirror](doc/layout_mirror.png) ![reference resistor](doc/layout_ref_res.png)
-![mux](doc/layout_mux.png)
+![mux](doc/layout_mux.png) ![latch](doc/layout_latch.png) ![current limit](doc/layout_limit.png)
 
 ## Using it
 
@@ -154,9 +159,10 @@ parameter files of several corners:
     signoff sim signoff/culfuse.toml model --corner tt_27C_1v80 --samples 0
     python3 model/report.py build/signoff/culfuse/spec/model/*/parameters.toml
 
-`make layout` draws the core into `build/gds`, one GDS a cell, and
-`signoff run signoff/core.toml` checks its DRC, LVS and extraction and holds each drawn
-cell to its own row. `make plots` draws the datasheet's plots into doc from the last
+`make layout` draws every block into `build/gds`, one GDS a cell, then assembles the
+macro into `build/gds/culfuse.gds` and writes its LEF to `build/lef/culfuse.lef`.
+`signoff run signoff/core.toml` checks the DRC, LVS and extraction of each cell and of
+the macro, holds each drawn cell to its own rows, and reads the whole extracted macro. `make plots` draws the datasheet's plots into doc from the last
 whole `signoff run signoff/culfuse.toml` and from runs of its bitread, loop and short
 benches (the read current against the fuse), and
 `scripts/datasheet_tables.py` prints the datasheet's tables from the same run. `make
@@ -181,13 +187,13 @@ lowercases the path that it hands to Icarus.
 | cells | One SPICE subcircuit a block (`limit.spice` is the read current limit), and `culfuse.spice`, the macro's top level, which holds its blocks only. `mux.spice` is typed out by `mux_gen.py` beside it |
 | benches | ngspice decks of the sign-off benches, the shared bench rig, the benches' copy of the macro with estimated wire loads and latch input ammeters (`culfuse_wired.spice`), the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
-| layout | one Magic script a cell, `common.tcl` with the procedures that several cells share, and `draw.tcl`, which draws the cells and writes their GDS |
+| layout | One Magic script a cell, `common.tcl` with the procedures that several cells share, `draw.tcl`, which draws the cells and writes their GDS, and `culfuse.tcl`, which places the drawn cells, straps them into the macro and writes its GDS and LEF |
 | rtl | The sequencer, its co-simulation wrapper, and a behavioural view of the macro (`culfuse_model.sv`) for the logic simulation of a chip that uses it |
 | tests | pytest tests of the model, of every measurement that the benches and scripts make (against stand-in cells of known behaviour), the sequencer's Icarus bench, and the planted faults; their inputs are in `cases` |
 | flow | The stock OpenROAD flow for the sequencer on sky130hd |
-| scripts | The gm/ID sweep, the co-simulation build, the layout pictures, and the datasheet's plots and tables |
-| signoff | The sign-off configurations (`culfuse.toml` for the read path, `core.toml` for the drawn cells), the locked limits and the pending list |
-| doc | The datasheet, the design review, the design notes, the datasheet's plots and a picture of each drawn cell |
+| scripts | The gm/ID sweep, the co-simulation build, the layout pictures, the datasheet's plots and tables, and the comparison of the wire-load estimates with the extracted macro (`wire_loads.py`) |
+| signoff | The sign-off configurations (`culfuse.toml` for the read path, `core.toml` for the drawn cells and the assembled macro), the locked limits and the pending list |
+| doc | The datasheet, the design review, the design notes, the datasheet's plots and a picture of each drawn cell and of the macro |
 
 ## Run times
 
