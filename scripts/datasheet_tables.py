@@ -19,15 +19,15 @@ CORE_CONFIG = "signoff/core.toml"
 
 # Where each bench's figures come from
 SOURCES = {
-    "trip": "extracted core",
-    "bitread": "extracted core",
-    "idd": "extracted core",
-    "loop": "extracted core",
-    "open_first": "extracted core",
-    "readout": "extracted core",
-    "read_error": "extracted core",
-    "short": "extracted core",
-    "decide": "extracted core",
+    "trip": "extracted blocks",
+    "bitread": "extracted blocks",
+    "idd": "extracted blocks",
+    "loop": "extracted blocks",
+    "open_first": "extracted blocks",
+    "readout": "extracted blocks",
+    "read_error": "extracted blocks",
+    "short": "extracted blocks",
+    "decide": "extracted blocks",
     "loop_schematic": "schematic",
     "model": "model",
     "sequencer": "RTL in Icarus",
@@ -36,6 +36,10 @@ SOURCES = {
     "cell_clamp_pair": "extracted cell",
     "cell_mirror": "extracted cell",
     "cell_ref_res": "extracted cell",
+    "cell_mux": "extracted cell",
+    "cell_latch": "extracted cell",
+    "macro_read": "extracted macro",
+    "macro_fuse": "extracted macro",
 }
 
 
@@ -117,7 +121,7 @@ def spec_table(run, configs, title):
             raise TableError(f"no figure of row {name} in the run")
         source = SOURCES[bench]
         if name == "model_agreement":
-            source = "model and extracted core"
+            source = "model and extracted blocks"
         print(f"| {about} | {limit_text(row)} | {row.get('unit', '')} | {source} | "
               + " | ".join(figures) + " |")
     print()
@@ -204,7 +208,7 @@ def main():
         if args.part == "spec":
             spec_table(args.run, CONFIGS, "Read path")
         elif args.part == "core":
-            spec_table(args.core_run, [CORE_CONFIG], "Drawn core")
+            spec_table(args.core_run, [CORE_CONFIG], "Drawn cells and macro")
         elif args.part == "model":
             model_tables(args.run)
         else:

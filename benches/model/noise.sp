@@ -1,4 +1,7 @@
 * read path noise at the strobe for the trip model
+* Solve with the sparse solver
+* ngspice has no noise analysis under KLU, which the configurations choose for speed.
+.option sparse
 .include $ROOT/benches/rig.spice
 .include $ROOT/benches/culfuse_wired.spice
 

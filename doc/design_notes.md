@@ -656,6 +656,24 @@ interval". The `save` line is repeated after the reset. The deck also requires t
 no latch output rises before the late strobe, so a strobe that did not move gives no
 figure.
 
+### Sign-off time with every block drawn
+With the mux, the latch and the limit extracted and the first bit settling 90 ns, the
+whole `signoff run signoff/culfuse.toml` took 29.7 min of wall time and 164.7 min of CPU
+on the 8-core machine (commit 75d7618 with the bitread change of this section not yet
+made), against 19.7 min before. A trip sample took 33 s against 20 s, and the benches'
+CPU went mostly to the 153 trip samples (85 min), bitread (16 min, three quarters of it
+in the run with the strobe 1 us late), readout (14 min) and decide (14 min). The planted
+replica fault alone held the faults for 9.5 min, since its row model_trip_high runs the
+model bench at five corners. Four changes bring it back:
+- Both configurations solve with KLU, which ran a trip sample in 20.6 s against 25.7 s
+  with the same trip to six digits (ff_125C_1v98, sample 1, alone on the machine).
+- decide searches the balance with a 0.5 ns output step and stops once the difference
+  is under 10 nA, which took its typical run from 168 s to 35 s and moved the balance by
+  0.004 % and the decision time by 0.002 ns.
+- bitread runs the 1 us settled read only on request (Strobe margin).
+- The replica fault is judged by the mux's row mux_replica_mean in the core
+  configuration, which reads the replica against a switch directly.
+
 ### Trip sample time set by the output step
 One trip sample (13 transients of 162 ns) first took 80 s, because `tran 0.1n` also
 caps the internal time step at 0.1 ns. With `tran 0.5n` the nominal trip at typical
@@ -1100,7 +1118,10 @@ stands for. The patch now sets the same width in `layout/mux.tcl`, LVS still mat
 its build is `make mux layout`. Under it the transistor trip at typical rises from 2.401
 to 3.925 kOhm and model_trip_high reads 4.195 kOhm against 3.5 (`signoff sim
 signoff/culfuse.toml model --corner tt_27C_1v80 --samples 0`, scratch copy of the work
-tree with the patch applied).
+tree with the patch applied). Since the mux has rows of its own, the fault is judged by
+mux_replica_mean in the core configuration, where the replica is about 13 times as
+resistive as a switch, and no longer by the model bench (Sign-off time with every block
+drawn).
 
 ### Latch drawn
 The latch is drawn in five rows, from north to south: PMOS logic, NMOS logic, the cross
