@@ -84,13 +84,15 @@ while pass lt passes
     let bad = 1
   end
 
-  * bisect between 1 and 5 kOhm
+  * Bisect between 1.5 and 4 kOhm
   * Each step reads q alone at the capture, as the sequencer stores it. Near a tie the
-  * latch can still be deciding there, and a q that has not risen reads 0.
-  let lo = 1000
-  let hi = 5000
+  * latch can still be deciding there, and a q that has not risen reads 0. The bracket
+  * holds the 1.7 to 3.5 kOhm of the trip rows, so a trip outside it ends at an end of
+  * the bracket and still fails them. Ten steps leave 2.4 Ohm, 0.1 % of the trip.
+  let lo = 1500
+  let hi = 4000
   let step = 0
-  while step lt 11
+  while step lt 10
     let mid = (lo + hi)/2
     alter rf0 = $&mid
     tran 0.5n $&tstop

@@ -52,8 +52,8 @@ def figure(config, bench, corner, name, at=None, corners=None):
 
 
 # Trip bench
-# The stand-in trips at 2.7 kOhm, off the grid of 11 halvings of 1 to 5 kOhm.
-TRIP_STEP_KOHM = 4.0 / 2 ** 11
+# The stand-in trips at 2.7 kOhm, off the grid of 10 halvings of 1.5 to 4 kOhm.
+TRIP_STEP_KOHM = 2.5 / 2 ** 10
 
 
 def trip_figure(name):
