@@ -37,33 +37,31 @@ misread rate.
 ## Results
 
 The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-26 at commit 0611eb7, whose verdict was SIGNOFF PASS, and `.ci/run` on a fresh
-clone of commit 5001c4e printed the same table to the last digit. Its analog figures come
-from the extracted netlists of the drawn core (ota, clamp_pair, mirror, ref_res), with
-the mux, the latch, the current limit and the kit's inverters simulated from their
-schematics, which is why signoff marks them "on the schematic". The schematic
-phase-margin row holds the clamp loop on its schematic on purpose. The rows without
-corners of their own run at the three main corners and at two crossings, typical process
-at 1.8 V with the resistor corner high at 125 C and low at -40 C. The trip rows are the
-mean and 3 sigma of 30 fixed-seed mismatch samples. The model rows come from the model
-bench, which takes the trip model's parameters from block runs at each corner and
-compares the model with a nominal bisection of the whole path. Its trip window rows use
-the model's own sigma, which was 11 % and 8 % below that of 200 whole-path samples at
-tt_27C_1v80 and ff_125C_1v98 and 20 % above it at ss_n40C_1v62 (design notes, "Model
-sigma after the latch change"). The project's row fuse_voltage_margin holds every fuse at
-0.25 V, 50 mV inside the specification's limit, with a readout pattern that reads a
-shorted fuse just before an open fuse and just before a 50 kOhm fuse, and an unprogrammed
-100 Ohm fuse just before a blown one. The rows on the read current limit hold a short at
-2.5 mA, the fuse current free of ripple and q and qb low until the strobe, and the latch
-decision row holds a fuse 0.5 % from the balance of the currents to its capture.
+of 2026-12-26 at commit 0a645e7, whose verdict was SIGNOFF PASS. Its analog figures come
+from the extracted netlists of all seven drawn blocks, joined by the macro's schematic
+with an estimated wire load on each net between them, and only the kit's inverters of the
+bench are simulated from their schematics, which is why signoff marks the rows "on the
+schematic". The schematic phase-margin row holds the clamp loop on its schematic on
+purpose. The rows without corners of their own run at the three main corners and at two
+crossings, typical process at 1.8 V with the resistor corner high at 125 C and low at
+-40 C. The trip rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The
+model rows come from the model bench, which takes the trip model's parameters from block
+runs at each corner and compares the model with a nominal bisection of the whole path. Its
+trip window rows use the model's own sigma (design notes, "Model sigma after the latch
+change"). The project's row fuse_voltage_margin holds every fuse at 0.25 V, 50 mV inside
+the specification's limit, with a readout pattern that reads a shorted fuse just before an
+open fuse and just before a 50 kOhm fuse, and an unprogrammed 100 Ohm fuse just before a
+blown one. The rows on the read current limit hold a short at 2.5 mA, the fuse current free
+of ripple and q and qb low until the strobe, and the latch decision row holds a fuse 0.5 %
+from the balance of the currents to its capture. The first bit after en settles 90 ns from
+sense to strobe, so it reads in 122 to 125 ns, inside the 200 ns row and over the 100 ns
+stretch row (design notes, "Open first bit decides late at slow and cold").
 
-All eight planted faults of this configuration were caught, each by the shortest row that
+All seven planted faults of this configuration were caught, each by the shortest row that
 catches it: a layout slip that leaves the bleed switches' gate contacts out of clamp_pair
-(readout at typical, 1 bit misread), two circuit slips, a mux that gives the replica
-switch the decoder's NMOS width (model_trip_high at 5.15 kOhm) and an OTA whose Miller
-capacitor is drawn and netlisted 4 um long in place of 14 um (phase_margin at 25.3 deg),
-and five sequencer bugs (sequencer rows), two of which take read_error from the live
-outputs and let it fall after a bad bit.
+(readout at typical), an OTA whose Miller capacitor is drawn and netlisted 4 um long in
+place of 14 um (phase_margin), and five sequencer bugs (sequencer rows), two of which take
+read_error from the live outputs and let it fall after a bad bit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -101,18 +99,28 @@ outputs and let it fall after a bad bit.
 | Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9173 | kOhm | tt_n40C_1v80_rlow | 1.9173 | 2.7424 | met on the schematic |
 | Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9804 | kOhm | tt_125C_1v80_rhigh | 2.1 | 2.9804 | met on the schematic |
 
-The second table is that of `signoff run signoff/core.toml` at the same commit, whose
-verdict was SIGNOFF PASS. Each drawn cell has no DRC error, matches its schematic and is
-held to one row of its own on its extracted netlist, and the planted layout fault (a
-dummy of the clamp row left floating) was caught by LVS.
+The second table is that of `signoff run signoff/core.toml` at commit 181a46c, whose
+benches are the same as at 0a645e7, and whose verdict was SIGNOFF PASS. Each drawn cell and
+the assembled macro have no DRC error and match their schematics, each cell is held to its
+own rows on its extracted netlist, and the whole extracted macro to its read time and fuse
+voltages. Its three planted faults were caught: a dummy of the clamp row left floating and
+the macro's dref strap without its landing via (both by LVS), and a mux whose replica switch
+takes the decoder's NMOS width (mux_replica_mean).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA open-loop DC gain at the read operating point | at least 60 | 62.281 | dB | ff_125C_1v98 | 62.281 | 64.77 | met |
-| Clamp pair bl to sref offset at 90 uA a leg, 3 sigma of mismatch | at least -3, at most 3 | 2.2184 | mV | ss_n40C_1v62, 3sigma of 30 samples | -2.2051 | 2.2184 | met |
+| Clamp pair bl to sref offset at 90 uA a leg, 3 sigma of mismatch | at least -3, at most 3 | 2.2185 | mV | ss_n40C_1v62, 3sigma of 30 samples | -2.2051 | 2.2185 | met |
 | Reference resistance at the read current | at least 1.9, at most 3.2 | 2.1658 | kOhm | ff_125C_1v98 | 2.1658 | 2.6529 | met |
 | Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -4.5, at most 4.5 | -3.1666 | % | ss_n40C_1v62, 3sigma of 30 samples | -3.1666 | 3.1453 | met |
 | Fuse to reference mirror ratio error at the trip current, mean of mismatch | at least -1.5, at most 1.5 | -0.01066 | % | ss_n40C_1v62, mean of 30 samples | -0.01066 | -0.0056141 | met (stretch) |
+| Replica switch resistance less the selected switch's at the trip current, mean and 3 sigma of mismatch | at least -13, at most 13 | -2.9343 | Ohm | ss_n40C_1v62 address=15, 3sigma of 30 samples | -2.9343 | 2.5982 | met |
+| Replica switch resistance less the selected switch's at the trip current, mean of mismatch | at least -4.3, at most 4.3 | -0.16805 | Ohm | ss_n40C_1v62 address=15, mean of 30 samples | -0.16805 | -0.02977 | met |
+| Latch input offset current at the trip current, mean and 3 sigma of mismatch | at least -2.3, at most 2.3 | 1.5233 | uA | ff_125C_1v98, 3sigma of 30 samples | -1.3659 | 1.5233 | met |
+| One bit read on the extracted macro, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 124.86 | ns | ss_n40C_1v62 rfuse=5000 | 121.85 | 124.86 | met |
+| One bit read on the extracted macro, enable to latched output (stretch) | at most 100 | 124.86 | ns | ss_n40C_1v62 rfuse=5000 | 121.85 | 124.86 | missed (stretch) |
+| Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | 0.22579 | V | ff_125C_1v98 | 0.19965 | 0.22579 | met |
+| Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | 0.22632 | V | ff_125C_1v98 | 0.19936 | 0.22632 | met |
 
 The macro, 170.68 by 188.0 um, with the mux and its fuse pins along the south edge and
 every other pin on the north edge (datasheet, "Layout and views"):

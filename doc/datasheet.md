@@ -193,7 +193,7 @@ capture                                                  ^
 | en to first sense | 30 ns (WAKE 3) | 20 ns, the shortest simulated. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
 | sense to strobe, first bit after en | 90 ns (FIRST_SETTLE 9) | 90 ns. An open fuse read first puts q up 4.7 ns after the strobe with 90 ns, and 10.55 ns after it with 60 ns, past the capture | ss_n40C_1v62 |
 | sense to strobe, later bits | 60 ns (SETTLE 6) | 60 ns. A read of 5 kOhm still resolves right with less, but 9.7 ns after the strobe with 50 ns, at the capture, and 19.7 ns after it with 40 ns | ss_n40C_1v62 |
-| strobe to q or qb valid | 10 ns (capture) | 1.5 ns for fuses of 1 and 5 kOhm, and at most 4.3 ns at the five corners (row latch_decision) and 4.7 ns at ss_125C_1v62 (`make crossings`) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh, ss_125C_1v62 |
+| strobe to q or qb valid | 10 ns (capture) | about 2 ns for fuses of 1 and 5 kOhm, and at most 7.3 ns at the five corners (row latch_decision) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh |
 | sense low before and after an address change | 10 ns | 10 ns, in which the park returns vg from the top of its swing after a short (row fuse_voltage_margin, a short read before an open fuse) | all |
 
 The first read after en is the slowest, because the mirror diodes start from vdd and the
@@ -239,12 +239,14 @@ with sense held 300 ns before the strobe.
 
 ## Electrical characteristics
 
-The figures below are those of the whole `signoff run signoff/culfuse.toml` and `signoff
-run signoff/core.toml` of 2026-12-26 at commit 0611eb7, whose verdicts were both SIGNOFF
-PASS. The tables are printed from those runs by `scripts/datasheet_tables.py`. "Extracted
-core" means that ota, clamp_pair, mirror and ref_res are simulated from their extracted
-layout (C only), and the mux, the latch, the current limit and the kit's inverters from
-their schematics.
+The figures below are those of the whole `signoff run signoff/culfuse.toml` of 2026-12-26
+at commit 0a645e7 and `signoff run signoff/core.toml` at commit 181a46c, whose
+verdicts were both SIGNOFF PASS. The core configuration's benches are the same at both
+commits. The tables are printed from those runs by `scripts/datasheet_tables.py`.
+"Extracted blocks" means that the seven blocks are simulated from their extracted layouts
+(C only), joined by the macro's schematic with an estimated wire load on each net between
+them, and the kit's inverters of the bench from their schematics. "Extracted macro" means
+the whole macro extracted as one netlist.
 Rows with 3 sigma give the range of the mean less and plus 3 sigma of 30 fixed-seed
 mismatch samples, and every other figure is the worst case over its conditions (fuses of
 200 Ohm to 50 kOhm for the phase margin, 1 and 5 kOhm for the read time). An empty cell
@@ -256,44 +258,48 @@ low at -40 C, where the nominal trip is highest and lowest.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core | 2.268 to 2.522 | 2.527 to 2.753 | 2.054 to 2.278 |  |  |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted core | 2.268 to 2.522 | 2.527 to 2.753 | 2.054 to 2.278 |  |  |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted core | 0.2014 | 0.2028 | 0.2219 | 0.2171 | 0.2018 |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted core | 85.24 | 92.82 | 76.28 | 89.11 | 79.39 |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 82.56 | 89.26 | 74.48 | 86.31 | 76.8 |
-| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted core | 91.38 | 91.71 | 91.39 | 91.47 | 91.29 |
-| One bit read, enable to latched output (stretch) | at most 100 | ns | extracted core | 91.38 | 91.71 | 91.39 | 91.47 | 91.29 |
-| Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 |  | extracted core | 0 |  |  |  |  |
-| Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted core | 0 | 0 | 0 | 0 | 0 |
-| Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted core | 691.5 |  |  |  |  |
-| Supply current of the analog path in power-down | at most 5 | uA | extracted core |  |  | 0.03624 |  |  |
-| Model trip resistance against the transistors | at most 10 | % | model and extracted core | 0.0678 | 0.199 | 0.0634 | 0.0305 | 0.0067 |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.265 to 2.522 | 2.482 to 2.819 | 2.055 to 2.267 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.265 to 2.522 | 2.482 to 2.819 | 2.055 to 2.267 |  |  |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted blocks | 0.2011 | 0.2026 | 0.2233 | 0.2176 | 0.2017 |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks | 84.05 | 91.83 | 74.81 | 88.03 | 78.02 |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 81.48 | 88.38 | 73.09 | 85.33 | 75.55 |
+| One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted blocks | 122.8 | 124.8 | 121.9 | 122.6 | 122.8 |
+| One bit read, enable to latched output (stretch) | at most 100 | ns | extracted blocks | 122.8 | 124.8 | 121.9 | 122.6 | 122.8 |
+| Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 |  | extracted blocks | 0 |  |  |  |  |
+| Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted blocks | 691.5 |  |  |  |  |
+| Supply current of the analog path in power-down | at most 5 | uA | extracted blocks |  |  | 0.03681 |  |  |
+| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.0887 | 0.0313 | 0.1293 | 0.1034 | 0.1029 |
 | Sequencer self-checking bench failures | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed sequencer | 0 |  |  |  |  |
-| Worst setup slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 5.058 |  |  |  |  |
-| Worst hold slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 0.158 |  |  |  |  |
+| Worst setup slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 4.915 |  |  |  |  |
+| Worst hold slack at slow and fast corners, 5% derate | at least 0 | ns | routed sequencer | 0.159 |  |  |  |  |
 | Sequencer clock period that the slack is timed at | at most 10 | ns | routed sequencer | 10 |  |  |  |  |
 | On-chip variation derate used for the slack | at least 5 | % | routed sequencer | 5 |  |  |  |  |
-| Second bisection of the same mismatch sample against the first | at most 0.1 | % | extracted core | 0 |  |  |  |  |
-| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted core | 0.2012 | 0.2026 | 0.2219 | 0.2171 | 0.2015 |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted core | 0.2014 | 0.2028 | 0.2219 | 0.2171 | 0.2018 |
-| Sequencer read_error at the end of the readout, 1 if high | at most 0 |  | extracted core | 0 | 0 | 0 | 0 | 0 |
-| Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 |  | extracted core | 1 |  |  |  |  |
-| Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 |  | extracted core | 0 |  |  |  |  |
-| Bits misread in the normal read that follows a starved one | at most 0 |  | extracted core | 0 |  |  |  |  |
-| Supply current during read, shorted fuse selected | at most 2500 | uA | extracted core | 2144 | 1840 | 2307 | 2267 | 2004 |
-| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted core | 0.004429 | 0.001029 | 0.08349 | 0.6923 | 0.002707 |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted core | 8.441e-05 | 0.000165 | 5.267e-05 | 6.933e-05 | 8.174e-05 |
-| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted core | 3.06 | 1.691 | 4.141 | 4.288 | 1.269 |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted core |  |  |  | 2.709 to 3.009 | 1.89 to 2.12 |
-| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.3 | 2.523 | 2.077 | 2.742 | 1.917 |
-| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.499 | 2.782 | 2.255 | 2.98 | 2.1 |
+| Second bisection of the same mismatch sample against the first | at most 0.1 | % | extracted blocks | 0 |  |  |  |  |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted blocks | 0.2011 | 0.2025 | 0.2233 | 0.2177 | 0.2015 |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted blocks | 0.2011 | 0.2026 | 0.2233 | 0.2176 | 0.2017 |
+| Sequencer read_error at the end of the readout, 1 if high | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
+| Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 |  | extracted blocks | 1 |  |  |  |  |
+| Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 |  | extracted blocks | 0 |  |  |  |  |
+| Bits misread in the normal read that follows a starved one | at most 0 |  | extracted blocks | 0 |  |  |  |  |
+| Supply current during read, shorted fuse selected | at most 2500 | uA | extracted blocks | 2143 | 1833 | 2306 | 2266 | 2003 |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks | 0.008401 | 0.001657 | 0.09782 | 0.7723 | 0.01446 |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks | 0.001778 | 0.001104 | 0.001894 | 0.00261 | 0.001264 |
+| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted blocks | 4.78 | 4.766 | 6.36 | 7.293 | 2.867 |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.702 to 3.008 | 1.89 to 2.119 |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.296 | 2.522 | 2.078 | 2.737 | 1.918 |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.494 | 2.784 | 2.253 | 2.974 | 2.1 |
 
-### Drawn core cells
+### Drawn cells and macro
 
-Each drawn cell is held to its own row on its extracted netlist. The clamp pair offset
-and the mirror ratio error are untrimmed.
+Each drawn cell is held to its own rows on its extracted netlist, and the whole macro,
+extracted as one flat netlist, to its read time and fuse voltages. The clamp pair offset,
+the mirror ratio error, the replica switch difference and the latch offset are
+untrimmed. The replica rows take the switch farthest from the replica (addresses 0 and
+15), and the macro's fuse rows read an open fuse first and an open fuse just after a
+short.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|---|---|
@@ -302,6 +308,13 @@ and the mirror ratio error are untrimmed.
 | Reference resistance at the read current | at least 1.9, at most 3.2 | kOhm | extracted cell | 2.4 | 2.653 | 2.166 |
 | Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -4.5, at most 4.5 | % | extracted cell | -2.579 to 2.564 | -3.167 to 3.145 | -2.129 to 2.118 |
 | Fuse to reference mirror ratio error at the trip current, mean of mismatch (stretch) | at least -1.5, at most 1.5 | % | extracted cell | -0.007645 | -0.01066 | -0.005614 |
+| Replica switch resistance less the selected switch's at the trip current, mean and 3 sigma of mismatch | at least -13, at most 13 | Ohm | extracted cell | -2.218 to 1.963 | -2.934 to 2.598 | -2.343 to 2.073 |
+| Replica switch resistance less the selected switch's at the trip current, mean of mismatch | at least -4.3, at most 4.3 | Ohm | extracted cell | -0.1273 to -0.02977 | -0.168 to -0.03912 | -0.1347 to -0.0317 |
+| Latch input offset current at the trip current, mean and 3 sigma of mismatch | at least -2.3, at most 2.3 | uA | extracted cell | -0.8002 to 1.074 | -0.8379 to 0.9659 | -1.366 to 1.523 |
+| One bit read on the extracted macro, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted macro | 122.9 | 124.9 | 122 |
+| One bit read on the extracted macro, enable to latched output (stretch) | at most 100 | ns | extracted macro | 122.9 | 124.9 | 122 |
+| Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | V | extracted macro | 0.1996 | 0.1997 | 0.2258 |
+| Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | V | extracted macro | 0.1994 | 0.1996 | 0.2263 |
 
 ### Offsets
 
@@ -309,7 +322,7 @@ The path has no trim, so its offsets are stated untrimmed. The OTA holds bl 0.6 
 1.1 mV below the 0.2 V reference (V_bl in the model parameters below), which moves bl
 and sref together and so does not move the trip to first order. The clamp pair's bl to
 sref offset is 0.91 to 0.92 mV one sigma, the fuse to reference mirror ratio 0.63 to
-0.97 % one sigma, and the latch 0.22 to 0.63 uA one sigma at its 85 to 102 uA inputs
+0.97 % one sigma, and the latch 0.28 to 0.60 uA one sigma at its 85 to 102 uA inputs
 (model parameters below). Their effect on the trip at each corner is the table of terms under the trip
 model.
 
@@ -340,53 +353,55 @@ added with their measured correlation (mirror_correlation).
 | fuse switch R_sw (switch_ohm) | 111.3 | 103 | 122.4 | 95.95 | 74.3 |
 | replica switch R_swr (replica_switch_ohm) | 111.3 | 103 | 122.3 | 95.95 | 74.32 |
 | reference resistor R_ref (reference_ohm) | 2166 | 2653 | 2862 | 2400 | 2009 |
-| fuse mirror ratio k_f (fuse_ratio) | 1.013 | 0.9969 | 1.009 | 1.005 | 1.002 |
+| fuse mirror ratio k_f (fuse_ratio) | 1.014 | 0.9969 | 1.009 | 1.005 | 1.002 |
 | reference mirror ratio k_r (reference_ratio) | 1.013 | 0.9969 | 1.009 | 1.005 | 1.002 |
-| keep-alive sink on dfuse (fuse_keepalive_ua) | 3.075 | 2.427 | 2.876 | 2.761 | 2.663 |
+| keep-alive sink on dfuse (fuse_keepalive_ua) | 3.065 | 2.427 | 2.876 | 2.761 | 2.663 |
 | keep-alive sink on dref (reference_keepalive_ua) | 3.075 | 2.427 | 2.876 | 2.761 | 2.663 |
 | bleed on bl (fuse_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
 | bleed on sref (reference_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
-| latch offset I_os, fuse less reference input (latch_offset_ua) | 0.00446 | 0.003664 | 0.00352 | 0.00406 | 0.004715 |
-| one sigma of k_r / k_f (ratio_sigma_pct) | 0.6328 | 0.9731 | 0.6662 | 0.7894 | 0.9025 |
+| latch offset I_os, fuse less reference input (latch_offset_ua) | 0.004456 | 0.003664 | 0.1334 | 0.1538 | 0.004715 |
+| one sigma of k_r / k_f (ratio_sigma_pct) | 0.6331 | 0.9731 | 0.6664 | 0.7894 | 0.9025 |
 | one sigma of V_bl - V_r (clamp_offset_sigma_mv) | 0.9084 | 0.9141 | 0.9214 | 0.9135 | 0.9062 |
 | one sigma of the bleed difference (bleed_sigma_ua) | 0.2879 | 0.3687 | 0.2819 | 0.3323 | 0.379 |
-| one sigma of the keep-alive difference (keepalive_sigma_ua) | 0.164 | 0.197 | 0.1469 | 0.1763 | 0.2459 |
-| one sigma of I_os (latch_offset_sigma_ua) | 0.6316 | 0.2152 | 0.4257 | 0.2951 | 0.3098 |
+| one sigma of the keep-alive difference (keepalive_sigma_ua) | 0.1641 | 0.197 | 0.147 | 0.1763 | 0.2459 |
+| one sigma of I_os (latch_offset_sigma_ua) | 0.5965 | 0.281 | 0.4252 | 0.281 | 0.2791 |
 | one sigma of R_ref (reference_sigma_pct) | 0.4161 | 0.4257 | 0.4092 | 0.4224 | 0.4333 |
-| one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.5625 | 0.7068 | 0.6653 | 0.5331 | 0.4101 |
-| correlation of k_r / k_f with the keep-alive difference (mirror_correlation) | 0.4896 | 0.5253 | 0.3397 | 0.4514 | 0.6959 |
-| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5437 | 0.3777 | 0.5428 | 0.4438 | 0.3817 |
+| one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.4891 | 0.6157 | 0.579 | 0.4638 | 0.3567 |
+| correlation of k_r / k_f with the keep-alive difference (mirror_correlation) | 0.4876 | 0.5253 | 0.3384 | 0.4514 | 0.6959 |
+| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5459 | 0.3773 | 0.5461 | 0.444 | 0.381 |
 | upper end of the noise integral (noise_band_hz) | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 |
 
 The trip spread by term, one sigma in % of the model trip:
 
 | Term | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| mirror ratio | 0.776 | 1.192 | 0.842 | 0.963 | 1.068 |
-| clamp pair offset | 0.480 | 0.476 | 0.483 | 0.477 | 0.472 |
-| bleeds | 0.346 | 0.529 | 0.441 | 0.433 | 0.411 |
-| keep-alive sinks | 0.197 | 0.283 | 0.230 | 0.230 | 0.267 |
-| latch offset | 0.750 | 0.310 | 0.659 | 0.383 | 0.335 |
-| reference resistor | 0.416 | 0.426 | 0.409 | 0.422 | 0.433 |
-| switches | 0.026 | 0.027 | 0.023 | 0.022 | 0.020 |
-| mirror ratio with keep-alive sinks | 0.889 | 1.362 | 0.945 | 1.086 | 1.268 |
+| mirror ratio | 0.776 | 1.192 | 0.840 | 0.961 | 1.068 |
+| clamp pair offset | 0.480 | 0.476 | 0.482 | 0.476 | 0.472 |
+| bleeds | 0.346 | 0.529 | 0.440 | 0.432 | 0.411 |
+| keep-alive sinks | 0.197 | 0.283 | 0.229 | 0.229 | 0.267 |
+| latch offset | 0.708 | 0.405 | 0.657 | 0.364 | 0.302 |
+| reference resistor | 0.416 | 0.426 | 0.408 | 0.422 | 0.433 |
+| switches | 0.023 | 0.023 | 0.020 | 0.019 | 0.018 |
+| mirror ratio with keep-alive sinks | 0.889 | 1.362 | 0.943 | 1.084 | 1.268 |
 
 The model's predictions:
 
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| trip resistance (kOhm) | 2.166 | 2.653 | 2.861 | 2.4 | 2.009 |
-| trip sigma (%) | 1.37 | 1.625 | 1.386 | 1.386 | 1.517 |
-| largest fuse read as 0 (kOhm) | 1.984 | 2.405 | 2.606 | 2.201 | 1.835 |
-| smallest fuse read as 1 (kOhm) | 2.382 | 2.955 | 3.169 | 2.636 | 2.217 |
-| population misread rate, log10 | -326.3 | -174.9 | -161.7 | -277.4 | -334.5 |
+| trip resistance (kOhm) | 2.166 | 2.653 | 2.856 | 2.395 | 2.009 |
+| trip sigma (%) | 1.348 | 1.645 | 1.383 | 1.378 | 1.51 |
+| largest fuse read as 0 (kOhm) | 1.986 | 2.402 | 2.601 | 2.197 | 1.836 |
+| smallest fuse read as 1 (kOhm) | 2.379 | 2.959 | 3.163 | 2.63 | 2.216 |
+| population misread rate, log10 | -334.5 | -171.1 | -162.7 | -281 | -337.4 |
 
-The model's sigma is 1.386, 1.625 and 1.370 % at tt_27C_1v80, ss_n40C_1v62 and
-ff_125C_1v98, against 1.552, 1.359 and 1.484 % over 200 whole-path samples (`make
-trip200`, 2026-12-26). It is 11 % and 8 % narrower than the whole path at the first and
-last corner, and 20 % wider at ss_n40C_1v62, where the whole path decides on a first read
-whose mirror is still settling (Known limitations). The transistor trip rows are the
-binding ones.
+The model's sigma is 1.378, 1.645 and 1.348 % at tt_27C_1v80, ss_n40C_1v62 and
+ff_125C_1v98. The last 200 whole-path samples (`make trip200`, 2026-12-26) gave 1.552,
+1.359 and 1.484 %, but they were bisected with the first bit strobed 60 ns after sense,
+while its mirror was still settling at ss, -40 C, and they have not been run since the
+first bit settles 90 ns. The 30 samples of the trip rows now spread 1.79, 2.12 and 1.63 %
+(one sigma, from the 3-sigma bounds above), against 1.77, 1.42 and 1.73 % before, so the
+model is narrower than the whole path at ss_n40C_1v62 too (Known limitations). The
+transistor trip rows are the binding ones.
 
 ## Noise (estimate)
 
@@ -399,10 +414,10 @@ is referred to the fuse leg current.
 
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| fuse leg current noise, rms (uA) | 0.5437 | 0.3777 | 0.5428 | 0.4438 | 0.3817 |
-| share of the output noise from ref_res (%) | 1.678 | 1.475 | 1.499 | 1.617 | 1.673 |
-| noise alone, log10 misread at 1 kOhm | -6172 | -1.79e+04 | -9028 | -1.146e+04 | -1.202e+04 |
-| noise alone, log10 misread at 5 kOhm | -1727 | -1689 | -574 | -1832 | -4738 |
+| fuse leg current noise, rms (uA) | 0.5459 | 0.3773 | 0.5461 | 0.444 | 0.381 |
+| share of the output noise from ref_res (%) | 1.702 | 1.512 | 1.533 | 1.65 | 1.703 |
+| noise alone, log10 misread at 1 kOhm | -6123 | -1.794e+04 | -8896 | -1.142e+04 | -1.206e+04 |
+| noise alone, log10 misread at 5 kOhm | -1713 | -1693 | -572.2 | -1844 | -4757 |
 
 With the earlier 1:4 mirror the latch's two reset devices, which hold its inputs at vss
 until the strobe, made about 89 % of the output noise in that band at tt_27C_1v80 (a
@@ -428,9 +443,9 @@ The predicted population misread rate is between 10^-129 and 10^-308 at the five
 fuse from 3.217 kOhm up reads 1, each with a misread probability of 10^-9 or less. The
 trip is far from both read levels at every corner, so the misread rate is set by the
 tails of the normal distribution and is far below any rate that a test could observe.
-It holds only as far as mismatch and noise are normal and the model's sigma holds. The
-model's sigma was 11 % and 8 % below that of 200 whole-path samples at tt_27C_1v80 and
-ff_125C_1v98, and 20 % above it at ss_n40C_1v62 (Trip model).
+It holds only as far as mismatch and noise are normal and the model's sigma holds, and
+the model's sigma is below that of the whole path's samples at every main corner (Trip
+model).
 
 ## Known limitations
 
@@ -444,14 +459,13 @@ ff_125C_1v98, and 20 % above it at ss_n40C_1v62 (Trip model).
   notes, "Wire loads and resistance of the mux").
 - The first bit after en reads in 122 to 125 ns, inside the specification's 200 ns but
   over its 100 ns stretch row, because its mirror diodes start from vdd (Analog timing).
-- The trip rows are bisected on the first read after en, whose mirror diodes start at vdd
-  and are still settling at the strobe at ss, -40 C. A later bit starts from diodes held
-  near their level, and 30 samples bisected with the strobe 200 ns after sense spread
-  1.95 % (one sigma) at ss_n40C_1v62, against 1.43 % with the product's 60 ns.
-  Three sigma of the wider spread still lies inside the 2.0 to 3.0 kOhm window there
-  (design notes, "Model sigma after the latch change").
-- The model's sigma is 20 % above the whole path's at ss_n40C_1v62, and the aim of 15 %
-  is open in signoff/pending (model_sigma_ss).
+- The trip rows are bisected on the first read after en, which now settles 90 ns from
+  sense to strobe. At ss_n40C_1v62 its 30 samples spread 2.12 % (one sigma), near the
+  1.95 % that 30 samples gave with the strobe 200 ns after sense, and three sigma lies
+  inside the 2.0 to 3.0 kOhm window there.
+- The model's sigma (1.645 % at ss_n40C_1v62) is about a fifth below that of the trip
+  rows' 30 samples there, and the aim of 15 % against 200 whole-path samples is open in
+  signoff/pending (model_sigma_ss), whose 200-sample run predates the 90 ns first bit.
 - At ff, 1.98 V, -40 C a 200 Ohm fuse reads at the onset of the current limit, with bl
   4 mV below the read reference (short bench with 200 Ohm, design notes, "Limit against a
   200 Ohm fuse"). It still reads 0 with a wide margin.
