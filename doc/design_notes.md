@@ -673,6 +673,13 @@ model bench at five corners. Four changes bring it back:
 - bitread runs the 1 us settled read only on request (Strobe margin).
 - The replica fault is judged by the mux's row mux_replica_mean in the core
   configuration, which reads the replica against a switch directly.
+- The trip bench bisects 1.5 to 4 kOhm in ten steps (2.4 Ohm, 0.1 % of the trip) in place
+  of 1 to 5 kOhm in eleven (2.0 Ohm), inside its end-point reads at 1 and 5 kOhm. A trip
+  outside the bracket ends at its end and still fails the trip rows, whose limits lie
+  inside it.
+
+With them the whole run took 17.5 min of wall time and 114 min of CPU at 0a645e7, where
+a trip sample took 27.8 s, readout 160 s, decide 39 s and bitread 19 s.
 
 ### Trip sample time set by the output step
 One trip sample (13 transients of 162 ns) first took 80 s, because `tran 0.1n` also
