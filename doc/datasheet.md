@@ -395,13 +395,13 @@ The model's predictions:
 | population misread rate, log10 | -334.5 | -171.1 | -162.7 | -281 | -337.4 |
 
 The model's sigma is 1.378, 1.645 and 1.348 % at tt_27C_1v80, ss_n40C_1v62 and
-ff_125C_1v98. The last 200 whole-path samples (`make trip200`, 2026-12-26) gave 1.552,
-1.359 and 1.484 %, but they were bisected with the first bit strobed 60 ns after sense,
-while its mirror was still settling at ss, -40 C, and they have not been run since the
-first bit settles 90 ns. The 30 samples of the trip rows now spread 1.79, 2.12 and 1.63 %
-(one sigma, from the 3-sigma bounds above), against 1.77, 1.42 and 1.73 % before, so the
-model is narrower than the whole path at ss_n40C_1v62 too (Known limitations). The
-transistor trip rows are the binding ones.
+ff_125C_1v98. Over 200 whole-path samples the trip spread 1.552 and 1.484 % at
+tt_27C_1v80 and ff_125C_1v98 (`make trip200`, 2026-12-26, first bit strobed 60 ns after
+sense) and 1.973 % at ss_n40C_1v62 (`make trip200` at that corner, at 0a645e7, first bit
+strobed 90 ns after sense). The model is 11 %, 17 % and 9 % narrower than the whole path
+there (Known limitations). The 30 samples of the trip rows spread 1.79, 2.12 and 1.63 %
+(one sigma, from the 3-sigma bounds above). The transistor trip rows are the binding
+ones.
 
 ## Noise (estimate)
 
@@ -463,9 +463,8 @@ model).
   sense to strobe. At ss_n40C_1v62 its 30 samples spread 2.12 % (one sigma), near the
   1.95 % that 30 samples gave with the strobe 200 ns after sense, and three sigma lies
   inside the 2.0 to 3.0 kOhm window there.
-- The model's sigma (1.645 % at ss_n40C_1v62) is about a fifth below that of the trip
-  rows' 30 samples there, and the aim of 15 % against 200 whole-path samples is open in
-  signoff/pending (model_sigma_ss), whose 200-sample run predates the 90 ns first bit.
+- The model's sigma is 17 % below that of 200 whole-path samples at ss_n40C_1v62 (1.645
+  against 1.973 %), and the aim of 15 % is open in signoff/pending (model_sigma_ss).
 - At ff, 1.98 V, -40 C a 200 Ohm fuse reads at the onset of the current limit, with bl
   4 mV below the read reference (short bench with 200 Ohm, design notes, "Limit against a
   200 Ohm fuse"). It still reads 0 with a wide margin.

@@ -852,6 +852,17 @@ and 200 ns after sense (`signoff sim benches/trip200.toml trip_spread --corner s
 that the model describes is the wider one, and the model lies between the two. The model's block runs are all settled, and the
 miss stays in signoff/pending with its figures.
 
+### Model sigma after the first bit's longer settling
+With the first bit strobed 90 ns after sense (Open first bit decides late at slow and
+cold), 200 whole-path samples at ss_n40C_1v62 spread 1.973 % one sigma, with 3 sigma
+from 2.495 to 2.809 kOhm and no undecided step (`signoff sim benches/trip200.toml
+trip_spread --corner ss_n40C_1v62 --samples 200 -j 8`, 0a645e7). The 200 samples of the
+60 ns first bit gave 1.359 %, so the settling mirror had hidden a third of the spread, as
+the 30 samples with the strobe 200 ns after sense (1.95 %) had shown. The model gives
+1.645 % there, now 17 % below the whole path in place of 21 % above it, and the aim of
+15 % stays open in signoff/pending. tt_27C_1v80 and ff_125C_1v98 were not rerun with 200
+samples.
+
 ### Quiet copies of a cell inside a mismatch run
 A subcircuit that wraps a cell and sets `.param MC_MM_SWITCH=0` inside itself makes every
 kit device below it free of mismatch, while the rest of the deck keeps its draws. A scratch
