@@ -152,7 +152,7 @@ that everything that failed is listed in `signoff/pending`.
 
 Read the 16 fuses of the readout bench at the typical corner and print each bit against
 its fuse. On a fresh clone the target builds the co-simulation and the layout first, and
-it took 2.2 min:
+it took 2.2 min before every block was drawn (not timed alone since):
 
     make read
 
@@ -214,14 +214,14 @@ internal step, and 0.5 ns is the largest that leaves the trip unchanged to four 
 The model bench took 60 s at tt_27C_1v80 on one thread in an earlier run, a third of it in
 the whole-path trip (design notes, "Model bench time").
 
-`.ci/run` on a fresh clone of commit 5001c4e, with an empty HOME and nothing else running
-on the 8-core machine, ended with exit 0 in 29.2 min of wall time and 132.8 min of user
+`.ci/run` on a fresh clone of commit 8a359ec, with an empty HOME and nothing else running
+on the 8-core machine, ended with exit 0 in 29.2 min of wall time and 146.3 min of user
 CPU time (`time bash .ci/run`), under the 30 min aim. On 2 cores that CPU time would take
-about 70 min, within the 120 min that CI allows. It ran its installs, `make read` first, `make test` (124
-tests in 4.2 min), `signoff run signoff/core.toml` (SIGNOFF PASS), `signoff run
-signoff/culfuse.toml` (SIGNOFF PASS, 14.1 min for the rows and 5.6 min for the eight planted
-faults) and the plots (2.5 min). Its tables were those above to the last digit. `make read`
-alone on a fresh clone took 2.2 min, most of it the 16-bit readout on one thread. Under the
-planted faults the Miller capacitor slip took phase_margin to 25.3 deg (ff_125C_1v98,
-50 kOhm), the bleed slip misread 1 bit of the readout at typical, and the replica switch slip
-took model_trip_high to 5.15 kOhm (tt_125C_1v80_rhigh).
+about 75 min, within the 120 min that CI allows. It ran its installs, `make read` first,
+`make test` (131 tests in 3.4 min), `signoff run signoff/core.toml` (SIGNOFF PASS, 1.9 min
+for the rows and 1.7 min for its three planted faults), `signoff run signoff/culfuse.toml`
+(SIGNOFF PASS, 14.8 min for the rows and 2.4 min for its seven planted faults) and the plots
+(2.1 min). Both tables were those above to the last digit. Under the planted faults the
+Miller capacitor slip took phase_margin to 22.8 deg (ff_125C_1v98, 50 kOhm), the bleed slip
+misread 3 bits of the readout at typical, the replica switch slip took mux_replica_mean to
+1764 Ohm (ss_n40C_1v62, address 0), and the macro's missing dref via failed LVS.

@@ -337,7 +337,7 @@ ratios at the trip current, R_sw and R_swr the fuse and replica switch resistanc
 R_ref the reference resistor, I_bf and I_br the bleeds on bl and sref, I_kf and I_kr the
 keep-alive sinks on the mirror diodes, and I_os the latch offset (the fuse input current
 less the reference input current at which the decision flips). The model bench takes
-every parameter from nominal runs of the blocks at the corner, on the extracted core, and
+every parameter from nominal runs of the blocks at the corner, on the extracted blocks, and
 every sigma from one run of 30 mismatched copies of each block (10 copies of the mux, and
 30 lone reference resistors in the same deck). The latch copies are fed through the output
 conductance, capacitance and coupling measured on the nominal mirror. The effect of each
@@ -479,7 +479,7 @@ model).
 ## Plots
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make plots`) from the same
-sign-off run and from runs of its bitread and loop benches on the extracted core, which
+sign-off run and from runs of its bitread and loop benches on the extracted blocks, which
 write their waveforms with wrdata.
 
 ![Trip resistance of the 30 mismatch samples at each corner](trip_histogram.png)
