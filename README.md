@@ -151,8 +151,9 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 that everything that failed is listed in `signoff/pending`.
 
 Read the 16 fuses of the readout bench at the typical corner and print each bit against
-its fuse. On a fresh clone the target builds the co-simulation and the layout first, and
-it took 2.2 min before every block was drawn (not timed alone since):
+its fuse. On a fresh clone the target builds the co-simulation and the layout first. It
+took 2.2 min on a fresh clone of an earlier commit, whose mux, latch and limit were still
+simulated from their schematics:
 
     make read
 
