@@ -193,7 +193,7 @@ capture                                                  ^
 | en to first sense | 30 ns (WAKE 3) | 20 ns, the shortest simulated. With sense 20 ns after en, a first read of 1 kOhm settles to within 3 % of its final current difference by a strobe 60 ns later | ss_n40C_1v62 |
 | sense to strobe, first bit after en | 90 ns (FIRST_SETTLE 9) | 90 ns. An open fuse read first puts q up 4.7 ns after the strobe with 90 ns, and 10.55 ns after it with 60 ns, past the capture | ss_n40C_1v62 |
 | sense to strobe, later bits | 60 ns (SETTLE 6) | 60 ns. A read of 5 kOhm still resolves right with less, but 9.7 ns after the strobe with 50 ns, at the capture, and 19.7 ns after it with 40 ns | ss_n40C_1v62 |
-| strobe to q or qb valid | 10 ns (capture) | about 2 ns for fuses of 1 and 5 kOhm, and at most 7.3 ns at the five corners (row latch_decision) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh |
+| strobe to q or qb valid | 10 ns (capture) | about 2 ns for fuses of 1 and 5 kOhm, and at most 7.3 ns at the five corners (row latch_decision) and 8.96 ns at ss_125C_1v62 (`make crossings`) for a fuse 0.5 % from the balance of the currents | tt_125C_1v80_rhigh, ss_125C_1v62 |
 | sense low before and after an address change | 10 ns | 10 ns, in which the park returns vg from the top of its swing after a short (row fuse_voltage_margin, a short read before an open fuse) | all |
 
 The first read after en is the slowest, because the mirror diodes start from vdd and the

@@ -463,6 +463,23 @@ slow rise of 0.7 % of a 100 Ohm fuse that sits at the onset of the limit, not a 
 The loop at ff, 1.98 V, -40 C with 200 Ohm, at the onset of the limit, has 160 deg of
 margin on the extracted core and 175 deg on the schematic.
 
+With every block drawn and the first bit settling 90 ns, `make crossings JOBS=8`
+(2026-12-26, 9.8 min, work tree at ac66e7b) held every row at every crossing again, with
+no undecided bisection step and every readout bit right with read_error low:
+
+| Crossing | Trip | Fuse voltage | Open first bit | Phase margin | Read time | Short | Ripple | Decision |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 2.846 kOhm | 0.223 V | 0.223 V | 84.22 deg | 124.50 ns | 2.152 mA | 0.038 % | 8.96 ns |
+| ff, 1.98 V, -40 C | 2.014 kOhm | 0.201 V | 0.201 V | 77.01 deg | 121.73 ns | 1.956 mA | 0.011 % | 1.79 ns |
+| tt, 1.8 V, 125 C, resistor high | 2.859 kOhm | 0.218 V | 0.218 V | 85.33 deg | 122.61 ns | 2.266 mA | 0.772 % | 7.29 ns |
+| tt, 1.8 V, -40 C, resistor low | 2.007 kOhm | 0.202 V | 0.202 V | 75.55 deg | 122.84 ns | 2.003 mA | 0.014 % | 2.87 ns |
+
+The decision 0.5 % from the balance is slower than before at the hot crossings (8.96 ns
+against 4.71 ns at ss, 1.62 V, 125 C), 1 ns inside the capture. With the longer settling
+the two latch inputs are nearer their final values at the strobe, so the latch starts
+from the 0.5 % difference alone. The read time misses the 100 ns stretch row at every
+crossing, as it does at the corners (Open first bit decides late at slow and cold).
+
 The nominal trip is highest with the resistor high at 125 C and lowest with it low at
 -40 C, so those two crossings are corners of `signoff/culfuse.toml`, where every row
 without corners of its own runs and the project row trip_resistance_crossings takes
