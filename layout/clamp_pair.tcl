@@ -24,21 +24,6 @@ proc clamp_pair_fet {name type w l x y {options {}}} {
     select clear
 }
 
-# Drop a via from metal1 to metal2
-# Metal2 always runs east-west. Metal1 runs east-west too on a gate pad, to stay clear
-# of the source and drain strips.
-proc clamp_pair_via {x y {metal1 ns}} {
-    if {$metal1 eq "ns"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] \
-            [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] \
-            [expr {$y + 0.13}]
-    }
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2c [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc draw_clamp_pair {} {
     # fuse and replica clamp fingers
     set clamp_w 7
@@ -92,8 +77,8 @@ proc draw_clamp_pair {} {
             D {set source ""; set drain ""}
         }
         if {$source ne ""} {
-            clamp_pair_via [expr {$x - $sd}] $bus($source)
-            clamp_pair_via [expr {$x + $sd}] $bus($drain)
+            via via1 [expr {$x - $sd}] $bus($source)
+            via via1 [expr {$x + $sd}] $bus($drain)
             continue
         }
 
@@ -159,7 +144,7 @@ proc draw_clamp_pair {} {
         incr count($kind)
         clamp_pair_fet xk[string tolower $kind]$count($kind) nfet $unit_w $unit_l $x $y_bleed {botc 0}
         set y [expr {$kind eq "A" ? $track(kbl) : $track(ksref)}]
-        clamp_pair_via [expr {$x + $unit_sd}] $y
+        via via1 [expr {$x + $unit_sd}] $y
 
         # Drop the source to the ring
         rect m1 [expr {$x - $unit_sd - 0.115}] [expr {$bleed_bottom - 0.145}] \
@@ -176,25 +161,25 @@ proc draw_clamp_pair {} {
     set y [expr {$y_bleed + $unit_w / 2.0}]
     rect li [expr {$first_unit - $unit_l / 2.0}] [expr {$y + 0.19}] \
         [expr {$last_unit + $unit_l / 2.0}] [expr {$y + 0.36}]
-    clamp_pair_via $first_unit [expr {$y + 0.275}] ew
+    via via1 $first_unit [expr {$y + 0.275}] ew
     rect m2 $west [expr {$y + 0.125}] [expr {$first_unit + 0.13}] [expr {$y + 0.425}]
 
     # Connect the switch gates to run
     set y [expr {$y_bleed + $switch_w / 2.0}]
     foreach x [list $xsa $xsb] {
-        clamp_pair_via $x [expr {$y + 0.275}] ew
+        via via1 $x [expr {$y + 0.275}] ew
     }
     set run_jumper [expr {$ring_left - 0.45}]
     rect m2 [expr {$run_jumper - 0.15}] [expr {$track(run) - 0.155}] \
         [expr {$xsb + 0.16}] [expr {$track(run) + 0.155}]
 
     # Connect the switch sources and drains
-    clamp_pair_via [expr {$xsa + $switch_sd}] $track(kbl)
-    clamp_pair_via [expr {$xsb - $switch_sd}] $track(ksref)
+    via via1 [expr {$xsa + $switch_sd}] $track(kbl)
+    via via1 [expr {$xsb - $switch_sd}] $track(ksref)
     foreach x [list [expr {$xsa - $switch_sd}] [expr {$xsb + $switch_sd}]] {
         rect m1 [expr {$x - 0.115}] [expr {$track(leg) - 0.16}] \
             [expr {$x + 0.115}] $y_bleed
-        clamp_pair_via $x $track(leg)
+        via via1 $x $track(leg)
     }
     rect m2 [expr {$xsa + $switch_sd - 0.13}] [expr {$track(kbl) - 0.15}] \
         [expr {$last_unit + $unit_sd + 0.13}] [expr {$track(kbl) + 0.15}]
@@ -228,9 +213,9 @@ proc draw_clamp_pair {} {
     # Wire the pull-downs
     set y [expr {$y_logic + $pull_w / 2.0}]
     foreach x [list $xsa $xsb] side {-1 1} {
-        clamp_pair_via $x [expr {$y + 0.275}] ew
+        via via1 $x [expr {$y + 0.275}] ew
         set xd [expr {$x + $side * $pull_sd}]
-        clamp_pair_via $xd $track(leg2)
+        via via1 $xd $track(leg2)
         set xs [expr {$x - $side * $pull_sd}]
         rect m1 [expr {$xs - 0.115}] [expr {$logic_bottom - 0.145}] \
             [expr {$xs + 0.115}] $y_logic
@@ -249,24 +234,24 @@ proc draw_clamp_pair {} {
         rect m1 [expr {$x - 0.15}] [expr {$track(leg2) - 0.16}] [expr {$x + 0.15}] \
             [expr {$y1 + 0.16}]
         foreach y [list $y1 $track(leg) $track(leg2)] {
-            clamp_pair_via $x $y
+            via via1 $x $y
         }
     }
     rect m1 [expr {$run_jumper - 0.15}] [expr {$track(run2) - 0.16}] \
         [expr {$run_jumper + 0.15}] [expr {$track(run) + 0.16}]
     foreach y [list $track(run) $track(run2)] {
-        clamp_pair_via $run_jumper $y
+        via via1 $run_jumper $y
     }
 
     # Wire hold, hn and run
     set x [expr {$en_x - $logic_sd}]
     rect m1 [expr {$x - 0.115}] $y_logic [expr {$x + 0.115}] [expr {$track(hold) + 0.16}]
-    clamp_pair_via $x $track(hold)
+    via via1 $x $track(hold)
     rect m1 [expr {$en_x + $logic_sd - 0.115}] [expr {$y_logic - 0.1}] \
         [expr {$sense_x - $logic_sd + 0.115}] [expr {$y_logic + 0.1}]
     set x [expr {$hold_x - $logic_sd}]
     rect m1 [expr {$x - 0.115}] $y_logic [expr {$x + 0.115}] [expr {$track(run2) + 0.16}]
-    clamp_pair_via $x $track(run2)
+    via via1 $x $track(run2)
     set run_jumper2 [expr {$hold_x + 1.6}]
     rect m2 [expr {$run_jumper - 0.15}] [expr {$track(run2) - 0.15}] \
         [expr {$run_jumper2 + 0.15}] [expr {$track(run2) + 0.15}]
@@ -308,17 +293,17 @@ proc draw_clamp_pair {} {
     set track(hold2) [expr {$y_p + 0.1}]
     set track(run3) [expr {$y_p - 0.6}]
     foreach x [list [expr {$en_x - $p_sd}] [expr {$sense_x - $p_sd}]] {
-        clamp_pair_via $x $track(hold2)
+        via via1 $x $track(hold2)
     }
     set x [expr {$hold_x - $p_sd}]
     rect m1 [expr {$x - 0.115}] [expr {$track(run3) - 0.16}] [expr {$x + 0.115}] $y_p
-    clamp_pair_via $x $track(run3)
+    via via1 $x $track(run3)
     rect m2 [expr {$x - 0.13}] [expr {$track(run3) - 0.15}] \
         [expr {$run_jumper2 + 0.15}] [expr {$track(run3) + 0.15}]
     rect m1 [expr {$run_jumper2 - 0.15}] [expr {$track(run3) - 0.16}] \
         [expr {$run_jumper2 + 0.15}] [expr {$track(run2) + 0.16}]
     foreach y [list $track(run2) $track(run3)] {
-        clamp_pair_via $run_jumper2 $y
+        via via1 $run_jumper2 $y
     }
 
     # Join the gates across the rows
@@ -334,13 +319,13 @@ proc draw_clamp_pair {} {
     rect m1 [expr {$hold_jumper - 0.15}] [expr {$track(hold2) - 0.16}] \
         [expr {$hold_jumper + 0.15}] [expr {$track(hold) + 0.16}]
     foreach y [list $track(hold) $track(hold2) $y_link] {
-        clamp_pair_via $hold_jumper $y
+        via via1 $hold_jumper $y
     }
     rect m2 [expr {$hold_jumper - 0.15}] [expr {$track(hold2) - 0.15}] \
         [expr {$sense_x - $p_sd + 0.13}] [expr {$track(hold2) + 0.15}]
     rect m1 [expr {$hold_x - 0.16}] [expr {$y_link - 0.13}] [expr {$hold_x + 0.16}] \
         [expr {$y_link + 0.13}]
-    clamp_pair_via $hold_x $y_link
+    via via1 $hold_x $y_link
     rect m2 [expr {$hold_jumper - 0.15}] [expr {$y_link - 0.15}] \
         [expr {$hold_x + 0.15}] [expr {$y_link + 0.15}]
 

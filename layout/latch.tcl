@@ -20,27 +20,6 @@ proc latch_device {name type w l x y} {
     select clear
 }
 
-# Drop a contact with its pads, the lower metal running north-south
-proc latch_via {cut x y} {
-    switch $cut {
-        mcon {
-            rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        }
-        via1 {
-            rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        via2 {
-            rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        }
-    }
-}
-
 proc draw_latch {} {
     # Device sizes as w l, in um, one finger each
     # The schematic's 8/1 pair is drawn as two fingers a side, and its 8/0.15 reset devices
@@ -433,12 +412,12 @@ proc draw_latch {} {
                     sd {set end [expr {$base($from) + 0.3}]}
                     ring {
                         set end $ring_bottom($from)
-                        latch_via mcon $x $end
+                        via mcon $x $end
                     }
                 }
                 rect m1 [expr {$x - 0.115}] [expr {min($ty, $end)}] [expr {$x + 0.115}] \
                     [expr {max($ty, $end)}]
-                latch_via via1 $x $ty
+                via via1 $x $ty
             }
         }
         set previous $row
@@ -461,7 +440,7 @@ proc draw_latch {} {
         set net [lindex [split $key ,] 2]
         set xs $span($key)
         if {[info exists trunk($net)]} {
-            latch_via via2 $trunk($net) $track($key)
+            via via2 $trunk($net) $track($key)
             lappend trunk_y($net) $track($key)
         }
         set ty $track($key)

@@ -1,37 +1,11 @@
 # Read current limit layout
 
-# Drop a contact with its pads, at x y
-# A via1 on a gate pad turns its metal1 pad east-west, away from the source and drain strips.
-proc limit_via {cut x y {metal1 ns}} {
-    switch $cut {
-        via1 {
-            if {$metal1 eq "ns"} {
-                rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            } else {
-                rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-            }
-            rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        via2 {
-            rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        }
-        via3 {
-            rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-    }
-}
-
 # Step from metal1 at y1 up to metal3 at y2, both at x
 proc limit_stack {x y1 y2} {
-    limit_via via1 $x $y1
+    via via1 $x $y1
     rect m2 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.16}] \
         [expr {max($y1, $y2) + 0.13}]
-    limit_via via2 $x $y2
+    via via2 $x $y2
 }
 
 # Run a vertical wire of the given width
@@ -120,7 +94,7 @@ proc draw_limit {} {
 
     # Join the sink gates on nbias
     foreach name {xmsink1 xmsink2 xmsink3 xmsink4} {
-        limit_via via1 $center($name) $y_nbias ew
+        via via1 $center($name) $y_nbias ew
     }
     rect m2 [expr {$center(xmsink1) - 0.16}] [expr {$y_nbias - 0.15}] \
         [expr {$center(xmsink4) + 0.16}] [expr {$y_nbias + 0.15}]
@@ -136,7 +110,7 @@ proc draw_limit {} {
 
     # Join the sink drains and the diode on excess
     foreach name {xmsink1 xmsink2 xmsink3 xmsink4 xmdiode} {
-        limit_via via1 $right($name) $y_excess
+        via via1 $right($name) $y_excess
     }
     rect m2 [expr {$right(xmsink1) - 0.16}] [expr {$y_excess - 0.15}] \
         [expr {$right(xmdiode) + 0.16}] [expr {$y_excess + 0.15}]
@@ -153,11 +127,11 @@ proc draw_limit {} {
 
     # Tie the source to the ring and take the drain down to excess
     rect m1 $x1 10.45 [expr {$sense_x - $sd + 0.115}] 10.75
-    limit_via via1 $excess_sense 9.4
+    via via1 $excess_sense 9.4
     rect m2 [expr {$excess_sense - 0.16}] 8.77 [expr {$excess_sense + 0.16}] 9.53
-    limit_via via2 $excess_sense 8.9
+    via via2 $excess_sense 8.9
     limit_wire m3 $excess_sense $y_excess 8.9 0.4
-    limit_via via2 $excess_sense $y_excess
+    via via2 $excess_sense $y_excess
 
     # Place the capacitor, bottom plate contact to the west
     # The generator puts the bottom plate's own metal4 strap on the east side, so the cell
@@ -180,24 +154,24 @@ proc draw_limit {} {
 
     # Connect the bottom plate to excess on metal3
     limit_wire m3 $excess_cap $y_excess [expr {$cap_bottom + 0.3}] 0.4
-    limit_via via2 $excess_cap $y_excess
+    via via2 $excess_cap $y_excess
 
     # Bring vg from the pull-down drain and the top plate into its column
-    limit_via via1 $right(xmpull) 2.0
+    via via1 $right(xmpull) 2.0
     rect m2 [expr {$right(xmpull) - 0.16}] 1.87 [expr {$column(vg) + 0.16}] 2.13
-    limit_via via2 $column(vg) 2.0
+    via via2 $column(vg) 2.0
     set y [expr {($cap_bottom + $cap_top) / 2.0}]
     rect m4 [expr {$cap_right - 0.6}] [expr {$y - 0.25}] $column(vg) [expr {$y + 0.25}]
-    limit_via via3 $column(vg) $y
+    via via3 $column(vg) $y
 
     # Step each pin up to metal3
     limit_stack $column(vss) $ring_bottom -0.4
     limit_stack $column(vdd) 13.0 13.6
-    limit_via via1 $column(dfuse) $sense_gate ew
+    via via1 $column(dfuse) $sense_gate ew
     rect m2 [expr {$column(dfuse) - 0.16}] [expr {$sense_gate - 0.13}] \
         [expr {$column(dfuse) + 0.16}] 13.6
-    limit_via via2 $column(dfuse) 13.6
-    limit_via via2 $column(nbias) $y_nbias
+    via via2 $column(dfuse) 13.6
+    via via2 $column(nbias) $y_nbias
 
     # Run the pins to the north edge and label them in schematic order
     set from(vss) -0.4

@@ -42,13 +42,6 @@ proc mux_via1 {x y {dir ns}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Drop a via from metal2 to metal3
-proc mux_via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 # Run a metal1 stub east-west, as high as a via pad so that no notch is left
 proc mux_stub {x1 x2 y} {
     rect m1 [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
@@ -85,7 +78,7 @@ proc mux_column {x0 devices tracks segments taps {ends {}}} {
         foreach net [list $left $right] x [list [expr {$x0 - $half_l}] [expr {$x0 + $half_l}]] {
             if {$net in {vdd vss}} {
                 mux_via1 $x $y
-                mux_via2 $x $y
+                via via2 $x $y
             } else {
                 lappend pins $net $x $y
             }
@@ -121,9 +114,9 @@ proc mux_column {x0 devices tracks segments taps {ends {}}} {
     }
     foreach {net y} $taps {
         if {[dict exists $tracks $net]} {
-            mux_via2 [expr {$x0 + $offset([dict get $tracks $net])}] $y
+            via via2 [expr {$x0 + $offset([dict get $tracks $net])}] $y
         } else {
-            mux_via2 $x0 $y
+            via via2 $x0 $y
         }
     }
 }
@@ -220,7 +213,7 @@ proc draw_mux {} {
         rect m2 [expr {$xr - 0.13}] [expr {[lindex $upper 0] - 0.16}] [expr {$xr + 0.13}] \
             [expr {max([lindex $upper end] + 0.16, $bus($drain) + 0.39)}]
         foreach dy {-0.25 0.25} {
-            mux_via2 $xr [expr {$bus($drain) + $dy}]
+            via via2 $xr [expr {$bus($drain) + $dy}]
         }
 
         switch $kind {
@@ -247,7 +240,7 @@ proc draw_mux {} {
                 rect m2 [expr {$xl - 0.13}] [expr {min([lindex $lower end] - 0.16, $bus(rtop) - 0.39)}] \
                     [expr {$xl + 0.13}] [expr {[lindex $lower 0] + 0.16}]
                 foreach dy {-0.25 0.25} {
-                    mux_via2 $xl [expr {$bus(rtop) + $dy}]
+                    via via2 $xl [expr {$bus(rtop) + $dy}]
                 }
                 set replica_slot $slot
             }
@@ -363,7 +356,7 @@ proc draw_mux {} {
         set y $mux(row,$row)
         rect m3 [expr {$west(vdd) - 0.5}] [expr {$y - 0.2}] [expr {$ring_right + 0.2}] [expr {$y + 0.2}]
         foreach dx {-0.25 0.25} {
-            mux_via2 [expr {$west($net) + $dx}] $y
+            via via2 [expr {$west($net) + $dx}] $y
         }
     }
 
@@ -379,12 +372,12 @@ proc draw_mux {} {
     foreach row {2 3 4} {
         foreach x [list $ring_left $ring_right] {
             mux_via1 $x $mux(row,$row)
-            mux_via2 $x $mux(row,$row)
+            via via2 $x $mux(row,$row)
         }
     }
     foreach x [list $nor_left $nor_right] {
         mux_via1 $x $mux(row,10)
-        mux_via2 $x $mux(row,10)
+        via via2 $x $mux(row,10)
     }
 
     # Tie the p rings to the vss strip
@@ -401,7 +394,7 @@ proc draw_mux {} {
     rect m2 [expr {$west(vss) - 0.5}] [expr {[lindex $ring(switch) 0] - 0.3}] \
         [expr {$west(vss) + 0.5}] $top
     rect m2 [expr {$west(en) - 0.25}] [expr {[mux_line_y en 0] - 0.3}] [expr {$west(en) + 0.25}] $top
-    mux_via2 $west(en) [mux_line_y en 0]
+    via via2 $west(en) [mux_line_y en 0]
 
     # Label the ports in schematic order
     set ports [list \

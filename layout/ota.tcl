@@ -34,32 +34,6 @@ proc ota_device {name kind params x y} {
     select clear
 }
 
-# Drop a contact with its pads, the lower metal running north-south
-proc ota_via {cut x y} {
-    switch $cut {
-        mcon {
-            rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        }
-        via1 {
-            rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        via2 {
-            rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        }
-        via3 {
-            rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-    }
-}
-
 proc draw_ota {} {
     # Device sizes as w l fingers, in um
     # logic PMOS, long against leakage in power-down
@@ -399,13 +373,13 @@ proc draw_ota {} {
                     res {set end $res_pad($arg)}
                     ring {
                         set end $ring_bottom($from)
-                        ota_via mcon $x $end
+                        via mcon $x $end
                     }
                     cap continue
                 }
                 rect m1 [expr {$x - 0.115}] [expr {min($ty, $end)}] [expr {$x + 0.115}] \
                     [expr {max($ty, $end)}]
-                ota_via via1 $x $ty
+                via via1 $x $ty
             }
         }
         set previous $row
@@ -417,7 +391,7 @@ proc draw_ota {} {
         set xs $span($key)
         if {[info exists trunk($net)]} {
             lappend xs $trunk($net)
-            ota_via via2 $trunk($net) $track($key)
+            via via2 $trunk($net) $track($key)
             lappend trunk_y($net) $track($key)
         }
         set ty $track($key)
@@ -434,13 +408,13 @@ proc draw_ota {} {
     set plate_top [expr {$cap_y + $cap_l / 2.0 + 0.2}]
     set ty $track(E,down,o1)
     rect m3 [expr {$cap_o1 - 0.25}] [expr {$plate_top - 0.5}] [expr {$cap_o1 + 0.25}] $ty
-    ota_via via2 $cap_o1 $ty
+    via via2 $cap_o1 $ty
     set ty $track(E,down,comp)
     rect m4 [expr {$cap_comp - 0.25}] [expr {$plate_top - 1.0}] [expr {$cap_comp + 0.25}] \
         [expr {$ty + 0.6}]
-    ota_via via3 $cap_comp [expr {$ty + 0.6}]
+    via via3 $cap_comp [expr {$ty + 0.6}]
     rect m3 [expr {$cap_comp - 0.25}] $ty [expr {$cap_comp + 0.25}] [expr {$ty + 0.6}]
-    ota_via via2 $cap_comp $ty
+    via via2 $cap_comp $ty
 
     # Label the ports in schematic order
     foreach net {vdd vss en sense ibias vref bl vg nbias} {

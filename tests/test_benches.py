@@ -1,6 +1,7 @@
 """Bench measurements on short runs"""
 
 import csv
+import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +9,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Read subcircuits as the wire-load comparison does
+_spec = importlib.util.spec_from_file_location("wire_loads", ROOT / "scripts" / "wire_loads.py")
+wire_loads = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(wire_loads)
 BUILD = ROOT / "build" / "tests"
 CONFIG = "signoff/culfuse.toml"
 CORNER = "tt_27C_1v80"
@@ -60,28 +66,11 @@ def test_read_time_follows_the_strobe():
     assert late - early == pytest.approx(10, abs=0.5)
 
 
-def blocks(path, subckt):
-    """Ports and instance lines of a subcircuit, continuations joined, comments dropped."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    words = [line.split() for line in lines]
-    start = next(i for i, line in enumerate(words)
-                 if line[0].lower() == ".subckt" and line[1] == subckt)
-    end = next(i for i in range(start, len(words)) if words[i][0].lower() == ".ends")
-    return words[start][2:], words[start + 1:end]
-
-
 def test_bench_copy_has_the_macro_blocks():
     """The benches' copy of the macro holds exactly its blocks, nets and all."""
-    ports, macro = blocks(ROOT / "cells" / "culfuse.spice", "culfuse")
-    wired_ports, wired = blocks(ROOT / "benches" / "culfuse_wired.spice", "culfuse_wired")
+    ports, macro = wire_loads.subckt(ROOT / "cells" / "culfuse.spice", "culfuse")
+    wired_ports, wired = wire_loads.subckt(ROOT / "benches" / "culfuse_wired.spice",
+                                           "culfuse_wired")
     assert wired_ports == ports
     print(f"{len(macro)} blocks in the macro, {len(wired)} lines in the bench copy", flush=True)
     assert macro and all(line[0].lower().startswith("x") for line in macro)
