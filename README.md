@@ -8,7 +8,8 @@ by an OTA and an NMOS clamp, and its current is compared with that of a 2.4 kOhm
 res_high_po reference leg behind a replica switch and a replica clamp on the same gate.
 At the trip point both legs carry the same current, so switch resistance and clamp drop
 cancel to first order. Both currents are mirrored at 1:1 into a current-input latch with
-cascoded inputs, which resolves a fuse 0.5 % from the balance within 5 ns of its strobe.
+cascoded inputs, which resolves a fuse 0.5 % from the balance within 7.3 ns of its strobe
+at the five corners of the sign-off run at 0a645e7 (row latch_decision).
 A current limit copies the fuse leg's diode and pulls the clamp gate down above about
 0.9 mA, so an unprogrammed or shorted fuse draws at most 2.5 mA and leaves both latch
 outputs low until the strobe.
@@ -16,9 +17,9 @@ A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow 
 and powers the path down, and it raises read_error when a bit's q and qb are equal at the
 capture. Every block of the read path (ota, clamp_pair, mirror, ref_res, mux, latch and
 the current limit) is drawn in Magic from the kit's device generators, and every bench
-simulates their extracted netlists. The macro is assembled from the drawn blocks, with
-the estimated wire loads of the read path benches
-between the blocks.
+simulates their extracted netlists, with an estimated wire load on each net between the
+blocks. The macro is assembled from the drawn blocks and read whole on its own
+extraction.
 
 ```
  vdd ──┬──────────────── mirror (1:1 fuse side, 1:1 reference side) ──────────────┐

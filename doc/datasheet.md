@@ -35,8 +35,9 @@ the chip that places it (Layout and views).
 | fuse0 to fuse15 | analog | Fuse terminals; the other end of each fuse is at vss |
 
 Both q and qb are low while strobe is low, and exactly one of them rises after strobe.
-They are held low for about 1 ns after the strobe while the latch nodes leave vss, so a
-glitch of both outputs cannot reach the sequencer.
+They are held low for 1.4 to 3.3 ns after the strobe on the drawn latch (design notes,
+"Latch drawn") while the latch nodes leave vss, so a glitch of both outputs cannot reach
+the sequencer.
 
 ### Layout and views
 
@@ -233,9 +234,10 @@ the read reference.
 
 ![Supply current during read against the fuse resistance](read_current.png)
 
-The figures above come from the short bench (`make plots`, `signoff sim
-signoff/culfuse.toml short --at rfuse=...`, 2026-12-26), which averages the supply current
-with sense held 300 ns before the strobe.
+The figures above come from the short bench, which averages the supply current with sense
+held 300 ns before the strobe, as `make plots` runs it (`signoff sim signoff/culfuse.toml
+short --at rfuse=...`) in `.ci/run` on a fresh clone of commit 8a359ec, and the row figures
+from the sign-off run at 0a645e7.
 
 ## Electrical characteristics
 

@@ -695,6 +695,10 @@ model bench at five corners. Four changes bring it back:
   outside the bracket ends at its end and still fails the trip rows, whose limits lie
   inside it.
 
+The first run with KLU failed every model row: ngspice has no noise analysis under KLU,
+so the model bench's noise deck stopped. That deck now sets the sparse solver after the
+configuration's options.
+
 With them the whole run took 17.5 min of wall time and 114 min of CPU at 0a645e7, where
 a trip sample took 27.8 s, readout 160 s, decide 39 s and bitread 19 s.
 
