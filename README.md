@@ -216,10 +216,11 @@ internal step, and 0.5 ns is the largest that leaves the trip unchanged to four 
 The model bench took 60 s at tt_27C_1v80 on one thread in an earlier run, a third of it in
 the whole-path trip (design notes, "Model bench time").
 
-`.ci/run` on a fresh clone of commit 8a359ec, with an empty HOME and nothing else running
-on the 8-core machine, ended with exit 0 in 29.2 min of wall time and 146.3 min of user
-CPU time (`time bash .ci/run`), under the 30 min aim. On 2 cores that CPU time would take
-about 75 min, within the 120 min that CI allows. It ran its installs, `make read` first,
+`.ci/run` on a fresh clone of commit 7f0d30c, with an empty HOME and nothing else running
+on the 8-core machine, ended with exit 0 in 28.9 min of wall time and 143.0 min of user
+CPU time (`time bash .ci/run`), under the 30 min aim; a run on 8a359ec took 29.2 and 146.3
+min. On 2 cores that CPU time would take about 72 min, within the 120 min that CI allows.
+The figures below are those of the 8a359ec run. It ran its installs, `make read` first,
 `make test` (131 tests in 3.4 min), `signoff run signoff/core.toml` (SIGNOFF PASS, 1.9 min
 for the rows and 1.7 min for its three planted faults), `signoff run signoff/culfuse.toml`
 (SIGNOFF PASS, 14.8 min for the rows and 2.4 min for its seven planted faults) and the plots
