@@ -82,7 +82,7 @@ set num_threads=1
 save v(vdd) v(done) v(read_error) v(q) v(qb) v(shadow0) v(shadow1) v(shadow2) v(shadow3) v(shadow4)
 + v(shadow5) v(shadow6) v(shadow7) v(shadow8) v(shadow9) v(shadow10) v(shadow11) v(shadow12)
 + v(shadow13) v(shadow14) v(shadow15)
-tran 0.1n 3.5u
+tran 0.25n 3.5u
 let half = 0.5*v(vdd)[0]
 
 * starved read, before the reset

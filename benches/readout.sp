@@ -75,7 +75,7 @@ save v(vdd) v(done) v(read_error) v(shadow0) v(shadow1) v(shadow2) v(shadow3) v(
 + v(shadow8) v(shadow9) v(shadow10) v(shadow11) v(shadow12) v(shadow13) v(shadow14) v(shadow15)
 + v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 + v(fuse8) v(fuse9) v(fuse10) v(fuse11) v(fuse12) v(fuse13) v(fuse14) v(fuse15)
-tran 0.1n 2.8u
+tran 0.25n 2.8u
 let half = 0.5*v(vdd)[0]
 
 * compare the final shadow word with the fuses

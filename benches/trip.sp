@@ -60,7 +60,7 @@ while pass lt passes
   while k lt 2
     let rtry = 1000 + 4000*k
     alter rf0 = $&rtry
-    tran 0.5n $&tstop
+    tran 2n $&tstop
     meas tran qnow find v(q) at=$&tcapture
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]
@@ -95,7 +95,7 @@ while pass lt passes
   while step lt 10
     let mid = (lo + hi)/2
     alter rf0 = $&mid
-    tran 0.5n $&tstop
+    tran 2n $&tstop
     meas tran qnow find v(q) at=$&tcapture
     meas tran qbnow find v(qb) at=$&tcapture
     let half = 0.5*v(vdd)[0]

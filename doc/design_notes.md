@@ -708,6 +708,24 @@ caps the internal time step at 0.1 ns. With `tran 0.5n` the nominal trip at typi
 is 2.3994 kOhm, the same to five digits as with 0.1 ns, in 32 s. With `tran 1n` it
 moved to 2.4268 kOhm (1.1 %), so 0.5 ns is kept.
 
+With every block drawn and the first bit settling 90 ns, the same comparison came out
+the other way. `tran 2n` gave the nominal trip at tt_27C_1v80, ff_125C_1v98 and both
+resistor crossings to the last digit of the 0.5 ns runs (2.3972, 2.1628, 2.8586 and
+2.0066 kOhm), and over eight mismatch samples at ss_n40C_1v62 five trips were equal and
+three one bisection step (2.4 Ohm) lower. A sample took 13 s in place of 21 s, so the
+trip bench now steps at 2 ns. The other long transients were compared at the corner
+where their row is tightest and now step as follows:
+
+| Bench | Output step | Figure with the old step | With the new step | Run time |
+|---|---|---|---|---|
+| readout | 0.1 to 0.25 ns | fuse_v_max 0.223279 V at ff_125C_1v98 | 0.22323 V | 150 to 89 s |
+| read_error | 0.1 to 0.25 ns | same pattern of reads as readout | | |
+| idd | 0.1 to 0.5 ns | off_ua 0.036811, read_ua 718.48 at ff_125C_1v98 | 0.036892, 718.48 | 78 to 25 s |
+| short | 0.1 to 0.25 ns | ripple_pct 0.77232 at tt_125C_1v80_rhigh, 100 Ohm | 0.77121 | |
+
+At 0.5 ns the readout's fuse_v_max was 0.2232 V, and 0.25 ns was kept because the peaks
+of later bits are sharper than the first.
+
 ### Latch bisection on an exact tie
 The latch offset bench bisects the difference of its two input currents. Its first
 nominal run started the bisection at exactly zero, where the latch stayed undecided
