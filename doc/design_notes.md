@@ -723,8 +723,8 @@ where their row is tightest and now step as follows:
 | idd | 0.1 to 0.5 ns | off_ua 0.036811, read_ua 718.48 at ff_125C_1v98 | 0.036892, 718.48 | 78 to 25 s |
 | short | 0.1 to 0.25 ns | ripple_pct 0.77232 at tt_125C_1v80_rhigh, 100 Ohm | 0.77121 | |
 
-At 0.5 ns the readout's fuse_v_max was 0.2232 V, and 0.25 ns was kept because the peaks
-of later bits are sharper than the first.
+At 0.5 ns the readout's fuse_v_max was 0.2232 V in 77 s. The read_error pattern was not
+compared on its own, and its rows are read at typical alone.
 
 ### Latch bisection on an exact tie
 The latch offset bench bisects the difference of its two input currents. Its first
