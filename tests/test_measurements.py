@@ -52,7 +52,8 @@ def figure(config, bench, corner, name, at=None, corners=None):
 
 
 # Trip bench
-# The stand-in trips at 2.7 kOhm, off the grid of 10 halvings of 1.5 to 4 kOhm.
+# The stand-in trips at 2.7 kOhm, off the grid of 10 halvings of 1.5 to 4 kOhm. Its leg
+# currents never balance, so the search bisects that bracket without an estimate.
 TRIP_STEP_KOHM = 2.5 / 2 ** 10
 
 
@@ -62,6 +63,21 @@ def trip_figure(name):
 
 def test_trip_kohm_bisects_to_the_stand_in_trip():
     assert trip_figure("trip_kohm") == pytest.approx(2.7, abs=TRIP_STEP_KOHM / 2 + 1e-4)
+
+
+# At tt_balanced the stand-in's leg currents balance at its trip, and at tt_balance_off
+# 5 % above it. The search bisects 2.5 % of the estimate in steps of 1/16 of that.
+def test_trip_kohm_from_the_estimate_of_balanced_legs():
+    trip = figure("read_path", "trip", "tt_balanced", "trip_kohm")
+    assert trip == pytest.approx(2.7, abs=0.025 * 2.7 / 16 / 2 + 1e-4)
+    assert figure("read_path", "trip", "tt_balanced", "widened_steps") == 0
+    assert figure("read_path", "trip", "tt_balanced", "trip_reads") <= 9
+
+
+def test_trip_kohm_widens_past_an_estimate_5_pct_off():
+    trip = figure("read_path", "trip", "tt_balance_off", "trip_kohm")
+    assert trip == pytest.approx(2.7, abs=0.025 * 2.835 / 16 / 2 + 1e-4)
+    assert figure("read_path", "trip", "tt_balance_off", "widened_steps") >= 1
 
 
 def test_repeat_error_pct_is_zero_for_a_repeatable_trip():

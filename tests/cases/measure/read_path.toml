@@ -10,7 +10,7 @@ name = "tt_27C_1v80"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0, legs = 0, rbalance = 2700}
 
 # Extremes that an analog configuration must list, never run here
 [[corner]]
@@ -20,7 +20,7 @@ vdd = 1.62
 temp = -40
 res = "high"
 cap = "high"
-params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0, legs = 0, rbalance = 2700}
 
 [[corner]]
 name = "ff_125C_1v98"
@@ -29,7 +29,7 @@ vdd = 1.98
 temp = 125
 res = "low"
 cap = "low"
-params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0, legs = 0, rbalance = 2700}
 
 # stand-in cases at the typical corner
 [[corner]]
@@ -37,35 +37,49 @@ name = "tt_trip500_peak3"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 500, peakfuse = 3, undecided = -1, track = 0}
+params = {rtrip = 500, peakfuse = 3, undecided = -1, track = 0, legs = 0, rbalance = 2700}
 
 [[corner]]
 name = "tt_trip7000_peak12"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 7000, peakfuse = 12, undecided = -1, track = 0}
+params = {rtrip = 7000, peakfuse = 12, undecided = -1, track = 0, legs = 0, rbalance = 2700}
 
 [[corner]]
 name = "tt_undecided9"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 2700, peakfuse = 0, undecided = 9, track = 0}
+params = {rtrip = 2700, peakfuse = 0, undecided = 9, track = 0, legs = 0, rbalance = 2700}
 
 [[corner]]
 name = "tt_undecided0"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 2700, peakfuse = 0, undecided = 0, track = 0}
+params = {rtrip = 2700, peakfuse = 0, undecided = 0, track = 0, legs = 0, rbalance = 2700}
+
+[[corner]]
+name = "tt_balanced"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0, legs = 1, rbalance = 2700}
+
+[[corner]]
+name = "tt_balance_off"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 0, legs = 1, rbalance = 2835}
 
 [[corner]]
 name = "tt_tracking"
 process = "tt"
 vdd = 1.8
 temp = 27
-params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 1}
+params = {rtrip = 2700, peakfuse = 0, undecided = -1, track = 1, legs = 0, rbalance = 2700}
 
 # The macro as the core configuration's benches see it
 [[cell]]

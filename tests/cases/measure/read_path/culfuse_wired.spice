@@ -84,8 +84,12 @@ cqb qb vss 1p
 * With track at 1 the reference input carries 0.1 mA/V of margin instead, so the currents
 * balance at rtrip.
 vhold hold vss 1
-ifuse hold ofuse 20u
-bref hold oref i = 20u + (1 - track)*4u*v(settle,vss) + track*100u*v(margin,vss)
+* With legs at 1 the inputs carry the fuse current and 0.2 V / rbalance instead, so the
+* leg currents balance at rbalance while the outputs still follow rtrip.
+bifuse hold ofuse i = (1 - legs)*20u + legs*(i(vf0) + i(vf1) + i(vf2) + i(vf3) + i(vf4) + i(vf5) + i(vf6) + i(vf7)
++ + i(vf8) + i(vf9) + i(vf10) + i(vf11) + i(vf12) + i(vf13) + i(vf14) + i(vf15))
+bref hold oref i = (1 - legs)*(20u + (1 - track)*4u*v(settle,vss) + track*100u*v(margin,vss))
++ + legs*0.2/rbalance
 vifuse ofuse ofuse_latch 0
 viref oref oref_latch 0
 vfuse_sink ofuse_latch vss 0

@@ -726,6 +726,27 @@ where their row is tightest and now step as follows:
 At 0.5 ns the readout's fuse_v_max was 0.2232 V in 77 s. The read_error pattern was not
 compared on its own, and its rows are read at typical alone.
 
+### Trip search from the leg currents
+Each trip sample read ten bisection steps of 1.5 to 4 kOhm after its two end reads. The
+end reads now also keep both latch input currents at the strobe, and ln(I_fuse / I_ref)
+falls almost linearly with ln R. Interpolating it between the end points put the balance
+3.0 % high at tt_27C_1v80 and 1.4 % low at ss_n40C_1v62, so that estimate is read, and a
+second one interpolates between it and the end point on the other side of the balance,
+which is within 0.07 % of the balance at both corners (nine fixed fuses read at each,
+scratch run). The latch offset then leaves the trip within 1.8 % of the balance at 3
+sigma, and the search bisects 2.5 % of the second estimate, on the side that the estimate
+read, to 1/16 of that (3.7 Ohm at 2.4 kOhm). A bound that was never read is widened to
+the nearest read before the result stands, so a trip farther out is still found. A
+sample reads eight fuses in place of twelve.
+
+Against the ten-step bisection with the same 2 ns step, the nominal trip moved by 2.1 Ohm
+at tt_27C_1v80 and 0.3 Ohm at ff_125C_1v98, and over eight mismatch samples at
+ss_n40C_1v62 by -2.9 to +4.7 Ohm (0.18 %), with no sample widened. Both searches stop at
+a bracket of 2.4 to 3.7 Ohm, and near the balance the decision itself moves by a few Ohm
+with the time steps that the solver takes. A sample took 9 to 11 s in place of 13 s.
+Stand-in tests cover the estimate, the widening and the plain bisection that a path
+without a current balance falls back to.
+
 ### Latch bisection on an exact tie
 The latch offset bench bisects the difference of its two input currents. Its first
 nominal run started the bisection at exactly zero, where the latch stayed undecided
