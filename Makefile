@@ -39,6 +39,7 @@ gmid:
 # regular netlists typed out by script
 mux:
 	$(PYTHON) cells/mux_gen.py
+	$(PYTHON) cells/mux64_gen.py
 
 # sequencer bench and reset test
 logic:
