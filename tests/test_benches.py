@@ -66,13 +66,12 @@ def test_read_time_follows_the_strobe():
     assert late - early == pytest.approx(10, abs=0.5)
 
 
-def test_bench_copy_has_the_macro_blocks():
-    """The benches' copy of the macro holds exactly its blocks, nets and all."""
-    ports, macro = wire_loads.subckt(ROOT / "cells" / "culfuse.spice", "culfuse")
-    wired_ports, wired = wire_loads.subckt(ROOT / "benches" / "culfuse_wired.spice",
-                                           "culfuse_wired")
+def check_bench_copy(macro_file, macro_name, wired_file, wired_name):
+    """A benches' copy holds exactly the blocks of its macro, nets and all."""
+    ports, macro = wire_loads.subckt(ROOT / macro_file, macro_name)
+    wired_ports, wired = wire_loads.subckt(ROOT / wired_file, wired_name)
     assert wired_ports == ports
-    print(f"{len(macro)} blocks in the macro, {len(wired)} lines in the bench copy", flush=True)
+    print(f"{len(macro)} blocks in {macro_name}, {len(wired)} lines in {wired_name}", flush=True)
     assert macro and all(line[0].lower().startswith("x") for line in macro)
 
     # Join each latch input ammeter's two nets back into one
@@ -88,3 +87,14 @@ def test_bench_copy_has_the_macro_blocks():
     others = [line for line in wired
               if not line[0].lower().startswith(("x", "cw_")) and line[1] not in joined.values()]
     assert others == []
+
+
+def test_bench_copy_has_the_macro_blocks():
+    """The benches' copy of the macro holds exactly its blocks, nets and all."""
+    check_bench_copy("cells/culfuse.spice", "culfuse", "benches/culfuse_wired.spice", "culfuse_wired")
+
+
+def test_bank_copy_has_the_bank_blocks():
+    """The benches' copy of the bank holds exactly its blocks, nets and all."""
+    check_bench_copy("cells/culfuse64.spice", "culfuse64",
+                     "benches/culfuse64_wired.spice", "culfuse64_wired")
