@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/culfuse.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all cosim gmid layout pictures plots mux logic test read step signoff crossings trip200 sigma-split clean
+.PHONY: all cosim gmid layout pictures plots mux pattern logic test read step signoff crossings trip200 sigma-split bank-read clean
 
 all: cosim gmid layout
 
@@ -39,6 +39,11 @@ gmid:
 # regular netlists typed out by script
 mux:
 	$(PYTHON) cells/mux_gen.py
+	$(PYTHON) cells/mux64_gen.py
+
+# fuse pattern of the bank's benches
+pattern:
+	$(PYTHON) scripts/bank_pattern.py
 	$(PYTHON) cells/mux64_gen.py
 
 # sequencer bench and reset test
@@ -91,6 +96,13 @@ sigma-split: layout
 	# 44 fF is kept for the latch and its wiring.
 	$(SIGNOFF) sim benches/split.toml split_latch --samples 200 -j $(JOBS) \
 	  --at itrip=95u --at cinput=410f --at window=12u --out build/split/latch
+
+# whole 64-bit read of the bank on transistors at typical, with its sequencer acting
+bank-read: cosim layout
+	$(SIGNOFF) sim signoff/culfuse64.toml bank_read --corner tt_27C_1v80 --samples 0 --at whole=1 \
+	  --out build/bank_read64
+	@grep -h '^bit \|^bit_errors\|^fuse_v_max\|^pair_mismatch\|^mismatch_index\|^read_error_end' \
+	  build/bank_read64/spec/bank_read/*/run.log
 
 clean:
 	rm -rf build spec
