@@ -14,9 +14,11 @@ case "$root" in
     exit 1 ;;
 esac
 
-# Compile the wrapper and the sequencer for ivlng
+# Compile each wrapper and its sequencer for ivlng
 mkdir -p "$out"
-echo "compiling $out/culfuse_seq_cosim.vvp"
-iverilog -g2012 -s culfuse_seq_cosim -o "$out/culfuse_seq_cosim.vvp" \
-  "$root/rtl/culfuse_seq.sv" "$root/rtl/culfuse_seq_cosim.sv"
-echo "built $out/culfuse_seq_cosim.vvp"
+for top in culfuse_seq culfuse64_seq; do
+  echo "compiling $out/${top}_cosim.vvp"
+  iverilog -g2012 -s "${top}_cosim" -o "$out/${top}_cosim.vvp" \
+    "$root/rtl/$top.sv" "$root/rtl/${top}_cosim.sv"
+  echo "built $out/${top}_cosim.vvp"
+done
