@@ -9,8 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "tests" / "logic"
-MODEL = ROOT / "rtl" / "culfuse_model.sv"
 RESULT = re.compile(r"^RESULT failures=(\d+) checks=(\d+) unknown_outputs=(\d+)$")
+
+# Sequencer, macro model and bench of each top level
+TOPS = {
+    "culfuse": ("culfuse_seq.sv", "culfuse_model.sv", "tb_culfuse_seq"),
+    "culfuse64": ("culfuse64_seq.sv", "culfuse64_model.sv", "tb_culfuse64_seq"),
+}
 
 # Parameter sets: the first cut, the shortest legal sequence and a slow one
 SETTINGS = [
@@ -25,12 +30,13 @@ def fail(message):
     sys.exit(2)
 
 
-def run_setting(name, parameters, rtl, build):
+def run_setting(name, parameters, rtl, build, top="culfuse"):
+    _, model, bench = TOPS[top]
     tag = re.sub(r"\W+", "_", name)
-    image = build / f"tb_culfuse_seq_{tag}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_culfuse_seq"]
-    command += [f"-Ptb_culfuse_seq.{key}={value}" for key, value in parameters.items()]
-    command += [str(rtl), str(MODEL), str(BENCH / "tb_culfuse_seq.sv")]
+    image = build / f"{bench}_{tag}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", bench]
+    command += [f"-P{bench}.{key}={value}" for key, value in parameters.items()]
+    command += [str(rtl), str(ROOT / "rtl" / model), str(BENCH / f"{bench}.sv")]
 
     print(f"compiling {name} {parameters or '(default parameters)'}", flush=True)
     compiled = subprocess.run(command, capture_output=True, text=True)
@@ -80,17 +86,22 @@ def totals(results):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / "culfuse_seq.sv",
-                        help="sequencer source to test")
+    parser.add_argument("--bank", action="store_true",
+                        help="test the 64-bit bank's sequencer in place of the 16-bit one")
+    parser.add_argument("--rtl", type=Path,
+                        help="sequencer source to test (default: the one in rtl)")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "logic",
                         help="folder for compiled benches")
     args = parser.parse_args()
+    top = "culfuse64" if args.bank else "culfuse"
+    if args.rtl is None:
+        args.rtl = ROOT / "rtl" / TOPS[top][0]
 
     if not args.rtl.is_file():
         fail(f"{args.rtl} not found")
     args.build.mkdir(parents=True, exist_ok=True)
 
-    results = [run_setting(name, parameters, args.rtl.resolve(), args.build.resolve())
+    results = [run_setting(name, parameters, args.rtl.resolve(), args.build.resolve(), top)
                for name, parameters in SETTINGS]
     failures, unknown = totals(results)
 
