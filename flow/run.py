@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sequencer flow runner."""
 
+import argparse
 import os
 import re
 import shutil
@@ -10,12 +11,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
-WORK = ROOT / "build" / "flow"
-RESULTS = WORK / "results" / "sky130hd" / "culfuse_seq" / "base"
-REPORTS = WORK / "reports" / "sky130hd" / "culfuse_seq" / "base"
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 SLOW_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
 FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+
+# Configuration and work folder of each design
+DESIGNS = {
+    "culfuse_seq": ("config.mk", ROOT / "build" / "flow"),
+    "culfuse64_seq": ("config64.mk", ROOT / "build" / "flow" / "culfuse64_seq"),
+}
+
+
+class Design:
+    def __init__(self, name):
+        config, work = DESIGNS[name]
+        self.name = name
+        self.config = FLOW / config
+        self.work = work
+        self.results = self.stage_folder("results")
+        self.reports = self.stage_folder("reports")
+        self.logs = self.stage_folder("logs")
+
+    def stage_folder(self, kind):
+        return self.work / kind / "sky130hd" / self.name / "base"
 
 
 def fail(message):
@@ -23,7 +41,7 @@ def fail(message):
     sys.exit(2)
 
 
-def environment():
+def environment(design):
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
@@ -32,7 +50,7 @@ def environment():
         "PROJECT_ROOT": str(ROOT),
         "NUM_CORES": "2",
         "TMPDIR": "/tmp",
-        "FLOW_RESULTS": str(RESULTS),
+        "FLOW_RESULTS": str(design.results),
         "FLOW_SDC": str(FLOW / "constraint.sdc"),
         "SLOW_LIB": str(Path(env["PDK_ROOT"]) / LIBRARY / SLOW_LIB),
         "FAST_LIB": str(Path(env["PDK_ROOT"]) / LIBRARY / FAST_LIB),
@@ -40,14 +58,27 @@ def environment():
     return env
 
 
-def run_flow(env):
+def clear_work(design):
     # Start from an empty work folder so that no stale stage is reused
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    WORK.mkdir(parents=True)
-    log_path = WORK / "flow.log"
-    command = ["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={WORK}", "finish"]
+    # The bank's work folder sits inside the 16-bit one and is left in place, since a
+    # 16-bit run would otherwise delete the bank's results, even while its flow runs.
+    nested = {work for _, work in DESIGNS.values() if work.parent == design.work}
+    if design.work.exists():
+        for entry in design.work.iterdir():
+            if entry in nested:
+                continue
+            if entry.is_dir() and not entry.is_symlink():
+                shutil.rmtree(entry)
+            else:
+                entry.unlink()
+    design.work.mkdir(parents=True, exist_ok=True)
+
+
+def run_flow(env, design):
+    clear_work(design)
+    log_path = design.work / "flow.log"
+    command = ["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={design.config}",
+               f"WORK_HOME={design.work}", "finish"]
     print(f"running the flow, log in {log_path}", flush=True)
     with open(log_path, "w") as log, subprocess.Popen(command, env=env, stdout=subprocess.PIPE,
                                                       stderr=subprocess.STDOUT, text=True) as make:
@@ -59,16 +90,16 @@ def run_flow(env):
     if make.returncode != 0:
         fail(f"the flow failed with exit {make.returncode}, see {log_path}")
     for name in ("6_final.odb", "6_final.spef"):
-        if not (RESULTS / name).is_file():
+        if not (design.results / name).is_file():
             fail(f"the flow wrote no {name}")
 
 
-def route_drc_count():
-    report = REPORTS / "5_route_drc.rpt"
+def route_drc_count(design):
+    report = design.reports / "5_route_drc.rpt"
     if not report.is_file():
         fail(f"{report} not found")
     report_text = report.read_text()
-    log = (WORK / "logs" / "sky130hd" / "culfuse_seq" / "base" / "5_2_route.log").read_text()
+    log = (design.logs / "5_2_route.log").read_text()
     return drc_markers(report_text, log)
 
 
@@ -85,13 +116,13 @@ def drc_markers(report, log):
     return markers
 
 
-def read_corner(env, corner, liberty):
+def read_corner(env, design, corner, liberty):
     # Time one corner per session, so that no clock latency mixes corners
     print(f"timing the routed block at the {corner} corner", flush=True)
     corner_env = dict(env, FLOW_LIBERTY=liberty)
     report = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "report.tcl")],
                             env=corner_env, capture_output=True, text=True)
-    log_path = WORK / f"report_{corner}.log"
+    log_path = design.work / f"report_{corner}.log"
     log_path.write_text(report.stdout + report.stderr)
     if report.returncode != 0:
         fail(f"openroad failed with exit {report.returncode}, see {log_path}")
@@ -144,12 +175,18 @@ def summary(drc, corners):
 
 
 def main():
-    env = environment()
-    run_flow(env)
-    drc = route_drc_count()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="culfuse_seq",
+                        help="sequencer to route (default: culfuse_seq)")
+    args = parser.parse_args()
+    design = Design(args.design)
+
+    env = environment(design)
+    run_flow(env, design)
+    drc = route_drc_count(design)
     print(f"  detailed routing: {drc} DRC violations", flush=True)
-    corners = {"slow": read_corner(env, "slow", env["SLOW_LIB"]),
-               "fast": read_corner(env, "fast", env["FAST_LIB"])}
+    corners = {"slow": read_corner(env, design, "slow", env["SLOW_LIB"]),
+               "fast": read_corner(env, design, "fast", env["FAST_LIB"])}
     antenna = int(corners["slow"]["antenna_nets"])
     print(f"  antenna check: {antenna} nets in violation", flush=True)
     for line in summary(drc, corners):
