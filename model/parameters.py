@@ -43,7 +43,17 @@ COUNTS = {
     "switch_samples": ("mismatch instances of mux", 10, 10000),
 }
 
+# The bank's group switches, in series with the fuse switch and the replica switch
+GROUP = {
+    "group_switch_ohm": ("group switch R_gsw", 1.0, 10000.0),
+    "group_replica_switch_ohm": ("group replica switch R_gswr", 1.0, 10000.0),
+    "group_switch_sigma_ohm": ("one sigma of R_gswr - R_gsw", 0.0, 100.0),
+}
+
 SECTIONS = {"nominal": NOMINAL, "sigma": SIGMA, "noise": NOISE, "counts": COUNTS}
+
+# Sections that a file holds whole or not at all
+OPTIONAL = {"group": GROUP}
 
 
 class ParameterError(Exception):
@@ -64,12 +74,14 @@ def read(path):
     corner = data.get("corner")
     if not isinstance(corner, str) or not corner:
         raise ParameterError(f"{path}: no corner name")
-    unknown = set(data) - set(SECTIONS) - {"corner"}
+    unknown = set(data) - set(SECTIONS) - set(OPTIONAL) - {"corner"}
     if unknown:
         raise ParameterError(f"{path}: unknown entries {sorted(unknown)}")
 
     values = {}
-    for section, names in SECTIONS.items():
+    sections = dict(SECTIONS)
+    sections.update({name: names for name, names in OPTIONAL.items() if name in data})
+    for section, names in sections.items():
         table = data.get(section)
         if not isinstance(table, dict):
             raise ParameterError(f"{path}: section [{section}] missing")
@@ -92,7 +104,10 @@ def read(path):
 def write(path, corner, values, header=""):
     """Write one corner's parameter file."""
     lines = [f"# {header}" if header else "# trip model parameters", f'corner = "{corner}"']
-    for section, names in SECTIONS.items():
+    sections = dict(SECTIONS)
+    sections.update({name: names for name, names in OPTIONAL.items()
+                     if any(key in values for key in names)})
+    for section, names in sections.items():
         lines.append("")
         lines.append(f"[{section}]")
         for name, (meaning, _, _) in names.items():

@@ -70,6 +70,80 @@ def test_reference_bleed_counts_on_the_reference_side():
     assert shifted == pytest.approx(0.2 / 82e-6 - 100, rel=1e-9)
 
 
+# Bank: a group switch on each leg
+
+# Figures of the 16-bit model on its parameter files before the group switch came in
+SIXTEEN_BIT = {
+    "tt_27C_1v80": (2413.792372202915, 60.21171031257268, 2055.581758658896,
+                    2915.1061124461758, -77.85994110607807),
+    "ss_n40C_1v62": (2668.310753440952, 79.90551110578906, 2226.637490800876,
+                     3316.6381592445327, -50.43661910090423),
+}
+
+
+def sixteen_bit_figures(p):
+    read0, read1 = trip.read_levels(p)
+    return (trip.trip_resistance(p), trip.trip_sigma(p), float(read0), float(read1),
+            float(trip.log10_misread_rate(p)))
+
+
+@pytest.mark.parametrize("corner", sorted(SIXTEEN_BIT))
+def test_sixteen_bit_figures_unchanged_without_a_group_switch(corner):
+    p = load(corner)
+    assert not trip.is_bank(p)
+    assert [label for label, _ in trip.terms(p)] == [label for label, _ in trip.TERMS]
+    figures = sixteen_bit_figures(p)
+    print(f"{corner}: {figures}")
+    assert figures == pytest.approx(SIXTEEN_BIT[corner], rel=1e-12)
+
+
+@pytest.mark.parametrize("corner", sorted(SIXTEEN_BIT))
+def test_group_switches_of_no_resistance_leave_the_figures(corner):
+    # Zero ohms and zero sigma in both group switches is the 16-bit read path
+    bank = load(corner, group_switch_ohm=0.0, group_replica_switch_ohm=0.0,
+                group_switch_sigma_ohm=0.0)
+    assert trip.is_bank(bank)
+    assert sixteen_bit_figures(bank) == pytest.approx(SIXTEEN_BIT[corner], rel=1e-12)
+    assert trip.draw_trip(bank, 1000, seed=1) == pytest.approx(
+        trip.draw_trip(load(corner), 1000, seed=1), rel=1e-12)
+
+
+def test_bank_trips_at_the_reference_with_both_switches_cancelled():
+    # V / (R + 100 + 100) = V / (2400 + 100 + 120), so R = 2420
+    p = load("simple_bank")
+    assert trip.fuse_switch_ohm(p) == 200.0
+    assert trip.replica_switch_ohm(p) == 220.0
+    assert trip.trip_resistance(p) == pytest.approx(2420.0, rel=1e-12)
+    assert trip.trip_resistance(load("simple_bank", group_replica_switch_ohm=100.0)) == \
+        pytest.approx(2400.0, rel=1e-12)
+
+
+def test_bank_ratio_sigma_sees_both_switches():
+    # R + 200 = 2620 / (1 + x)
+    p = load("simple_bank")
+    assert trip.trip_sigma(p) == pytest.approx((2620 / 0.99 - 2620 / 1.01) / 2, rel=1e-9)
+
+
+def test_group_switch_sigma_moves_the_trip_one_for_one():
+    # Without the ratio term, 10 Ohm of group replica mismatch is 10 Ohm of trip
+    p = load("simple_bank", ratio_sigma_pct=0.0, group_switch_sigma_ohm=10.0)
+    assert trip.sigma_terms(p)["group switches"] == pytest.approx(10.0, rel=1e-9)
+    both = load("simple_bank", ratio_sigma_pct=0.0, switch_sigma_ohm=3.0,
+                group_switch_sigma_ohm=4.0)
+    assert trip.trip_sigma(both) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_bank_misread_counts_both_switches():
+    # 2200 Ohm behind 200 Ohm draws 83.333 uA against 2620 Ohm's 76.336 uA
+    p = load("simple_bank", ratio_sigma_pct=0.0)
+    margin = (0.2 / 2400 - 0.2 / 2620) / 1e-6
+    expected = math.log10(0.5 * math.erfc(margin / math.sqrt(2)))
+    assert float(trip.log10_misread(p, 2200.0)) == pytest.approx(expected, abs=1e-9)
+    read0, read1 = trip.read_levels(p, probability=1e-6)
+    assert float(trip.log10_misread(p, read0)) == pytest.approx(-6, abs=1e-6)
+    assert float(trip.log10_misread(p, read1)) == pytest.approx(-6, abs=1e-6)
+
+
 # Spread
 
 def test_ratio_sigma_of_one_percent():
@@ -170,6 +244,128 @@ def test_population_rate_is_the_mean_probability():
     assert rate == trip.log10_misread_rate(p, 1_000_000, seed=1)
 
 
+# Redundant pairs
+
+def test_one_bit_is_the_product_of_its_twins():
+    assert 10 ** float(trip.log10_one_bit(math.log10(0.3), math.log10(0.2))) == \
+        pytest.approx(0.06, rel=1e-12)
+
+
+def test_one_bit_of_equal_twins_is_the_square():
+    # p = 10^-150 gives 10^-300, and 10^-2000 gives 10^-4000
+    for log10_p in (math.log10(0.01), -150.0, -2000.0):
+        assert float(trip.log10_one_bit(log10_p, log10_p)) == pytest.approx(2 * log10_p, rel=1e-12)
+
+
+def test_one_bit_with_a_twin_that_always_misreads_is_the_other_twin():
+    assert float(trip.log10_one_bit(-40.0, 0.0)) == -40.0
+
+
+def test_zero_bit_against_direct_arithmetic():
+    # 1 - (1 - 0.3)(1 - 0.2) = 0.44
+    assert 10 ** float(trip.log10_zero_bit(math.log10(0.3), math.log10(0.2))) == \
+        pytest.approx(0.44, rel=1e-12)
+    assert 10 ** float(trip.log10_zero_bit(math.log10(0.5), math.log10(0.5))) == \
+        pytest.approx(0.75, rel=1e-12)
+
+
+@pytest.mark.parametrize("log10_q", [-6.0, -20.0, -300.0, -2000.0])
+def test_zero_bit_of_small_equal_twins_is_twice_one(log10_q):
+    # 1 - (1 - q)^2 = q (2 - q), which is 2 q to the last digit below about 10^-16
+    zero = float(trip.log10_zero_bit(log10_q, log10_q))
+    print(f"q = 10^{log10_q:g}: zero bit 10^{zero:.12g}")
+    assert zero == pytest.approx(log10_q + math.log10(2 - 10 ** log10_q), abs=1e-12)
+    if log10_q < -16:
+        assert zero == pytest.approx(log10_q + math.log10(2), abs=1e-12)
+
+
+def test_zero_bit_of_small_unequal_twins_is_their_sum():
+    zero = float(trip.log10_zero_bit(-500.0, -501.0))
+    assert zero == pytest.approx(-500 + math.log10(1.1), abs=1e-12)
+
+
+def test_zero_bit_with_a_twin_that_always_misreads_is_certain():
+    assert float(trip.log10_zero_bit(0.0, -40.0)) == pytest.approx(0.0, abs=1e-15)
+    assert float(trip.log10_zero_bit(-40.0, 0.0)) == pytest.approx(0.0, abs=1e-15)
+    assert float(trip.log10_zero_bit(0.0, 0.0)) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_zero_bit_with_a_twin_that_never_misreads_is_the_other_twin():
+    assert float(trip.log10_zero_bit(-40.0, -math.inf)) == pytest.approx(-40.0, rel=1e-12)
+    assert float(trip.log10_zero_bit(-math.inf, -40.0)) == pytest.approx(-40.0, rel=1e-12)
+
+
+def test_bit_formulas_take_arrays():
+    a = np.array([-10.0, -100.0, -1000.0])
+    assert np.allclose(trip.log10_one_bit(a, a), 2 * a)
+    assert np.allclose(trip.log10_zero_bit(a, a), a + math.log10(2))
+
+
+def test_pairs_are_drawn_independently_from_one_population():
+    first, second = trip.draw_pairs(200_000, seed=1, blown=False)
+    assert first.max() <= trip.INTACT_MAX_OHM and second.max() <= trip.INTACT_MAX_OHM
+    assert np.median(first) == pytest.approx(trip.INTACT_MEDIAN_OHM, rel=0.01)
+    assert np.median(second) == pytest.approx(trip.INTACT_MEDIAN_OHM, rel=0.01)
+    assert abs(np.corrcoef(np.log(first), np.log(second))[0, 1]) < 0.01
+    first, second = trip.draw_pairs(200_000, seed=1, blown=True)
+    assert min(first.min(), second.min()) >= trip.BLOWN_MIN_OHM
+    assert np.mean(second == trip.OPEN_OHM) == pytest.approx(trip.OPEN_SHARE, abs=0.005)
+
+
+def test_population_draw_unchanged_by_the_pair_draws():
+    # The first twins are the single fuses of the same seed, and the population keeps its draw
+    fuses = trip.draw_population(1000, seed=3)
+    generator = np.random.default_rng(3)
+    intact = trip.INTACT_MEDIAN_OHM * np.exp(trip.INTACT_SIGMA_LN * generator.standard_normal(500))
+    assert np.array_equal(fuses[:500], np.minimum(intact, trip.INTACT_MAX_OHM))
+    first, _ = trip.draw_pairs(500, seed=3, blown=True)
+    assert np.array_equal(first, trip.draw_fuses(500, seed=3, blown=True))
+
+
+def noisy_bank():
+    # 40 uA of noise puts the misread probabilities where plain floats hold them
+    return load("simple_bank", noise_ua=40.0)
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_bit_rate_is_the_mean_over_pairs_by_direct_arithmetic(bit):
+    p = noisy_bank()
+    first, second = trip.draw_pairs(100_000, seed=1, blown=bool(bit))
+    a = 10 ** trip.log10_misread(p, first)
+    b = 10 ** trip.log10_misread(p, second)
+    assert a.min() > 1e-300 and b.min() > 1e-300
+    each = a * b if bit else 1 - (1 - a) * (1 - b)
+    rate = trip.log10_bit_misread_rate(p, bit, 100_000, seed=1)
+    print(f"bit {bit}: rate 10^{rate:.6f}, direct 10^{math.log10(each.mean()):.6f}")
+    assert rate == pytest.approx(math.log10(each.mean()), abs=1e-9)
+
+
+def test_bank_bit_rates_against_a_single_fuse():
+    # The first twins are the single fuses, so a 0 bit misreads at least as often as
+    # one intact fuse, near twice as often, and a 1 bit at most as often as one blown fuse.
+    p = load("simple_bank")
+    intact = trip.log10_fuse_misread_rate(p, False)
+    blown = trip.log10_fuse_misread_rate(p, True)
+    zero = trip.log10_bit_misread_rate(p, 0)
+    one = trip.log10_bit_misread_rate(p, 1)
+    print(f"intact fuse {intact:.3f}, 0 bit {zero:.3f}, blown fuse {blown:.3f}, 1 bit {one:.3f}")
+    assert intact < zero < intact + math.log10(2) + 0.2
+    assert one < blown
+    assert one == pytest.approx(2 * blown, abs=0.05 * abs(blown))
+
+
+def test_single_fuse_rates_make_up_the_population_rate():
+    # Half intact and half blown: the population's rate is the mean of the two
+    p = load("simple_bank")
+    population = trip.log10_misread_rate(p, 1_000_000, seed=1)
+    intact = trip.log10_fuse_misread_rate(p, False, 500_000, seed=1)
+    blown = trip.log10_fuse_misread_rate(p, True, 500_000, seed=1)
+    halves = population + math.log10(0.5 * (10 ** (intact - population)
+                                            + 10 ** (blown - population)))
+    print(f"population {population:.3f}, intact {intact:.3f}, blown {blown:.3f}")
+    assert population == pytest.approx(halves, abs=0.3)
+
+
 # Parameter files
 
 @pytest.mark.parametrize("case, message", [
@@ -189,6 +385,28 @@ def test_written_file_reads_back(tmp_path):
     corner, p = parameters.read(CASES / "tt_27C_1v80.toml")
     parameters.write(tmp_path / "copy.toml", corner, p, "round trip")
     assert parameters.read(tmp_path / "copy.toml") == (corner, p)
+
+
+def test_bank_file_reads_its_group_switches(tmp_path):
+    corner, p = parameters.read(CASES / "simple_bank.toml")
+    assert trip.is_bank(p)
+    assert p["group_replica_switch_ohm"] == 120.0
+    parameters.write(tmp_path / "copy.toml", corner, p, "round trip")
+    assert "[group]" in (tmp_path / "copy.toml").read_text()
+    assert parameters.read(tmp_path / "copy.toml") == (corner, p)
+
+
+def test_sixteen_bit_file_is_written_without_a_group_section(tmp_path):
+    corner, p = parameters.read(CASES / "tt_27C_1v80.toml")
+    parameters.write(tmp_path / "copy.toml", corner, p)
+    assert "group" not in (tmp_path / "copy.toml").read_text()
+
+
+def test_bank_file_with_part_of_its_group_section_fails(tmp_path):
+    text = (CASES / "simple_bank.toml").read_text().replace("group_switch_sigma_ohm = 0\n", "")
+    (tmp_path / "part.toml").write_text(text)
+    with pytest.raises(parameters.ParameterError, match="group_switch_sigma_ohm"):
+        parameters.read(tmp_path / "part.toml")
 
 
 def test_report_of_a_garbled_file_exits_non_zero():
