@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,10 @@ LATCH_HALVINGS = 6
 POPULATION = 1_000_000
 SEED = 1
 READ_V = 0.2
+
+# Nodes of mux64 between the two switches of fuse 0 and between the two replicas
+GROUP_NODE = "grp0"
+REPLICA_NODE = "grprep"
 
 # The latch decides within a few ns, so the mirror's output capacitance is taken at 100 MHz.
 ADMITTANCE_LOW_HZ = 1e6
@@ -47,6 +52,10 @@ set ngbehavior=hsa
 
 class BenchError(Exception):
     pass
+
+
+# CPU time of each ngspice run of this bench, in order
+RUNS = []
 
 
 def environment():
@@ -94,8 +103,11 @@ def simulate(name, text, env):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"running {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True)
+                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    RUNS.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -161,6 +173,19 @@ def switch_terms(v_fuse, i_fuse, v_top, i_reference, v_read=READ_V):
             "reference_ohm": v_top / i_reference}
 
 
+def bank_switch_terms(v_fuse, v_group, i_fuse, v_top, v_replica, i_reference, v_read=READ_V):
+    """Both switches of each of the bank's legs and the reference resistance.
+
+    v_group lies between the group switch and the fuse switch, and v_replica between
+    the group replica and the replica switch.
+    """
+    return {"switch_ohm": (v_group - v_fuse) / i_fuse,
+            "group_switch_ohm": (v_read - v_group) / i_fuse,
+            "replica_switch_ohm": (v_replica - v_top) / i_reference,
+            "group_replica_switch_ohm": (v_read - v_replica) / i_reference,
+            "reference_ohm": v_top / i_reference}
+
+
 def mirror_terms(out_low, out_high, low_ua, high_ua):
     """Mirror ratio and input-side keep-alive current from two operating points.
 
@@ -207,6 +232,38 @@ def run_switches(env, count, mismatch, references=0):
         if i_fuse <= 0 or i_ref <= 0:
             raise BenchError(f"{name}: no current through the switches of fixture {k}")
         results.append(switch_terms(v_fuse, i_fuse, v_top, i_ref))
+    resistors = []
+    for k in range(references):
+        current = -need(found, f"i(v.xres{k}.vtop)", name)
+        if current <= 0:
+            raise BenchError(f"{name}: no current through reference resistor {k}")
+        resistors.append(READ_V / current)
+    return results, resistors
+
+
+def run_bank_switches(env, count, mismatch, references=0):
+    """Switch terms of count mux64 fixtures, two switches in series on each leg, and the
+    resistance of further lone reference resistors."""
+    instances = "".join(f"xfix{k} vdd 0 en bank_switch_fixture\n" for k in range(count))
+    instances += "".join(f"xres{k} 0 reference_fixture\n" for k in range(references))
+    measures = "".join(f"print v(xfix{k}.fuse0) v(xfix{k}.xmux.{GROUP_NODE}) i(v.xfix{k}.vbl) "
+                       f"v(xfix{k}.rtop) v(xfix{k}.xmux.{REPLICA_NODE}) i(v.xfix{k}.vsref)\n"
+                       for k in range(count))
+    measures += "".join(f"print i(v.xres{k}.vtop)\n" for k in range(references))
+    name = "switches64_mismatch" if mismatch else "switches64"
+    found = values(simulate(name, compose("switches64.sp", env, mismatch, instances, measures),
+                            env))
+    results = []
+    for k in range(count):
+        i_fuse = -need(found, f"i(v.xfix{k}.vbl)", name)
+        i_ref = -need(found, f"i(v.xfix{k}.vsref)", name)
+        if i_fuse <= 0 or i_ref <= 0:
+            raise BenchError(f"{name}: no current through the switches of fixture {k}")
+        results.append(bank_switch_terms(
+            need(found, f"v(xfix{k}.fuse0)", name),
+            need(found, f"v(xfix{k}.xmux.{GROUP_NODE})", name), i_fuse,
+            need(found, f"v(xfix{k}.rtop)", name),
+            need(found, f"v(xfix{k}.xmux.{REPLICA_NODE})", name), i_ref))
     resistors = []
     for k in range(references):
         current = -need(found, f"i(v.xres{k}.vtop)", name)
@@ -387,14 +444,14 @@ def run_latch(env, count, mismatch, input_ua, network=None, centre_ua=None):
     return [{"latch_offset_ua": -need(found, f"offset{k}", name)} for k in range(count)]
 
 
-def run_trip(env):
-    """Whole-path nominal trip by the trip bench's own bisection.
+def run_trip(env, bank=False):
+    """Whole-path nominal trip by the trip bench's own bisection, or the bank's.
 
     None when the deck reports its bisection invalid, which it does when 1 kOhm does
     not read 0 or 5 kOhm does not read 1; any other missing value fails the bench.
     """
-    name = "trip"
-    text = compose(ROOT / "benches" / "trip.sp", env)
+    name = "trip64" if bank else "trip"
+    text = compose(DECKS / "trip64.sp" if bank else ROOT / "benches" / "trip.sp", env)
     lines = simulate(name, text, env)
     found = values(lines)
     if "trip_kohm" not in found and any("trip bisection invalid" in line for line in lines):
@@ -402,13 +459,14 @@ def run_trip(env):
     return 1e3 * need(found, "trip_kohm", name)
 
 
-def run_noise(env, r_fuse, switch_ohm):
+def run_noise(env, r_fuse, switch_ohm, bank=False):
     """Current noise in the fuse leg, integrated over the latch's input bandwidth.
 
     The test current is injected beside the fuse, so its input-referred noise is scaled by
-    the share of it that the fuse switch passes, R_fuse / (R_fuse + R_sw).
+    the share of it that the switches pass, R_fuse / (R_fuse + R_sw), where R_sw holds
+    both of the bank's switches.
     """
-    name = "noise"
+    name = "noise64" if bank else "noise"
     resistors = reference_segments(env)
     measures = "\n".join([
         f"noise v(xdut.ofuse, xdut.oref) iin dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
@@ -424,7 +482,7 @@ def run_noise(env, r_fuse, switch_ohm):
         "let share = resistors/onoise_total^2",
         "echo \"resistor_share = $&share\"",
     ]) + "\n"
-    text = compose("noise.sp", env, measures=measures, params={"rfuse": f"{r_fuse:.6g}"})
+    text = compose(f"{name}.sp", env, measures=measures, params={"rfuse": f"{r_fuse:.6g}"})
     found = values(simulate(name, text, env))
     last = need(found, "last_hz", name)
     if abs(last / NOISE_STOP_HZ - 1) > 1e-3:
@@ -457,7 +515,10 @@ def reference_segments(env):
 
 def block(env, args):
     """One nominal block run at given inputs, its results printed as figures."""
-    if args.block == "switches":
+    if args.block == "switches" and args.bank:
+        switches, references = run_bank_switches(env, 1, False, 1)
+        results = dict(switches[0], lone_reference_ohm=references[0])
+    elif args.block == "switches":
         switches, references = run_switches(env, 1, False, 1)
         results = dict(switches[0], lone_reference_ohm=references[0])
     elif args.block == "frontend":
@@ -471,42 +532,40 @@ def block(env, args):
     elif args.block == "latch":
         results = run_latch(env, 1, False, args.input_ua, centre_ua=args.centre_ua)[0]
     elif args.block == "trip":
-        transistor = run_trip(env)
+        transistor = run_trip(env, args.bank)
         if transistor is None:
-            raise BenchError("trip: no value for trip_kohm, the bisection was invalid")
+            name = "trip64" if args.bank else "trip"
+            raise BenchError(f"{name}: no value for trip_kohm, the bisection was invalid")
         results = {"trip_ohm": transistor}
     else:
-        noise_ua, share = run_noise(env, args.rfuse, args.switch_ohm)
+        noise_ua, share = run_noise(env, args.rfuse, args.switch_ohm, args.bank)
         results = {"noise_ua": noise_ua, "noise_resistor_share_pct": 100 * share}
     for key, value in results.items():
         print(f"{key} = {value:.9g}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--block", choices=["switches", "frontend", "clamp", "mirror", "latch",
-                                            "trip", "noise"],
-                        help="run one block at the inputs below instead of the whole model")
-    parser.add_argument("--itrip-ua", type=float, default=80.0, help="leg current")
-    parser.add_argument("--vdrain", type=float, default=1.0, help="mirror diode level")
-    parser.add_argument("--input-ua", type=float, default=90.0,
-                        help="mirror input, or latch input current")
-    parser.add_argument("--centre-ua", type=float, default=None,
-                        help="latch offset to centre the bisection on, with no end points read")
-    parser.add_argument("--rfuse", type=float, default=2400.0, help="fuse for the noise run")
-    parser.add_argument("--switch-ohm", type=float, default=100.0, help="fuse switch")
-    args = parser.parse_args()
-    env = environment()
-    if args.block:
-        block(env, args)
-        return
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
+
+def run_model(env, bank):
+    """Every block run at the corner, the parameter file, and the model's figures.
+
+    The bank reads its fuses through mux64 and culfuse64_wired, with every other block
+    as in the 16-bit macro, so only the switch, whole-path and noise runs differ.
+    """
     corner = env["SIGNOFF_CORNER"]
-    print(f"model bench at {corner}", flush=True)
+    print(f"{'bank ' if bank else ''}model bench at {corner}", flush=True)
 
     # Nominal block runs
-    nominal = run_switches(env, 1, False)[0][0]
-    itrip_ua = 1e6 * 0.2 / (nominal["reference_ohm"] + nominal["replica_switch_ohm"])
+    if bank:
+        nominal = run_bank_switches(env, 1, False)[0][0]
+    else:
+        nominal = run_switches(env, 1, False)[0][0]
+    itrip_ua = 1e6 * 0.2 / (nominal["reference_ohm"] + trip.replica_switch_ohm(nominal))
     frontend = run_frontend(env, itrip_ua)
     vdrain = 0.5 * (frontend["dfuse"] + frontend["dref"])
     nominal.update(run_clamp(env, 1, False, itrip_ua, vdrain)[0])
@@ -520,7 +579,10 @@ def main():
     del nominal["clamp_offset_mv"]
 
     # Mismatch runs, one instance a sample
-    switches, references = run_switches(env, SWITCH_SAMPLES, True, SAMPLES)
+    if bank:
+        switches, references = run_bank_switches(env, SWITCH_SAMPLES, True, SAMPLES)
+    else:
+        switches, references = run_switches(env, SWITCH_SAMPLES, True, SAMPLES)
     clamps = run_clamp(env, SAMPLES, True, itrip_ua, vdrain)
     mirrors = run_mirror(env, SAMPLES, True, input_ua)
     latches = run_latch(env, SAMPLES, True, latch_ua, network, nominal["latch_offset_ua"])
@@ -539,11 +601,15 @@ def main():
         "switch_sigma_ohm": spread([s["replica_switch_ohm"] - s["switch_ohm"] for s in switches],
                                    "switches", "switches"),
     }
+    if bank:
+        sigma["group_switch_sigma_ohm"] = spread(
+            [s["group_replica_switch_ohm"] - s["group_switch_ohm"] for s in switches],
+            "switches", "group switches")
 
     # Transistor trip, then the noise at that fuse, or at the model's trip if there is none
-    transistor = run_trip(env)
+    transistor = run_trip(env, bank)
     noise_fuse = transistor if transistor else trip.trip_resistance(nominal)
-    noise_ua, resistor_share = run_noise(env, noise_fuse, nominal["switch_ohm"])
+    noise_ua, resistor_share = run_noise(env, noise_fuse, trip.fuse_switch_ohm(nominal), bank)
 
     # Write, read back and check the parameter file
     record = dict(nominal)
@@ -551,11 +617,14 @@ def main():
     record.update({"noise_ua": noise_ua, "noise_band_hz": NOISE_STOP_HZ,
                    "block_samples": SAMPLES, "switch_samples": SWITCH_SAMPLES})
     path = Path(env["SIGNOFF_DIR"]) / "parameters.toml"
+    what = "bank trip model" if bank else "trip model"
     parameters.write(path, corner, record,
-                     f"trip model parameters at {corner}, written by model/bench.py from block runs")
+                     f"{what} parameters at {corner}, written by model/bench.py from block runs")
     read_corner, p = parameters.read(path)
     if read_corner != corner:
         raise BenchError(f"{path} is for {read_corner}, not {corner}")
+    if trip.is_bank(p) != bank:
+        raise BenchError(f"{path} does not hold the group switches of the {what}")
 
     # Model figures
     model = trip.trip_resistance(p)
@@ -565,6 +634,10 @@ def main():
         print(f"sigma of {label}: {100 * value / model:.3f} %")
     for label, value in trip.joint_terms(p).items():
         print(f"sigma of {label}: {100 * value / model:.3f} %")
+    if bank:
+        for name in ("switch_ohm", "group_switch_ohm", "replica_switch_ohm",
+                     "group_replica_switch_ohm"):
+            print(f"{name} = {p[name]:.5g}")
     print(f"trip_kohm_model = {model / 1e3:.5f}")
     # Leave the error unprinted when the whole path has no trip in its window, so that
     # its row fails for want of a value while the model's own rows are still judged.
@@ -583,6 +656,48 @@ def main():
     print(f"read0_max_kohm = {read0 / 1e3:.5f}")
     print(f"read1_min_kohm = {read1 / 1e3:.5f}")
     print(f"misread_log10 = {trip.log10_misread_rate(p, POPULATION, SEED):.6g}")
+    if not bank:
+        return
+
+    # Misread of a redundant bit beside a single fuse of the same value
+    # Two decimals keep log10 2 visible between a 0 bit and an intact fuse at any magnitude.
+    rates = {
+        "misread_log10_intact_fuse": trip.log10_fuse_misread_rate(p, False, POPULATION, SEED),
+        "misread_log10_blown_fuse": trip.log10_fuse_misread_rate(p, True, POPULATION, SEED),
+        "misread_log10_bit0": trip.log10_bit_misread_rate(p, 0, POPULATION, SEED),
+        "misread_log10_bit1": trip.log10_bit_misread_rate(p, 1, POPULATION, SEED),
+    }
+    for name, value in rates.items():
+        print(f"{name} = {value:.2f}")
+
+    # CPU time, the model's own arithmetic included
+    for name, seconds in RUNS:
+        print(f"cpu time of {name}: {seconds:.1f} s")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--block", choices=["switches", "frontend", "clamp", "mirror", "latch",
+                                            "trip", "noise"],
+                        help="run one block at the inputs below instead of the whole model")
+    parser.add_argument("--bank", action="store_true",
+                        help="read through the bank's mux64 and culfuse64_wired")
+    parser.add_argument("--itrip-ua", type=float, default=80.0, help="leg current")
+    parser.add_argument("--vdrain", type=float, default=1.0, help="mirror diode level")
+    parser.add_argument("--input-ua", type=float, default=90.0,
+                        help="mirror input, or latch input current")
+    parser.add_argument("--centre-ua", type=float, default=None,
+                        help="latch offset to centre the bisection on, with no end points read")
+    parser.add_argument("--rfuse", type=float, default=2400.0, help="fuse for the noise run")
+    parser.add_argument("--switch-ohm", type=float, default=100.0,
+                        help="fuse switch, both switches in the bank")
+    args = parser.parse_args()
+    env = environment()
+    if args.block:
+        block(env, args)
+        return
+    run_model(env, args.bank)
 
 
 if __name__ == "__main__":

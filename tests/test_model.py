@@ -459,6 +459,19 @@ def test_switch_terms_from_known_nodes():
     assert terms["replica_switch_ohm"] == pytest.approx((0.2 - 79e-6 * 2300) / 79e-6)
 
 
+def test_bank_switch_terms_from_known_nodes():
+    # 76 uA through 95 and 105 Ohm, and 75 uA through 110 and 98 Ohm into 2400 Ohm
+    group = 0.2 - 76e-6 * 105
+    replica = 0.2 - 75e-6 * 98
+    terms = bench.bank_switch_terms(group - 76e-6 * 95, group, 76e-6,
+                                    75e-6 * 2400, replica, 75e-6)
+    assert terms["group_switch_ohm"] == pytest.approx(105.0)
+    assert terms["switch_ohm"] == pytest.approx(95.0)
+    assert terms["group_replica_switch_ohm"] == pytest.approx(98.0)
+    assert terms["replica_switch_ohm"] == pytest.approx((replica - 75e-6 * 2400) / 75e-6)
+    assert terms["reference_ohm"] == pytest.approx(2400.0)
+
+
 def test_mirror_terms_from_two_points():
     # Output 0.25 (in + 3 uA) at 85.5 and 94.5 uA
     low, high = 85.5, 94.5
