@@ -28,6 +28,8 @@ REFERENCE_BLEED = 12e-6
 SWITCH_OHM = 100
 REPLICA_OHM = 130
 REFERENCE_OHM = 2400
+GROUP_SWITCH_OHM = 110
+GROUP_REPLICA_OHM = 140
 FUSE_RATIO = 0.25
 FUSE_KEEPALIVE = 3e-6
 REFERENCE_RATIO = 0.26
@@ -79,32 +81,37 @@ def clamp_sources(fuse_clamp, replica_clamp):
     return bitline, gate - THRESHOLD_V - CLAMP_OHM * replica_clamp
 
 
-def latch_margin(rfuse):
-    """Reference less fuse latch input, less the latch offset, with the fuse on the bit line."""
+def latch_margin(rfuse, switch_ohm=SWITCH_OHM, replica_ohm=REPLICA_OHM):
+    """Reference less fuse latch input, less the latch offset, with the fuse on the bit line.
+
+    switch_ohm and replica_ohm are the switch resistances in series with the fuse and with
+    the reference resistor.
+    """
     # Solve bl with the fuse leg on it, then sref with the reference leg on it
     bitline = (OTA_GAIN * READ_V - THRESHOLD_V + CLAMP_OFFSET_V - CLAMP_OHM * FUSE_BLEED) / (
-        OTA_GAIN + 1 + CLAMP_OHM / (SWITCH_OHM + rfuse))
+        OTA_GAIN + 1 + CLAMP_OHM / (switch_ohm + rfuse))
     gate = OTA_GAIN * (READ_V - bitline)
     replica = (gate - THRESHOLD_V - CLAMP_OHM * REFERENCE_BLEED) / (
-        1 + CLAMP_OHM / (REPLICA_OHM + REFERENCE_OHM))
+        1 + CLAMP_OHM / (replica_ohm + REFERENCE_OHM))
 
     # Mirror both clamp currents into the latch
-    fuse_input = FUSE_RATIO * (bitline / (SWITCH_OHM + rfuse) + FUSE_BLEED + FUSE_KEEPALIVE)
-    reference_input = REFERENCE_RATIO * (replica / (REPLICA_OHM + REFERENCE_OHM) + REFERENCE_BLEED
+    fuse_input = FUSE_RATIO * (bitline / (switch_ohm + rfuse) + FUSE_BLEED + FUSE_KEEPALIVE)
+    reference_input = REFERENCE_RATIO * (replica / (replica_ohm + REFERENCE_OHM) + REFERENCE_BLEED
                                          + REFERENCE_KEEPALIVE)
     return reference_input - fuse_input - LATCH_OFFSET
 
 
-def read_noise(rfuse, switch_ohm, replica_ohm):
+def read_noise(rfuse, switch_ohm, replica_ohm, path_switch_ohm=SWITCH_OHM):
     """Fuse leg noise in uA and the reference resistor's share in percent.
 
     Only the fuse and the reference resistor make noise. A current at the fuse node moves bl
     and, through vg, the replica leg, so the reference side takes part in the fuse's gain.
+    switch_ohm is the bench's scaling to the fuse leg and path_switch_ohm the stand-in's own.
     """
     thermal = 4 * BOLTZMANN * KELVIN
     replica_leg = CLAMP_OHM + replica_ohm + REFERENCE_OHM
     crosstalk = OTA_GAIN * CLAMP_OHM / ((OTA_GAIN + 1) * replica_leg)
-    fuse_gain = rfuse / (rfuse + SWITCH_OHM + CLAMP_OHM / (OTA_GAIN + 1)) * (
+    fuse_gain = rfuse / (rfuse + path_switch_ohm + CLAMP_OHM / (OTA_GAIN + 1)) * (
         FUSE_RATIO - REFERENCE_RATIO * crosstalk)
 
     # Refer both sources to the fuse node
@@ -236,6 +243,80 @@ def test_noise_ua_of_fuse_and_reference():
 def test_noise_resistor_share_pct_of_fuse_and_reference():
     _, share = read_noise(2400, 100, REPLICA_OHM)
     assert figure("noise", "noise_resistor_share_pct") == pytest.approx(share, rel=1e-3)
+
+
+# Bank: two switches in series on each leg
+BANK_SWITCH_OHM = SWITCH_OHM + GROUP_SWITCH_OHM
+BANK_REPLICA_OHM = REPLICA_OHM + GROUP_REPLICA_OHM
+
+
+@pytest.mark.parametrize("name, expected", [("switch_ohm", SWITCH_OHM), ("group_switch_ohm", GROUP_SWITCH_OHM),
+                                            ("replica_switch_ohm", REPLICA_OHM),
+                                            ("group_replica_switch_ohm", GROUP_REPLICA_OHM),
+                                            ("reference_ohm", REFERENCE_OHM), ("lone_reference_ohm", REFERENCE_OHM)])
+def test_bank_switches_give_the_stand_in_resistances(name, expected):
+    assert figure("switches64", name) == pytest.approx(expected, rel=1e-6)
+
+
+def test_bank_trip_ohm_sees_both_switches():
+    expected = brentq(latch_margin, 1000, 5000, args=(BANK_SWITCH_OHM, BANK_REPLICA_OHM), xtol=1e-6)
+    print(f"stand-in bank trip {expected:.3f} Ohm", flush=True)
+    assert figure("trip64", "trip_ohm") == pytest.approx(expected, abs=TRIP_STEP_OHM / 2 + 0.01)
+
+
+def test_bank_noise_ua_of_fuse_and_reference():
+    noise, _ = read_noise(2400, BANK_SWITCH_OHM, BANK_REPLICA_OHM, BANK_SWITCH_OHM)
+    assert figure("noise64", "noise_ua") == pytest.approx(noise, rel=1e-3)
+
+
+def test_bank_noise_resistor_share_pct_of_fuse_and_reference():
+    _, share = read_noise(2400, BANK_SWITCH_OHM, BANK_REPLICA_OHM, BANK_SWITCH_OHM)
+    assert figure("noise64", "noise_resistor_share_pct") == pytest.approx(share, rel=1e-3)
+
+
+# Whole bank model on the stand-ins, which have no mismatch
+def test_bank_model_trip_against_its_whole_path():
+    model = figure("bank_model", "trip_kohm_model")
+    path = figure("bank_model", "trip_kohm_transistor")
+    error = figure("bank_model", "trip_error_pct")
+    assert error == pytest.approx(100 * abs(model - path) / path, abs=1e-3)
+    assert error < 1
+
+
+def test_bank_model_switch_terms_are_the_stand_ins():
+    for name, expected in (("switch_ohm", SWITCH_OHM), ("group_switch_ohm", GROUP_SWITCH_OHM),
+                           ("replica_switch_ohm", REPLICA_OHM),
+                           ("group_replica_switch_ohm", GROUP_REPLICA_OHM)):
+        assert figure("bank_model", name) == pytest.approx(expected, rel=1e-4)
+
+
+def test_bank_model_parameter_file_holds_the_group_switches():
+    figure("bank_model", "trip_kohm_model")
+    path = ROOT / "build" / "mb_bank_model_tt_27C_1v80" / "spec" / "bank_model" / "tt_27C_1v80" / "parameters.toml"
+    text = path.read_text()
+    assert "[group]" in text
+    assert re.search(r"^group_replica_switch_ohm = 140(\.0*)?\b", text, re.MULTILINE)
+
+
+def test_bank_model_bit_rates_beside_a_single_fuse():
+    intact = figure("bank_model", "misread_log10_intact_fuse")
+    blown = figure("bank_model", "misread_log10_blown_fuse")
+    zero = figure("bank_model", "misread_log10_bit0")
+    one = figure("bank_model", "misread_log10_bit1")
+    figure("bank_model", "misread_log10")
+    assert intact < zero < intact + math.log10(2) + 0.2
+    assert one < blown
+
+
+def test_bank_model_reports_its_cpu_time():
+    _, _, log = simulate("bank_model", "tt_27C_1v80")
+    runs = re.findall(r"^cpu time of (\w+): ([0-9.]+) s$", log, re.MULTILINE)
+    names = [name for name, _ in runs]
+    print(runs, flush=True)
+    assert names == ["switches64", "frontend", "clamp", "mirror", "latch", "switches64_mismatch",
+                     "clamp_mismatch", "mirror_mismatch", "latch_mismatch", "trip64", "noise64"]
+    total = figure("bank_model", "bench_cpu_s")
+    assert total >= sum(float(seconds) for _, seconds in runs) - 0.5
 
 
 # Outside signoff

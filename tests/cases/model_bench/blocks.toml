@@ -67,6 +67,9 @@ name = "ref_res"
 name = "mux"
 
 [[cell]]
+name = "mux64"
+
+[[cell]]
 name = "latch"
 
 [[cell]]
@@ -122,3 +125,24 @@ cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch", "limit"]
 name = "noise_fuse"
 command = "python3 model/bench.py --block noise --rfuse 1200 --switch-ohm 300"
 cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux", "latch", "limit"]
+
+# The bank's read path, through mux64 and culfuse64_wired
+[[bench]]
+name = "switches64"
+command = "python3 model/bench.py --block switches --bank"
+cell = ["mux64", "ref_res"]
+
+[[bench]]
+name = "trip64"
+command = "python3 model/bench.py --block trip --bank"
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit"]
+
+[[bench]]
+name = "noise64"
+command = "python3 model/bench.py --block noise --bank --rfuse 2400 --switch-ohm 210"
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit"]
+
+[[bench]]
+name = "bank_model"
+command = "python3 model/bench.py --bank"
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit"]
