@@ -19,18 +19,28 @@ FIGURES = {
     "misread_log10": ("population misread rate, log10", "", True),
 }
 
+# Redundant bits of the bank, reported when every file is the bank's
+BANK_FIGURES = {
+    "misread_log10_bit0": ("unprogrammed bit misread rate, log10", "", True),
+    "misread_log10_bit1": ("programmed bit misread rate, log10", "", True),
+}
+
 
 def predict(p):
     """Model figures of one corner."""
     trip_ohm = trip.trip_resistance(p)
     read0, read1 = trip.read_levels(p)
-    return {
+    figures = {
         "trip_kohm": trip_ohm / 1e3,
         "sigma_pct": 100 * trip.trip_sigma(p) / trip_ohm,
         "read0_max_kohm": read0 / 1e3,
         "read1_min_kohm": read1 / 1e3,
         "misread_log10": trip.log10_misread_rate(p),
     }
+    if trip.is_bank(p):
+        figures["misread_log10_bit0"] = trip.log10_bit_misread_rate(p, 0)
+        figures["misread_log10_bit1"] = trip.log10_bit_misread_rate(p, 1)
+    return figures
 
 
 def worst(results, figure):
@@ -41,7 +51,7 @@ def worst(results, figure):
     """
     if not results:
         raise ValueError("no corner given")
-    highest_worst = FIGURES[figure][2]
+    highest_worst = {**FIGURES, **BANK_FIGURES}[figure][2]
     ordered = sorted(results.items())
     if highest_worst is None:
         low = min(ordered, key=lambda item: item[1][figure])
@@ -71,14 +81,17 @@ def main():
         results[corner] = predict(p)
 
     # Print each corner, then the worst cases
-    names = list(FIGURES)
+    known = dict(FIGURES)
+    if all(BANK_FIGURES.keys() <= figures.keys() for figures in results.values()):
+        known.update(BANK_FIGURES)
+    names = list(known)
     print("| corner | " + " | ".join(names) + " |")
     print("|---" * (len(names) + 1) + "|")
     for corner, figures in sorted(results.items()):
         print(f"| {corner} | " + " | ".join(f"{figures[name]:.4g}" for name in names) + " |")
     for name in names:
-        label = FIGURES[name][0]
-        if FIGURES[name][2] is None:
+        label = known[name][0]
+        if known[name][2] is None:
             (low_corner, low), (high_corner, high) = worst(results, name)
             print(f"{label}: lowest {low:.4g} at {low_corner}, highest {high:.4g} at {high_corner}")
         else:

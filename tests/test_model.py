@@ -1,6 +1,7 @@
 """Trip model, its parameter files and the model bench's arithmetic"""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -447,6 +448,29 @@ def test_report_prints_the_same_worst_cases_in_either_order():
         outputs.append([line for line in done.stdout.splitlines()
                         if not line.startswith("reading")])
     assert outputs[0] == outputs[1]
+
+
+def test_report_of_bank_files_adds_the_bit_rates(tmp_path):
+    corner, p = parameters.read(CASES / "simple_bank.toml")
+    parameters.write(tmp_path / "hot.toml", "simple_bank_hot", dict(p, reference_ohm=2600.0))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "report.py"),
+                           str(CASES / "simple_bank.toml"), str(tmp_path / "hot.toml")],
+                          capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert "| corner | trip_kohm | sigma_pct | read0_max_kohm | read1_min_kohm | misread_log10 | " \
+           "misread_log10_bit0 | misread_log10_bit1 |" in done.stdout
+    assert re.search(r"^unprogrammed bit misread rate, log10: worst \S+ at ", done.stdout, re.MULTILINE)
+    assert re.search(r"^programmed bit misread rate, log10: worst \S+ at ", done.stdout, re.MULTILINE)
+
+
+def test_report_of_mixed_files_leaves_the_bit_rates_out():
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "report.py"),
+                           str(CASES / "simple_bank.toml"), str(CASES / "simple.toml")],
+                          capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert "misread_log10_bit0" not in done.stdout
 
 
 # Model bench arithmetic
