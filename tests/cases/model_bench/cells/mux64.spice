@@ -3,6 +3,8 @@
 * Fuse 0 is always selected, through 100 Ohm from grp0 to the fuse and 110 Ohm from bl to
 * grp0. The replica switch is replica_ohm from grprep to rtop, and the group replica
 * 140 Ohm from sref to grprep. Every switch is behavioural, so none makes noise.
+* The unselected group nodes are held at vss through 1 kOhm, so that the wire loads that the
+* benches put on them have a DC path.
 .subckt mux64 vdd vss en a0 a1 a2 a3 a4 a5 a6 bl sref rtop fuse0 fuse1 fuse2 fuse3 fuse4 fuse5
 + fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 fuse16 fuse17 fuse18 fuse19
 + fuse20 fuse21 fuse22 fuse23 fuse24 fuse25 fuse26 fuse27 fuse28 fuse29 fuse30 fuse31 fuse32
@@ -18,4 +20,11 @@ bgroup bl grp0 i = v(bl,grp0)/110
 bfuse grp0 fuse0 i = v(grp0,fuse0)/100
 bgroupreplica sref grprep i = v(sref,grprep)/140
 breplica grprep rtop i = v(grprep,rtop)/replica_ohm
+bhold1 grp1 vss i = v(grp1,vss)/1k
+bhold2 grp2 vss i = v(grp2,vss)/1k
+bhold3 grp3 vss i = v(grp3,vss)/1k
+bhold4 grp4 vss i = v(grp4,vss)/1k
+bhold5 grp5 vss i = v(grp5,vss)/1k
+bhold6 grp6 vss i = v(grp6,vss)/1k
+bhold7 grp7 vss i = v(grp7,vss)/1k
 .ends mux64
