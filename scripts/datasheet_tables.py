@@ -15,6 +15,7 @@ from model import parameters, report, trip  # noqa: E402
 
 CONFIGS = ["signoff/culfuse.limits.toml", "signoff/culfuse.toml"]
 CORE_CONFIG = "signoff/core.toml"
+BANK_CONFIG = "signoff/culfuse64.toml"
 
 
 # Where each bench's figures come from
@@ -40,6 +41,17 @@ SOURCES = {
     "cell_latch": "extracted cell",
     "macro_read": "extracted macro",
     "macro_fuse": "extracted macro",
+    "cell_mux64": "mux64 schematic",
+    "bank_trip": "extracted blocks, mux64 schematic",
+    "bank_read": "extracted blocks, mux64 schematic",
+    "bank_bitread": "extracted blocks, mux64 schematic",
+    "bank_open_first": "extracted blocks, mux64 schematic",
+    "bank_loop": "extracted blocks, mux64 schematic",
+    "bank_short": "extracted blocks, mux64 schematic",
+    "bank_idd": "extracted blocks, mux64 schematic",
+    "bank_model": "model and bank's blocks",
+    "bank_sequencer": "RTL in Icarus",
+    "bank_flow": "routed bank sequencer",
 }
 
 
@@ -198,17 +210,51 @@ def noise_table(run):
                             for key, label in keys])
 
 
+def bank_misread_table(run):
+    """Misread rates of the bank's bits and of a single fuse, from the bank model bench."""
+    folder = run / "spec" / "bank_model"
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise TableError(f"{folder} holds no bank model bench log")
+    names = [log.parent.name for log in logs]
+    keys = [("misread_log10", "single fuse, half intact and half blown"),
+            ("misread_log10_intact_fuse", "intact fuse"),
+            ("misread_log10_bit0", "0 bit, either twin reads 1"),
+            ("misread_log10_blown_fuse", "blown fuse"),
+            ("misread_log10_bit1", "1 bit, both twins read 0")]
+    found = {}
+    for log in logs:
+        printed = {}
+        for line in log.read_text().splitlines():
+            parts = line.split(" = ")
+            if len(parts) == 2:
+                printed[parts[0].strip()] = parts[1].strip()
+        for key, _ in keys:
+            if key not in printed:
+                raise TableError(f"{log} has no {key}")
+        found[log.parent.name] = printed
+    print(f"Bank misread rates, log10, {folder}")
+    print()
+    table("Population", names, [(label, [f"{float(found[name][key]):.2f}" for name in names])
+                                for key, label in keys])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=["spec", "core", "model", "noise"])
+    parser.add_argument("part", choices=["spec", "core", "model", "noise", "bank", "bank-misread"])
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "culfuse")
     parser.add_argument("--core-run", type=Path, default=ROOT / "build" / "signoff" / "core")
+    parser.add_argument("--bank-run", type=Path, default=ROOT / "build" / "signoff" / "culfuse64")
     args = parser.parse_args()
     try:
         if args.part == "spec":
             spec_table(args.run, CONFIGS, "Read path")
         elif args.part == "core":
             spec_table(args.core_run, [CORE_CONFIG], "Drawn cells and macro")
+        elif args.part == "bank":
+            spec_table(args.bank_run, [BANK_CONFIG], "Bank")
+        elif args.part == "bank-misread":
+            bank_misread_table(args.bank_run)
         elif args.part == "model":
             model_tables(args.run)
         else:
