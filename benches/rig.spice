@@ -59,3 +59,21 @@ xnb3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xnb4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nbias_diode
+
+* Bank address held at a0..a6 = address
+.subckt address_bank a0 a1 a2 a3 a4 a5 a6 vio vss address=0
+va0 in0 vss {vdd*(floor(address/1) - 2*floor(address/2))}
+va1 in1 vss {vdd*(floor(address/2) - 2*floor(address/4))}
+va2 in2 vss {vdd*(floor(address/4) - 2*floor(address/8))}
+va3 in3 vss {vdd*(floor(address/8) - 2*floor(address/16))}
+va4 in4 vss {vdd*(floor(address/16) - 2*floor(address/32))}
+va5 in5 vss {vdd*(floor(address/32) - 2*floor(address/64))}
+va6 in6 vss {vdd*(floor(address/64) - 2*floor(address/128))}
+xa0 in0 a0 vio vss drive
+xa1 in1 a1 vio vss drive
+xa2 in2 a2 vio vss drive
+xa3 in3 a3 vio vss drive
+xa4 in4 a4 vio vss drive
+xa5 in5 a5 vio vss drive
+xa6 in6 a6 vio vss drive
+.ends address_bank
