@@ -1291,3 +1291,38 @@ tests/test_wire_loads.py repeats it on every run):
 | rtop | 10.0 | 24.9 | 23.8 | 1.0 |
 
 The loop bench keeps its own 50 fF on bl, vg, dfuse and dref, above each of these.
+
+## 64-bit bank
+
+### Bank sequencer configuration
+The bank's logic bench and flow were first listed in a configuration of kind analog, which
+signoff refused: there every command bench must name a cell and read its netlist. The
+16-bit macro's configuration is of kind models for the same reason, so culfuse64.toml is
+too, with its analog benches, the cells that they simulate and the logic rows in one file.
+
+### Bank flow beside the 16-bit flow
+The 16-bit flow script cleared all of build/flow before it ran, and the bank's work folder
+sits inside it, so a 16-bit run would have wiped the bank's results. Each design now
+clears only its own entries.
+
+### Icarus on the bank's testbench
+- Icarus 13 stopped with an internal assertion on a variable index into a member of a
+  packed struct. The testbench copies the shadow word into a local first.
+- `before` and `local` are keywords of SystemVerilog and gave syntax errors as names.
+- `always_comb` over the pattern look-up was made sensitive to whole vectors. An explicit
+  sensitivity list replaced it, and both twin words are set in one assignment, so the
+  bench never looks up a half-changed pattern.
+- The first check of the time that en is high took it at the clock edge after en fell,
+  5 ns long. It now times en from its own edges: 1285 cycles, 12.85 us at 100 MHz with
+  the signed-off parameters.
+
+### Bank model stand-ins
+- Once the bank's copy with wire loads came in, the model bench's stand-in tests stopped
+  with a singular matrix at xdut.xmux.grp4. The copy loads every group node, and the
+  stand-in mux left grp1 to grp7 without a DC path. They are now held at vss through
+  1 kOhm.
+- The bit rates printed with six significant digits showed the 0 bit and the intact fuse
+  as equal (-531693 on the stand-ins), which hid the 0.30 between them in log10. The
+  four bank rates print with two decimals.
+- A test expected 1 - (1 - q)^2 to be exactly 2q at q = 10^-6 and missed by 2e-7 in log10.
+  The exact value q (2 - q) is tested there, and 2q only below 10^-16.
