@@ -11,8 +11,8 @@ mismatch draw. Rows 16 to 18 come from a review of the plan past the specificati
 found while the margin was built. Rows 27 to 30 come from a review of the landed margin
 work and of the plan's next parts, rows 31 to 34 were found while the read current
 limit, the latch and the read error were built, and rows 35 to 39 while every block was
-drawn and the macro assembled. Rows 16, 18 and 30 are fixed in the plan, and the parts that
-they cover (margin-read modes and the 64-bit bank) are not built yet.
+drawn and the macro assembled. Row 16 is fixed in the plan, and the margin-read modes that it
+covers are not built yet. Rows 40 to 4x were found while the 64-bit bank was built.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,11 @@ they cover (margin-read modes and the 64-bit bank) are not built yet.
      - Moderate
      - The whole 64-bit read is a make target outside CI with its result recorded, the Icarus
        bench checks the whole 64-bit sequence, and CI reads at most 16 fuses across every group
-       boundary. Not built yet.
-     - the bank's configuration, once it is built.
+       boundary.
+     - ``make bank-read`` (the whole 64-bit read at typical, 636 s of one thread at 94597f1,
+       every bit right), the bank sequencer's Icarus bench through whole 64-bit reads, and
+       rows bank_readout, bank_fuse_voltage, bank_pair_mismatch and bank_mismatch_index on
+       the first 16 reads at every corner of signoff/culfuse64.toml.
    * - 19
      - The gate of a pass switch rose in 0.11 ns at ff, 1.98 V, -40 C and coupled onto its
        fuse pin before the channel formed. The readout put 0.265 V on a 50 kOhm fuse there,
@@ -313,8 +316,11 @@ they cover (margin-read modes and the 64-bit bank) are not built yet.
        of two twins a 0 bit misreads if either twin reads 1, about twice a single fuse's
        rate, and a 1 bit only if both read 0.
      - Moderate
-     - The model and the datasheet will give the misread rate for each bit value.
-     - not built yet (the bank is listed in signoff/pending).
+     - The model gives the misread rate of a 0 bit, 1 - (1 - q_a)(1 - q_b), and of a 1 bit,
+       p_a p_b, beside a single fuse's, and the datasheet's bank section lists them at every
+       corner.
+     - tests of both formulas in tests/test_model.py, and the bank model bench at every corner
+       of signoff/culfuse64.toml.
    * - 31
      - With the latch nodes behind cascodes both nodes rise from vss in under 1 ns after the
        strobe, faster than the low detectors fall. q and qb both pulsed to 1.3 to 1.8 V for

@@ -163,7 +163,7 @@ save i(vdd)
 * Sense is high from 50 to 370 ns with fuse 0 at 1 kOhm, and en falls at 420 ns.
 * The read current is averaged once the loop has settled and before the strobe,
 * the power-down current after the internal nodes have discharged.
-tran 0.1n 3u
+tran 0.5n 3u
 meas tran iread avg i(vdd) from=200n to=340n
 meas tran ioff avg i(vdd) from=2.5u to=3u
 let read_ua = -iread*1e6

@@ -167,7 +167,7 @@ set num_threads=1
 save i(vdd) i(vfuse) v(vdd) v(q) v(qb)
 
 * Sense rises at 50 ns and the strobe at 350 ns.
-tran 0.1n 400n
+tran 0.25n 400n
 meas tran iread avg i(vdd) from=200n to=340n
 meas tran ileg avg i(vfuse) from=200n to=340n
 meas tran ilegmax max i(vfuse) from=200n to=340n
