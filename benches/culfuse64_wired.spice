@@ -40,6 +40,9 @@ xref rtop vss ref_res
 xmirror vdd vss en ibias dfuse dref ofuse oref mirror
 xlatch vdd vss en strobe ofuse_latch oref_latch q qb latch
 
+* first-read prebias
+xprebias vdd vss en sense dfuse dref prebias
+
 * latch input currents
 vifuse ofuse ofuse_latch 0
 viref oref oref_latch 0

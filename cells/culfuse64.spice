@@ -34,4 +34,7 @@ xref rtop vss ref_res
 * current compare
 xmirror vdd vss en ibias dfuse dref ofuse oref mirror
 xlatch vdd vss en strobe ofuse oref q qb latch
+
+* first-read prebias
+xprebias vdd vss en sense dfuse dref prebias
 .ends culfuse64

@@ -5,8 +5,9 @@
 module culfuse64_seq #(
     parameter int WAKE = 3,
     parameter int SETTLE = 6,
-    // The first fuse after en waits longer, since its mirror diodes start from vdd
-    parameter int FIRST_SETTLE = 9
+    // The bank's prebias brings the mirror diodes near their level during the wake, so
+    // the first fuse settles no longer than the others
+    parameter int FIRST_SETTLE = 6
 ) (
     input  logic        clk,
     input  logic        rst_n,

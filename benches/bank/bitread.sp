@@ -3,7 +3,7 @@
 .include $ROOT/benches/culfuse64_wired.spice
 
 .param rfuse=1000
-.param tsettle=90n
+.param tsettle=60n
 .csparam rfuse={rfuse}
 .csparam tsettle={tsettle}
 

@@ -178,6 +178,9 @@ XR rtop 0 ref_res
 XMI vdd 0 en ibias dfuse dref ofuse oref mirror
 XL vdd 0 en 0 ofuse oref q qb latch
 
+* First-read prebias, off with sense high
+XP vdd 0 en sense dfuse dref prebias
+
 * Estimated wire loads
 * bl, sref and the group nodes carry the bank's estimates from culfuse64_wired, the others
 * the 50 fF of the 16-bit loop.

@@ -81,7 +81,7 @@ save v(vdd) v(strobe) v(done) v(read_error) v(mismatch) v(index0) v(index1) v(in
 + v(fuse64) v(fuse65) v(fuse66) v(fuse67) v(fuse68) v(fuse69) v(fuse70) v(fuse71) v(fuse72) v(fuse73) v(fuse74) v(fuse75) v(fuse76) v(fuse77) v(fuse78) v(fuse79) v(fuse80) v(fuse81) v(fuse82) v(fuse83) v(fuse84) v(fuse85) v(fuse86) v(fuse87) v(fuse88) v(fuse89) v(fuse90) v(fuse91) v(fuse92) v(fuse93) v(fuse94) v(fuse95) v(fuse96) v(fuse97) v(fuse98) v(fuse99) v(fuse100) v(fuse101) v(fuse102) v(fuse103) v(fuse104) v(fuse105) v(fuse106) v(fuse107) v(fuse108) v(fuse109) v(fuse110) v(fuse111) v(fuse112) v(fuse113) v(fuse114) v(fuse115) v(fuse116) v(fuse117) v(fuse118) v(fuse119) v(fuse120) v(fuse121) v(fuse122) v(fuse123) v(fuse124) v(fuse125) v(fuse126) v(fuse127)
 
 * The first 16 reads cross every group boundary, and the whole read takes 128.
-* The first bit is strobed at 175 ns and each later one 100 ns after it; a bit's store
+* The first bit is strobed at 145 ns and each later one 100 ns after it; a bit's store
 * follows its strobe by 20 ns.
 let bits = 8
 let tend = 1.78e-6

@@ -3,7 +3,7 @@
 .include $ROOT/benches/culfuse64_wired.spice
 
 .param passes=1
-.param tsettle=90n
+.param tsettle=60n
 .csparam passes={passes}
 .csparam tsettle={tsettle}
 

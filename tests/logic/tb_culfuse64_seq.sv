@@ -6,7 +6,7 @@ module tb_culfuse64_seq;
 
   parameter int WAKE = 3;
   parameter int SETTLE = 6;
-  parameter int FIRST_SETTLE = 9;
+  parameter int FIRST_SETTLE = 6;
 
   localparam realtime PERIOD = 10ns;
   localparam int BITS = 64;
