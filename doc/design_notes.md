@@ -1326,3 +1326,53 @@ clears only its own entries.
   four bank rates print with two decimals.
 - A test expected 1 - (1 - q)^2 to be exactly 2q at q = 10^-6 and missed by 2e-7 in log10.
   The exact value q (2 - q) is tested there, and 2q only below 10^-16.
+
+### Leg currents of the mux cell bench
+The first cell bench of mux64 took the leg currents from a transient. The current of the
+ideal source on bl rang with the trapezoidal integration while every node voltage was
+steady, and gave 137 to 543 Ohm for the same pair of switches. The resistances now come
+from an operating point at each address, and the transient only checks the group nodes.
+
+### Group hold not seen at DC
+At DC the off local switches keep an unselected group node near vss even without its
+hold device (0.071 mV at tt, 0.45 mV at ff), so a DC check could not tell a missing hold.
+The cell bench now steps the address back from a group whose fuses are open. Without the
+hold devices the deselected node stays at 172.5 mV, and with them at 5 uV. signoff read
+those few uV, printed in mV, as a figure without its unit prefix, so the bench lists the
+figure in as_printed.
+
+### First bit behind the two-level mux
+With the 16-bit macro's 90 ns from sense to strobe, the bank's first bit read in 121.8 to
+124.8 ns at the five corners, over the bank's 100 ns row. With 60 ns alone, an open first
+fuse at ss_n40C_1v62 decided 11.3 ns after the strobe, past the capture, because the two
+mirror diode gates (about 8 pF each) start at vdd and the reference leg alone brings its
+gate down in about 60 ns. The bank's top level has a prebias cell, and no block was
+changed. A latch set while en is low and cleared by the first sense connects each diode
+gate to vss through its own res_high_po resistor during the wake, so the diode takes
+over as it turns on. Both sides are the same, and the sink is off from the first sense.
+
+| Sink | Open first fuse at ss, -40 C, after the strobe | Supply during the wake at tt (average) | Note |
+|---|---|---|---|
+| none | 11.3 ns (0.7 uA of difference) | 132 uA | misses the capture |
+| about 2 kOhm | 4.73 ns | 1.0 mA | |
+| about 3 to 8 kOhm (13 to 35 um long) | 4.72 to 4.73 ns | 746 to 356 uA | |
+| about 16 kOhm | reads right | | a 5 kOhm read still 57 % from its settled difference at 60 ns |
+| about 6 kOhm, 26 um long (kept) | 4.73 ns | 405 uA (624 uA peak) | |
+
+With the 6 kOhm sinks and 60 ns from sense to strobe, the first read took 91.8 to 94.8 ns
+for 1 kOhm, 5 kOhm and an open fuse at the five corners and at ss, 125 C and ff, -40 C,
+and an open first fuse put 0.2295 V on itself at ff_125C_1v98 (bank_bitread and the open
+first deck, `--at tsettle=60n`, at 86d3fc7). Near the trip the current difference at 60 ns
+was within 0.15 % of the settled one at tt, ss and ff. The wake draws at most 848 uA at ff,
+and the read current row, taken during sense, does not change. The bank's sequencer now
+strobes its first fuse 6 cycles after sense, as it does every other.
+
+An attempt to take the open-first baseline with a 10 mm res_high_po switched off in place
+of no sink put its own capacitance on the diode gates and a 4.6 mA spike at en, so the
+bank without the cell served as the baseline.
+
+### Open first fuse in the bank
+The bank read's first fuse is open, and the row bank_fuse_voltage holds every fuse of the
+first 16 reads at 0.25 V, so the bank has no separate open-first bench. Its early-output
+row takes a short and 100 Ohm, where the bound is engaged, since the 16-bit row holds the
+same latch with 5 kOhm and an open fuse.
