@@ -12,7 +12,7 @@ found while the margin was built. Rows 27 to 30 come from a review of the landed
 work and of the plan's next parts, rows 31 to 34 were found while the read current
 limit, the latch and the read error were built, and rows 35 to 39 while every block was
 drawn and the macro assembled. Row 16 is fixed in the plan, and the margin-read modes that it
-covers are not built yet. Rows 40 to 4x were found while the 64-bit bank was built.
+covers are not built yet. Rows 40 to 43 were found while the 64-bit bank was built.
 
 .. list-table::
    :header-rows: 1
@@ -396,3 +396,40 @@ covers are not built yet. Rows 40 to 4x were found while the 64-bit bank was bui
        cells bring theirs to the edge.
      - DRC and LVS of the macro, and the planted fault macro_dref_open in the core
        configuration.
+   * - 40
+     - The bank's trip rows, 30 samples at five corners, would have doubled the trip's share of
+       CI: one sample read twelve fuses of 152 ns with a 0.5 ns step and took 21 to 27 s, and
+       the two configurations' 303 samples alone would have taken about 120 min of CPU against
+       the 150 min that a 2-core machine gives CI.
+     - Moderate
+     - The trip search estimates the balance of the leg currents from the end reads and one
+       more read, and bisects 2.5 % of that estimate, widening a side that it never read. A
+       sample reads eight fuses with a 2 ns step, in 9 to 11 s, and its trip moved by 0.18 %
+       at most against the ten-step bisection over eight samples at ss_n40C_1v62.
+     - stand-in tests of the estimate, of its widening and of the plain bisection; the CI
+       times in the README.
+   * - 41
+     - The 1 bit's misread rate p_a p_b treats the twins as independent, while both are read
+       through the same path, whose mismatch moves both trips together on one die.
+     - Minor
+     - The model keeps the plan's formula for each bit value, and the datasheet states that
+       the 1 bit's rate is a lower bound for that reason.
+     - the datasheet's bank section.
+   * - 42
+     - Behind the two-level mux the first bit after en read in 121.8 to 124.8 ns with the
+       16-bit macro's 90 ns from sense to strobe, over the bank's 100 ns row, and with 60 ns
+       an open first fuse at ss, 1.62 V, -40 C decided 11.3 ns after the strobe, past the
+       capture. Both mirror diode gates start at vdd.
+     - Serious
+     - A prebias cell at the bank's top level sinks each diode gate to vss through 6 kOhm
+       during the wake, until the first sense, and the bank's sequencer strobes the first
+       fuse 6 cycles after sense. No block of the 16-bit macro changed.
+     - rows bank_read_time at 1 and 5 kOhm and bank_readout, bank_read_error and
+       bank_fuse_voltage on the first 16 reads, whose first fuse is open, at every corner.
+   * - 43
+     - In DC the off local switches held an unselected group node within 0.5 mV of vss even
+       without its hold device, so a DC check could not tell a missing hold.
+     - Minor
+     - The mux cell bench steps the address back from a group whose fuses are open: without
+       the hold the deselected node stays at 172.5 mV, with it at 5 uV.
+     - row bank_group_hold at every corner.

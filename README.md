@@ -66,9 +66,9 @@ read_error from the live outputs and let it fall after a bad bit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0547 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0547 | 2.819 | met on the schematic |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0547 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0547 | 2.819 | met on the schematic (stretch) |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22328 | V | ff_125C_1v98 | 0.20109 | 0.22328 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8198 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8198 | met on the schematic (stretch) |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22323 | V | ff_125C_1v98 | 0.20137 | 0.22323 | met on the schematic |
 | Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 74.806 | deg | ff_125C_1v98 rfuse=50000 | 74.806 | 95.198 | met on the schematic |
 | Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 73.087 | deg | ff_125C_1v98 rfuse=50000 | 73.087 | 92.08 | met on the schematic |
 | One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 124.75 | ns | ss_n40C_1v62 rfuse=5000 | 121.8 | 124.75 | met on the schematic |
@@ -76,8 +76,8 @@ read_error from the live outputs and let it fall after a bad bit.
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | 691.5 | uA | tt_27C_1v80 | 691.5 | 691.5 | met on the schematic |
-| Supply current of the analog path in power-down | at most 5 | 0.036811 | uA | ff_125C_1v98 | 0.036811 | 0.036811 | met on the schematic |
-| Model trip resistance against the transistors | at most 10 | 0.1293 | % | ff_125C_1v98 | 0.0313 | 0.1293 | met |
+| Supply current of the analog path in power-down | at most 5 | 0.036892 | uA | ff_125C_1v98 | 0.036892 | 0.036892 | met on the schematic |
+| Model trip resistance against the transistors | at most 10 | 0.1168 | % | ff_125C_1v98 | 0.0002 | 0.1168 | met |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
@@ -87,16 +87,16 @@ read_error from the live outputs and let it fall after a bad bit.
 | On-chip variation derate used for the slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
 | Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22332 | V | ff_125C_1v98 | 0.20112 | 0.22332 | met on the schematic |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22328 | V | ff_125C_1v98 | 0.20109 | 0.22328 | met on the schematic |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22323 | V | ff_125C_1v98 | 0.20137 | 0.22323 | met on the schematic |
 | Sequencer read_error at the end of the readout, 1 if high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
 | Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in the normal read that follows a starved one | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Supply current during read, shorted fuse selected | at most 2500 | 2306.3 | uA | ff_125C_1v98 rfuse=0.001 | 1832.8 | 2306.3 | met on the schematic |
-| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.77232 | % | tt_125C_1v80_rhigh rfuse=100 | 0.00075081 | 0.77232 | met on the schematic |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.00261 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.0011043 | 0.00261 | met on the schematic |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.77121 | % | tt_125C_1v80_rhigh rfuse=100 | 0.0010293 | 0.77121 | met on the schematic |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0025367 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.00095058 | 0.0025367 | met on the schematic |
 | Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | 7.2932 | ns | tt_125C_1v80_rhigh | 2.8669 | 7.2932 | met on the schematic |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8903 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8903 | 3.0083 | met on the schematic |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8897 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8897 | 3.0089 | met on the schematic |
 | Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9177 | kOhm | tt_n40C_1v80_rlow | 1.9177 | 2.7372 | met |
 | Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9742 | kOhm | tt_125C_1v80_rhigh | 2.0996 | 2.9742 | met |
 

@@ -260,9 +260,9 @@ low at -40 C, where the nominal trip is highest and lowest.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.265 to 2.522 | 2.482 to 2.819 | 2.055 to 2.267 |  |  |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.265 to 2.522 | 2.482 to 2.819 | 2.055 to 2.267 |  |  |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted blocks | 0.2011 | 0.2026 | 0.2233 | 0.2176 | 0.2017 |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.267 to 2.521 | 2.481 to 2.82 | 2.056 to 2.266 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.267 to 2.521 | 2.481 to 2.82 | 2.056 to 2.266 |  |  |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted blocks | 0.2014 | 0.2025 | 0.2232 | 0.2176 | 0.2017 |
 | Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks | 84.05 | 91.83 | 74.81 | 88.03 | 78.02 |
 | Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 81.48 | 88.38 | 73.09 | 85.33 | 75.55 |
 | One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted blocks | 122.8 | 124.8 | 121.9 | 122.6 | 122.8 |
@@ -270,8 +270,8 @@ low at -40 C, where the nominal trip is highest and lowest.
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 |  | extracted blocks | 0 |  |  |  |  |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted blocks | 691.5 |  |  |  |  |
-| Supply current of the analog path in power-down | at most 5 | uA | extracted blocks |  |  | 0.03681 |  |  |
-| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.0887 | 0.0313 | 0.1293 | 0.1034 | 0.1029 |
+| Supply current of the analog path in power-down | at most 5 | uA | extracted blocks |  |  | 0.03689 |  |  |
+| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.0016 | 0.0845 | 0.1168 | 0.0247 | 0.0002 |
 | Sequencer self-checking bench failures | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed sequencer | 0 |  |  |  |  |
@@ -281,16 +281,16 @@ low at -40 C, where the nominal trip is highest and lowest.
 | On-chip variation derate used for the slack | at least 5 | % | routed sequencer | 5 |  |  |  |  |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | % | extracted blocks | 0 |  |  |  |  |
 | Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted blocks | 0.2011 | 0.2025 | 0.2233 | 0.2177 | 0.2015 |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted blocks | 0.2011 | 0.2026 | 0.2233 | 0.2176 | 0.2017 |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted blocks | 0.2014 | 0.2025 | 0.2232 | 0.2176 | 0.2017 |
 | Sequencer read_error at the end of the readout, 1 if high | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
 | Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 |  | extracted blocks | 1 |  |  |  |  |
 | Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 |  | extracted blocks | 0 |  |  |  |  |
 | Bits misread in the normal read that follows a starved one | at most 0 |  | extracted blocks | 0 |  |  |  |  |
 | Supply current during read, shorted fuse selected | at most 2500 | uA | extracted blocks | 2143 | 1833 | 2306 | 2266 | 2003 |
-| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks | 0.008401 | 0.001657 | 0.09782 | 0.7723 | 0.01446 |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks | 0.001778 | 0.001104 | 0.001894 | 0.00261 | 0.001264 |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks | 0.01401 | 0.01141 | 0.0973 | 0.7712 | 0.02021 |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks | 0.001741 | 0.0009506 | 0.001835 | 0.002537 | 0.001238 |
 | Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted blocks | 4.78 | 4.766 | 6.36 | 7.293 | 2.867 |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.702 to 3.008 | 1.89 to 2.119 |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.702 to 3.009 | 1.89 to 2.118 |
 | Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.296 | 2.522 | 2.078 | 2.737 | 1.918 |
 | Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.494 | 2.784 | 2.253 | 2.974 | 2.1 |
 
@@ -417,7 +417,7 @@ is referred to the fuse leg current.
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
 | fuse leg current noise, rms (uA) | 0.5459 | 0.3773 | 0.5461 | 0.444 | 0.381 |
-| share of the output noise from ref_res (%) | 1.702 | 1.512 | 1.533 | 1.65 | 1.703 |
+| share of the output noise from ref_res (%) | 1.702 | 1.511 | 1.533 | 1.65 | 1.703 |
 | noise alone, log10 misread at 1 kOhm | -6123 | -1.794e+04 | -8896 | -1.142e+04 | -1.206e+04 |
 | noise alone, log10 misread at 5 kOhm | -1713 | -1693 | -572.2 | -1844 | -4757 |
 
