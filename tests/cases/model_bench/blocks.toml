@@ -75,6 +75,9 @@ name = "latch"
 [[cell]]
 name = "limit"
 
+[[cell]]
+name = "prebias"
+
 [[bench]]
 name = "switches"
 command = "python3 model/bench.py --block switches"
@@ -135,14 +138,14 @@ cell = ["mux64", "ref_res"]
 [[bench]]
 name = "trip64"
 command = "python3 model/bench.py --block trip --bank"
-cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit"]
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit", "prebias"]
 
 [[bench]]
 name = "noise64"
 command = "python3 model/bench.py --block noise --bank --rfuse 2400 --switch-ohm 210"
-cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit"]
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit", "prebias"]
 
 [[bench]]
 name = "bank_model"
 command = "python3 model/bench.py --bank"
-cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit"]
+cell = ["ota", "clamp_pair", "mirror", "ref_res", "mux64", "latch", "limit", "prebias"]
