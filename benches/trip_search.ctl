@@ -120,7 +120,7 @@ while pass lt passes
   let hi_read = 1
   let resolution = 2500/1024
   if estimates eq 2
-    let resolution = 0.025*balance/16
+    let resolution = 0.025*balance/8
     let lo = known_lo
     let hi = known_hi
     if 0.975*balance gt lo

@@ -198,7 +198,7 @@ covers are not built yet. Rows 40 to 43 were found while the 64-bit bank was bui
      - The whole 64-bit read is a make target outside CI with its result recorded, the Icarus
        bench checks the whole 64-bit sequence, and CI reads at most 16 fuses across every group
        boundary.
-     - ``make bank-read`` (the whole 64-bit read at typical, 636 s of one thread at 94597f1,
+     - ``make bank-read`` (the whole 64-bit read at typical, 544 s of one thread at 4a060a9,
        every bit right), the bank sequencer's Icarus bench through whole 64-bit reads, and
        rows bank_readout, bank_fuse_voltage, bank_pair_mismatch and bank_mismatch_index on
        the first 16 reads at every corner of signoff/culfuse64.toml.
@@ -404,8 +404,9 @@ covers are not built yet. Rows 40 to 43 were found while the 64-bit bank was bui
      - Moderate
      - The trip search estimates the balance of the leg currents from the end reads and one
        more read, and bisects 2.5 % of that estimate, widening a side that it never read. A
-       sample reads eight fuses with a 2 ns step, in 9 to 11 s, and its trip moved by 0.18 %
-       at most against the ten-step bisection over eight samples at ss_n40C_1v62.
+       sample reads seven fuses with a 2 ns step and stops at 7.5 Ohm, and with eight reads its
+       trip moved by 0.18 % at most against the ten-step bisection over eight samples at
+       ss_n40C_1v62.
      - stand-in tests of the estimate, of its widening and of the plain bisection; the CI
        times in the README.
    * - 41

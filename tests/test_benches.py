@@ -4,6 +4,7 @@ import csv
 import importlib.util
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -60,8 +61,12 @@ def read_ns(rows, label):
 
 def test_read_time_follows_the_strobe():
     """Moving the strobe 10 ns later must move read_ns 10 ns later."""
-    early = read_ns(simulate("bitread", "bitread_early", rfuse=5000), "early")
-    late = read_ns(simulate("bitread", "bitread_late", rfuse=5000, strobe_shift="10n"), "late")
+    # Run both reads at once, each on one thread
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        early_run = pool.submit(simulate, "bitread", "bitread_early", rfuse=5000)
+        late_run = pool.submit(simulate, "bitread", "bitread_late", rfuse=5000, strobe_shift="10n")
+        early = read_ns(early_run.result(), "early")
+        late = read_ns(late_run.result(), "late")
     print(f"read_ns {early} early, {late} late", flush=True)
     assert late - early == pytest.approx(10, abs=0.5)
 

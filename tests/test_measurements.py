@@ -66,17 +66,17 @@ def test_trip_kohm_bisects_to_the_stand_in_trip():
 
 
 # At tt_balanced the stand-in's leg currents balance at its trip, and at tt_balance_off
-# 5 % above it. The search bisects 2.5 % of the estimate in steps of 1/16 of that.
+# 5 % above it. The search bisects 2.5 % of the estimate to 1/8 of that.
 def test_trip_kohm_from_the_estimate_of_balanced_legs():
     trip = figure("read_path", "trip", "tt_balanced", "trip_kohm")
-    assert trip == pytest.approx(2.7, abs=0.025 * 2.7 / 16 / 2 + 1e-4)
+    assert trip == pytest.approx(2.7, abs=0.025 * 2.7 / 8 / 2 + 1e-4)
     assert figure("read_path", "trip", "tt_balanced", "widened_steps") == 0
-    assert figure("read_path", "trip", "tt_balanced", "trip_reads") <= 9
+    assert figure("read_path", "trip", "tt_balanced", "trip_reads") <= 8
 
 
 def test_trip_kohm_widens_past_an_estimate_5_pct_off():
     trip = figure("read_path", "trip", "tt_balance_off", "trip_kohm")
-    assert trip == pytest.approx(2.7, abs=0.025 * 2.835 / 16 / 2 + 1e-4)
+    assert trip == pytest.approx(2.7, abs=0.025 * 2.835 / 8 / 2 + 1e-4)
     assert figure("read_path", "trip", "tt_balance_off", "widened_steps") >= 1
 
 

@@ -202,9 +202,9 @@ def test_latch_decision_outside_the_centred_bracket_fails():
 
 
 # Whole path
-# The search stops at a bracket of 1/16 of 2.5 % of its estimate, or of 2.5 kOhm / 1024
-# without one, which is under 3.9 Ohm below 2.5 kOhm. Its result is printed to 0.01 Ohm.
-TRIP_STEP_OHM = 0.025 * 2500 / 16
+# The search stops at a bracket of 1/8 of 2.5 % of its estimate, or of 2.5 kOhm / 1024
+# without one, which is under 7.9 Ohm below 2.5 kOhm. Its result is printed to 0.01 Ohm.
+TRIP_STEP_OHM = 0.025 * 2500 / 8
 
 
 def test_trip_ohm_where_the_latch_inputs_differ_by_the_offset():

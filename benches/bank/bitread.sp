@@ -169,7 +169,8 @@ save v(q) v(qb) v(vdd) i(v.xdut.vifuse) i(v.xdut.viref)
 let ten = 20e-9
 let tstrobe = 50e-9 + tsettle
 let tend = tstrobe + 15e-9
-tran 0.05n 200n
+let tstop = tend + 5e-9
+tran 0.05n $&tstop
 let idiff = i(v.xdut.viref) - i(v.xdut.vifuse)
 let half = 0.5*v(vdd)[0]
 meas tran dstrobe find idiff at=$&tstrobe

@@ -31,9 +31,18 @@ extraction.
   mux 16:1 (decoder, 16 switches) ── fuse0 … fuse15 ── fuses ── vss
 ```
 
+A 64-bit bank, culfuse64, reads 128 fuses in redundant pairs through the same drawn
+blocks behind a two-level mux of eight groups of 16 fuses. A bit reads 1 if either of its
+twins reads 1, so a fuse that failed to blow is covered by its twin in another group. Its
+sequencer, culfuse64_seq, fills a 64-bit shadow register with the OR of each pair and
+reports the first pair whose twins disagree (pair_mismatch and mismatch_index), so that a
+test program can find a fuse that did not blow. A prebias cell at the bank's top level
+brings the mirror diodes near their level during the wake, so the bank's first bit reads
+within 100 ns of en.
+
 The [datasheet](doc/datasheet.md) gives every row at each corner, the pins and timing
-of the sequencer, the power-down state, the trip model, the noise estimate and the
-misread rate.
+of both sequencers, the power-down state, the trip model, the noise estimate and the
+misread rates of a fuse and of a bank bit.
 
 ## Results
 
@@ -178,6 +187,12 @@ benches (the read current against the fuse), and
 `scripts/datasheet_tables.py` prints the datasheet's tables from the same run. `make
 pictures` renders the layout pictures in doc from the GDS.
 
+Read all 64 bits of the bank on transistors at the typical corner, with its sequencer in
+co-simulation, and print each bit and the pair flags. It is kept outside CI, and it took
+544 s of one thread at 4a060a9 (design notes, "Whole 64-bit read on transistors"):
+
+    make bank-read
+
 Three longer runs are kept outside CI, and their results are in the design notes: `make
 crossings` runs the shortest bench of each block at the four crossings of the supply,
 temperature and resistor ranges, `make trip200` bisects the trip of 200 mismatch samples
@@ -194,15 +209,15 @@ lowercases the path that it hands to Icarus.
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit a block (`limit.spice` is the read current limit), and `culfuse.spice`, the macro's top level, which holds its blocks only. `mux.spice` is typed out by `mux_gen.py` beside it |
-| benches | ngspice decks of the sign-off benches, the shared bench rig, the benches' copy of the macro with estimated wire loads and latch input ammeters (`culfuse_wired.spice`), the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
+| cells | One SPICE subcircuit a block (`limit.spice` is the read current limit, `prebias.spice` the bank's first-read prebias), `culfuse.spice`, the macro's top level, and `culfuse64.spice`, the bank's, each of which holds its blocks only. `mux.spice` and the bank's `mux64.spice` are typed out by `mux_gen.py` and `mux64_gen.py` beside them |
+| benches | ngspice decks of the sign-off benches, the shared bench rig, the benches' copy of the macro with estimated wire loads and latch input ammeters (`culfuse_wired.spice`), the bank's decks and its copy with wire loads (`bank/`, `culfuse64_wired.spice`), the shared trip search (`trip_search.ctl`), the block decks of the model bench (`model/`), and the configurations of the runs outside CI (`crossings.toml`, `split.toml`, `trip200.toml`, `design.toml`) with their decks |
 | model | The trip model (`trip.py`), its parameter files (`parameters.py`), the model bench (`bench.py`) and the report over corners (`report.py`) |
 | layout | One Magic script a cell, `common.tcl` with the procedures that several cells share, `draw.tcl`, which draws the cells and writes their GDS, and `culfuse.tcl`, which places the drawn cells, straps them into the macro and writes its GDS and LEF |
-| rtl | The sequencer, its co-simulation wrapper, and a behavioural view of the macro (`culfuse_model.sv`) for the logic simulation of a chip that uses it |
+| rtl | Both sequencers (`culfuse_seq.sv`, `culfuse64_seq.sv`), their co-simulation wrappers, and behavioural views of the macro and the bank (`culfuse_model.sv`, `culfuse64_model.sv`) for the logic simulation of a chip that uses them |
 | tests | pytest tests of the model, of every measurement that the benches and scripts make (against stand-in cells of known behaviour), the sequencer's Icarus bench, and the planted faults; their inputs are in `cases` |
-| flow | The stock OpenROAD flow for the sequencer on sky130hd |
-| scripts | The gm/ID sweep, the co-simulation build, the layout pictures, the datasheet's plots and tables, and the comparison of the wire-load estimates with the extracted macro (`wire_loads.py`) |
-| signoff | The sign-off configurations (`culfuse.toml` for the read path, `core.toml` for the drawn cells and the assembled macro), the locked limits and the pending list |
+| flow | The stock OpenROAD flow for either sequencer on sky130hd (`run.py --design`) |
+| scripts | The gm/ID sweep, the co-simulation build, the layout pictures, the datasheet's plots and tables, the comparison of the wire-load estimates with the extracted macro (`wire_loads.py`), and the fuse pattern of the bank's benches (`bank_pattern.py`) |
+| signoff | The sign-off configurations (`culfuse.toml` for the read path, `core.toml` for the drawn cells and the assembled macro, `culfuse64.toml` for the bank), the locked limits and the pending list |
 | doc | The datasheet, the design review, the design notes, the datasheet's plots and a picture of each drawn cell and of the macro |
 
 ## Run times

@@ -15,7 +15,8 @@ is untrimmed.
 A SystemVerilog sequencer (culfuse_seq) runs the read from a 100 MHz clock and fills a
 16-bit shadow register. Every block of the analog path is drawn and extracted, and the
 macro is assembled from the drawn blocks, DRC clean and LVS matched, with a LEF view for
-the chip that places it (Layout and views).
+the chip that places it (Layout and views). A 64-bit bank, culfuse64, reads 128 fuses in
+redundant pairs through the same blocks behind a two-level mux (64-bit bank).
 
 ## Pins and timing
 
@@ -449,6 +450,101 @@ It holds only as far as mismatch and noise are normal and the model's sigma hold
 the model's sigma is below that of the whole path's samples at every main corner (Trip
 model).
 
+## 64-bit bank (culfuse64)
+
+culfuse64 reads 64 bits from 128 fuses. A bit is a pair of fuses that are programmed
+together, and it reads 1 if either fuse reads 1, so a fuse that failed to blow is covered
+by its twin. The bank uses the ota, clamp_pair, limit, mirror, ref_res and latch of the
+16-bit macro, drawn and extracted as they are, behind a two-level mux (mux64). Eight
+groups of 16 local switches join eight group nodes, and eight group switches join the
+group nodes to bl. The reference leg has a local and a group replica switch in series, so
+both switch resistances cancel at the trip as the single replica does in the 16-bit
+macro. sref carries 7 off group switches and the replica's group node 15 off local
+switches, which match the drains on bl and on the selected group node. A group node that
+is not selected is held at vss, and in power-down every switch is off.
+
+A prebias cell at the bank's top level readies the first read. While en is high and
+before the first sense, it connects each mirror diode gate to vss through its own 6 kOhm
+res_high_po resistor, so both gates come down from vdd during the wake and the diodes take
+over as they turn on. It is off from the first sense until en falls again. The wake
+draws up to 848 uA (ff_125C_1v98) and no more than a read. mux64 and prebias are
+simulated on their schematics and are not drawn.
+
+### Pins (culfuse64)
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en, sense, strobe | input | As in the 16-bit macro |
+| a0 to a6 | input | Fuse address; a3..a0 pick the fuse in its group and a6..a4 the group |
+| ibias, vref | input | As in the 16-bit macro |
+| q, qb | output | As in the 16-bit macro |
+| fuse0 to fuse127 | analog | Fuse terminals; fuse n is in group n / 16 |
+
+### Sequencer (culfuse64_seq)
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk, rst_n, start, q, qb | input | As for culfuse_seq |
+| en, sense, strobe, addr[6:0] | output | To culfuse64 |
+| shadow[63:0] | output | Bit values, each the OR of its twins, valid while done is high |
+| busy, done, read_error | output | As for culfuse_seq |
+| pair_mismatch | output | High when the twins of any bit read differently since the start, until the next start |
+| mismatch_index[5:0] | output | The bit of the first pair whose twins disagreed, held with pair_mismatch |
+
+culfuse64_seq has the parameters and the step sequence of culfuse_seq, with
+FIRST_SETTLE = 6 by default, since the prebias lets the first fuse settle as fast as the
+others. It reads both fuses of each bit, twin 0 first. Read k (0 to 127) is of bit b = k / 2 and twin
+t = k mod 2, at the fuse address {group, local} with group = b[2:0] XOR {t, 0, 0} and
+local = {b[5:3], t}. The twins of a bit therefore sit four groups apart, so a fault of
+one group never takes both, every read changes the group, and the first 16 reads visit
+each group twice.
+
+| Read | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Bit, twin | 0, 0 | 0, 1 | 1, 0 | 1, 1 | 2, 0 | 2, 1 | 3, 0 | 3, 1 | 4, 0 | 4, 1 | 5, 0 | 5, 1 | 6, 0 | 6, 1 | 7, 0 | 7, 1 |
+| Fuse | 0 | 65 | 16 | 81 | 32 | 97 | 48 | 113 | 64 | 1 | 80 | 17 | 96 | 33 | 112 | 49 |
+
+A read of 64 bits takes 128 reads of 10 cycles, and en stays high for 1282 cycles
+(12.82 us at 100 MHz) with WAKE = 3, FIRST_SETTLE = 6 and SETTLE = 6. The first bit is
+captured 10 cycles after en, and it reads in under 95 ns from en at every corner
+(bank_read_time).
+
+Twin 0 writes its value into shadow[b], and twin 1 ORs its value in. Both are derived
+from the two-bit capture register, as read_error is, so no q edge at the capture edge is
+seen two ways.
+
+| Event | pair_mismatch and mismatch_index |
+|---|---|
+| Start | pair_mismatch falls and mismatch_index clears |
+| Release of twin 1 whose value differs from twin 0's | pair_mismatch rises, and mismatch_index takes b if pair_mismatch was low |
+| Further bits and power-down | hold |
+| rst_n low | clear, asynchronously |
+
+A test program reads the bank once after programming and uses pair_mismatch and
+mismatch_index to find a fuse that did not blow. A set pair_mismatch with read_error
+low is a valid read, since the OR already covers the fuse that did not blow.
+
+### Bank characteristics
+
+BANK_RUN_TEXT
+
+BANK_TABLE
+
+BANK_WHOLE_TEXT
+
+### Misread rate of a bit
+
+A 0 bit misreads if either twin reads 1, with probability 1 - (1 - q_a)(1 - q_b), about
+twice an intact fuse's rate, and a 1 bit only if both twins read 0, with probability
+p_a p_b. The bank model bench takes q and p from the trip model of each corner, with both
+switches in series on each leg, over the fuse population of the Misread rate section, and
+draws the two twins of a pair independently. The twins are read through the same path,
+whose mismatch moves both trips together on one die, so p_a p_b is a lower bound on the
+rate of a 1 bit. The rates below are log10 of the mean misread probability.
+
+BANK_MISREAD
+
 ## Known limitations
 
 - The path has no trim, so every offset and the trip spread are untrimmed.
@@ -461,8 +557,8 @@ model).
   notes, "Wire loads and resistance of the mux").
 - The first bit after en reads in 122 to 125 ns, inside the specification's 200 ns but
   over its 100 ns stretch row, because its mirror diodes start from vdd (Analog timing).
-- The trip rows are bisected on the first read after en, which now settles 90 ns from
-  sense to strobe. At ss_n40C_1v62 its 30 samples spread 2.12 % (one sigma), near the
+- The trip rows are searched on the first read after en, which settles 90 ns from sense
+  to strobe in the 16-bit macro. At ss_n40C_1v62 its 30 samples spread 2.12 % (one sigma), near the
   1.95 % that 30 samples gave with the strobe 200 ns after sense, and three sigma lies
   inside the 2.0 to 3.0 kOhm window there.
 - The model's sigma is 17 % below that of 200 whole-path samples at ss_n40C_1v62 (1.645
@@ -476,7 +572,11 @@ model).
 - The crossings ss_125C_1v62 and ff_n40C_1v98 and the 200-sample trip runs are outside the
   sign-off run (`make crossings`, `make trip200`), and their last results are in the design
   notes.
-- The 64-bit bank with redundant fuse pairs is not built.
+- In the 64-bit bank, mux64 and the prebias cell are simulated on their schematics and
+  are not drawn, so the bank's wire loads on bl, sref and the group nodes are estimates
+  that no extraction has checked (design notes, "64-bit bank").
+- The bank's whole 64-bit read on transistors is run outside CI, at typical only
+  (`make bank-read`), and CI reads the first 16 fuses at every corner.
 
 ## Plots
 

@@ -735,7 +735,7 @@ second one interpolates between it and the end point on the other side of the ba
 which is within 0.07 % of the balance at both corners (nine fixed fuses read at each,
 scratch run). The latch offset then leaves the trip within 1.8 % of the balance at 3
 sigma, and the search bisects 2.5 % of the second estimate, on the side that the estimate
-read, to 1/16 of that (3.7 Ohm at 2.4 kOhm). A bound that was never read is widened to
+read, first to 1/16 of that (3.7 Ohm at 2.4 kOhm). A bound that was never read is widened to
 the nearest read before the result stands, so a trip farther out is still found. A
 sample reads eight fuses in place of twelve.
 
@@ -746,6 +746,13 @@ a bracket of 2.4 to 3.7 Ohm, and near the balance the decision itself moves by a
 with the time steps that the solver takes. A sample took 9 to 11 s in place of 13 s.
 Stand-in tests cover the estimate, the widening and the plain bisection that a path
 without a current balance falls back to.
+
+With the bank's configuration in CI, the first whole run took 159 min of CPU, over the
+150 min that a 2-core machine gives CI (Sign-off time with the bank). Its trip samples took
+11 to 15 s in the 16-bit configuration and 16 to 19 s in the bank's, with eight running at
+once. The search now stops at 1/8 of the 2.5 % bracket (7.5 Ohm at 2.4 kOhm, 0.16 % either
+side of the result), which saves one read of eight. That is an eighth of the smallest trip
+sigma of any corner (1.27 % at ff_125C_1v98 in the bank).
 
 ### Latch bisection on an exact tie
 The latch offset bench bisects the difference of its two input currents. Its first
@@ -1376,3 +1383,10 @@ The bank read's first fuse is open, and the row bank_fuse_voltage holds every fu
 first 16 reads at 0.25 V, so the bank has no separate open-first bench. Its early-output
 row takes a short and 100 Ohm, where the bound is engaged, since the 16-bit row holds the
 same latch with 5 kOhm and an open fuse.
+
+### Whole 64-bit read on transistors
+`make bank-read` reads all 128 fuses of the bank's pattern at tt_27C_1v80 with the bank's
+sequencer in co-simulation, outside CI. At 94597f1, before the prebias, all 64 bits read
+right in 636 s of one thread. At 4a060a9, with the prebias and the first fuse strobed 60 ns
+after sense, all 64 bits read right in 544 s, with pair_mismatch high at index 3 (bits 40
+and 63 disagree too), read_error low and at most 0.2048 V on any fuse.
