@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import subprocess
@@ -106,11 +107,39 @@ def save(figure, name, args):
         raise PlotError(f"{path} is {size} bytes, over the {MAX_PNG_BYTES} allowed")
 
 
+def signoff_folder(run, bench, corner, rfuse):
+    """The sign-off run's folder of bench at corner and rfuse, if it finished, else None."""
+    prefix = f"{corner}_rfuse_"
+    for folder in sorted((run / "spec" / bench).glob(prefix + "*")):
+        try:
+            value = float(folder.name[len(prefix):])
+        except ValueError:
+            continue
+        if math.isclose(value, rfuse, rel_tol=1e-9) and (folder / "run.log").is_file():
+            return folder
+    return None
+
+
+def places(folders):
+    """The distinct parent folders of some run folders, for a plot's title."""
+    parents = set()
+    for folder in folders:
+        own = SIM_DIR.resolve() in folder.resolve().parents
+        parents.add(str(SIM_DIR) if own else str(folder.parent))
+    return " and ".join(sorted(parents))
+
+
 def simulate(runs, args):
     """Run each (bench, corner, rfuse, name) through signoff sim, and return its run folder."""
 
     def one(run):
         bench, corner, rfuse, name = run
+
+        # Take the sign-off run's own folder where it ran this bench at this fuse
+        reused = signoff_folder(args.run, bench, corner, rfuse)
+        if reused is not None:
+            print(f"  {bench} {corner} rfuse={rfuse:g}: from {reused}", flush=True)
+            return reused
         out = SIM_DIR / name
         log = SIM_DIR / f"{name}.log"
         command = ["signoff", "sim", PLOT_CONFIG, bench, "--corner", corner,
@@ -314,7 +343,7 @@ def plot_bitread(args):
         axes[-1].set_xlim(time_ns[0], time_ns[-1])
         axes[0].set_title(f"One-bit read of a {ohms(rfuse)} fuse at {corner}, "
                           f"{read_ns:.1f} ns from en\n"
-                          f"signoff sim {folder.parent.name}, {SIM_DIR / name}, "
+                          f"signoff sim {folder.parent.name}, {folder}, "
                           f"{file_date(folder / 'run.log')}", fontsize=8)
         figure.tight_layout(h_pad=0.2)
         figure.subplots_adjust(right=0.8)
@@ -364,7 +393,7 @@ def plot_loop(args):
         gain.legend(title="fuse, phase margin", fontsize=7, title_fontsize=7, frameon=False,
                     loc="lower left")
         gain.set_title(f"Clamp-loop gain at {corner}, broken at the OTA input\n"
-                       f"signoff sim loop, {SIM_DIR}/loop_{corner}_*, "
+                       f"signoff sim loop, {places(f for (_, c, _, _), f in zip(runs, folders) if c == corner)}, "
                        f"{curves[corner][-1][3]}", fontsize=8)
         figure.tight_layout()
         save(figure, f"loop_{corner}", args)
@@ -398,7 +427,7 @@ def plot_current(args):
     axes.grid(alpha=0.3, which="both", linewidth=0.5)
     axes.legend(fontsize=7, frameon=False)
     axes.set_title("Supply current during read, averaged before the strobe\n"
-                   f"signoff sim short, {SIM_DIR}/current_*, "
+                   f"signoff sim short, {places(folders)}, "
                    f"{file_date(folders[-1] / 'run.log')}", fontsize=8)
     figure.tight_layout()
     save(figure, "read_current", args)

@@ -132,6 +132,18 @@ takes the decoder's NMOS width (mux_replica_mean).
 | Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | 0.22579 | V | ff_125C_1v98 | 0.19965 | 0.22579 | met |
 | Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | 0.22632 | V | ff_125C_1v98 | 0.19936 | 0.22632 | met |
 
+The third table is that of `signoff run signoff/culfuse64.toml`, the 64-bit bank, from
+the same CI run. Its rows are the project's own, held to the specification's limits. The
+bank's blocks are those of the macro, extracted, and mux64 and the prebias cell are
+simulated from their schematics. The bank read row reads the first 16 fuses with the
+bank's sequencer acting: they cross every group boundary, start with an open fuse, read a
+short just before an open fuse in another group as the twins of bit 3, and leave
+pair_mismatch high at index 3 with read_error low. Its two planted faults, pair_mismatch
+taken from the live q and mismatch_index overwritten by a later pair, were caught by the
+bank sequencer's bench.
+
+README_BANK_TABLE
+
 The macro, 170.68 by 188.0 um, with the mux and its fuse pins along the south edge and
 every other pin on the north edge (datasheet, "Layout and views"):
 
