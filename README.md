@@ -9,7 +9,7 @@ res_high_po reference leg behind a replica switch and a replica clamp on the sam
 At the trip point both legs carry the same current, so switch resistance and clamp drop
 cancel to first order. Both currents are mirrored at 1:1 into a current-input latch with
 cascoded inputs, which resolves a fuse 0.5 % from the balance within 7.3 ns of its strobe
-at the five corners of the sign-off run at 0a645e7 (row latch_decision).
+at the five corners of the sign-off run in the CI run of 409decf (row latch_decision).
 A current limit copies the fuse leg's diode and pulls the clamp gate down above about
 0.9 mA, so an unprogrammed or shorted fuse draws at most 2.5 mA and leaves both latch
 outputs low until the strobe.
@@ -46,8 +46,8 @@ misread rates of a fuse and of a bank bit.
 
 ## Results
 
-The first table is the `spec/table.md` of the whole `signoff run signoff/culfuse.toml`
-of 2026-12-26 at commit 0a645e7, whose verdict was SIGNOFF PASS. Its analog figures come
+The first table is the `spec/table.md` of `signoff run signoff/culfuse.toml` in the
+`.ci/run` on a fresh clone of commit 409decf (2026-12-26), whose verdict was SIGNOFF PASS. Its analog figures come
 from the extracted netlists of all seven drawn blocks, joined by the macro's schematic
 with an estimated wire load on each net between them, and only the kit's inverters of the
 bench are simulated from their schematics, which is why signoff marks the rows "on the
@@ -75,8 +75,8 @@ read_error from the live outputs and let it fall after a bad bit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8198 | met on the schematic |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8198 | met on the schematic (stretch) |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8183 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8183 | met on the schematic (stretch) |
 | Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22323 | V | ff_125C_1v98 | 0.20137 | 0.22323 | met on the schematic |
 | Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 74.806 | deg | ff_125C_1v98 rfuse=50000 | 74.806 | 95.198 | met on the schematic |
 | Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 73.087 | deg | ff_125C_1v98 rfuse=50000 | 73.087 | 92.08 | met on the schematic |
@@ -86,7 +86,7 @@ read_error from the live outputs and let it fall after a bad bit.
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | 691.5 | uA | tt_27C_1v80 | 691.5 | 691.5 | met on the schematic |
 | Supply current of the analog path in power-down | at most 5 | 0.036892 | uA | ff_125C_1v98 | 0.036892 | 0.036892 | met on the schematic |
-| Model trip resistance against the transistors | at most 10 | 0.1168 | % | ff_125C_1v98 | 0.0002 | 0.1168 | met |
+| Model trip resistance against the transistors | at most 10 | 0.1317 | % | ss_n40C_1v62 | 0.0381 | 0.1317 | met |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
@@ -105,12 +105,12 @@ read_error from the live outputs and let it fall after a bad bit.
 | Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.77121 | % | tt_125C_1v80_rhigh rfuse=100 | 0.0010293 | 0.77121 | met on the schematic |
 | Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0025367 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.00095058 | 0.0025367 | met on the schematic |
 | Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | 7.2932 | ns | tt_125C_1v80_rhigh | 2.8669 | 7.2932 | met on the schematic |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8897 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8897 | 3.0089 | met on the schematic |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8912 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8912 | 3.0084 | met on the schematic |
 | Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9177 | kOhm | tt_n40C_1v80_rlow | 1.9177 | 2.7372 | met |
 | Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9742 | kOhm | tt_125C_1v80_rhigh | 2.0996 | 2.9742 | met |
 
-The second table is that of `signoff run signoff/core.toml` at commit 181a46c, whose
-benches are the same as at 0a645e7, and whose verdict was SIGNOFF PASS. Each drawn cell and
+The second table is that of `signoff run signoff/core.toml` in the same CI run, whose
+verdict was SIGNOFF PASS. Each drawn cell and
 the assembled macro have no DRC error and match their schematics, each cell is held to its
 own rows on its extracted netlist, and the whole extracted macro to its read time and fuse
 voltages. Its three planted faults were caught: a dummy of the clamp row left floating and
@@ -133,7 +133,7 @@ takes the decoder's NMOS width (mux_replica_mean).
 | Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | 0.22632 | V | ff_125C_1v98 | 0.19936 | 0.22632 | met |
 
 The third table is that of `signoff run signoff/culfuse64.toml`, the 64-bit bank, from
-the same CI run. Its rows are the project's own, held to the specification's limits. The
+the same CI run, whose verdict was SIGNOFF PASS. Its rows are the project's own, held to the specification's limits. The
 bank's blocks are those of the macro, extracted, and mux64 and the prebias cell are
 simulated from their schematics. The bank read row reads the first 16 fuses with the
 bank's sequencer acting: they cross every group boundary, start with an open fuse, read a
@@ -142,7 +142,34 @@ pair_mismatch high at index 3 with read_error low. Its two planted faults, pair_
 taken from the live q and mismatch_index overwritten by a later pair, were caught by the
 bank sequencer's bench.
 
-README_BANK_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bank trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9268 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.9268 | 2.9764 | met on the schematic |
+| Bank trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0841 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0841 | 2.7776 | met on the schematic (stretch) |
+| Voltage across any fuse during the bank's first 16 reads, a short before an open fuse in another group included | at most 0.25 | 0.22949 | V | ff_125C_1v98 | 0.20126 | 0.22949 | met on the schematic |
+| Bits misread in the bank's first 16 reads with its sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Bank pair_mismatch after the first 16 reads, whose bit 3 has a short and an open twin, 1 if high | at least 1, at most 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| Index of the first disagreeing pair that the bank's sequencer reports | at least 3, at most 3 | 3 |  | tt_27C_1v80 | 3 | 3 | met on the schematic |
+| Bank read_error after the first 16 reads, 1 if high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| Bank sequencer self-checking bench failures, whole 64-bit reads | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Bank sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Bank sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
+| Worst setup slack of the bank sequencer at slow and fast corners, 5% derate | at least 0 | 2.991 | ns | tt_27C_1v80 | 2.991 | 2.991 | met |
+| Worst hold slack of the bank sequencer at slow and fast corners, 5% derate | at least 0 | 0.131 | ns | tt_27C_1v80 | 0.131 | 0.131 | met |
+| Bank sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
+| On-chip variation derate used for the bank sequencer's slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
+| Model trip resistance against the bank's whole path | at most 10 | 0.1741 | % | tt_n40C_1v80_rlow | 0.0404 | 0.1741 | met on the schematic |
+| Bank model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9143 | kOhm | tt_n40C_1v80_rlow | 1.9143 | 2.7314 | met on the schematic |
+| Bank model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9795 | kOhm | tt_125C_1v80_rhigh | 2.1029 | 2.9795 | met on the schematic |
+| Replica pair resistance less the selected pair's at the trip current | at least -4.3, at most 4.3 | 0.00022477 | Ohm | ff_125C_1v98 address=127 | 2.1705e-06 | 0.00022477 | met on the schematic |
+| Highest unselected group node, 10 to 40 ns after its group was deselected | at most 1 | 0.012656 | mV | ff_125C_1v98 address=127 | 0.0015712 | 0.012656 | met on the schematic |
+| Clamp-loop phase margin behind the two-level mux, fuse 200 Ohm to 50 kOhm | at least 50 | 69.586 | deg | ff_125C_1v98 rfuse=50000 | 69.586 | 93.547 | met on the schematic |
+| First bit read after power-up, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 100 | 94.752 | ns | ss_n40C_1v62 rfuse=5000 | 91.796 | 94.752 | met on the schematic |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | 653.98 | uA | tt_27C_1v80 | 653.98 | 653.98 | met on the schematic |
+| Supply current during read, shorted fuse selected | at most 2500 | 2193.4 | uA | ff_125C_1v98 rfuse=0.001 | 1862.9 | 2193.4 | met on the schematic |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.34328 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.00012934 | 0.34328 | met on the schematic |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0028067 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.0010498 | 0.0028067 | met on the schematic |
+| Supply current of the bank's analog path in power-down | at most 5 | 0.041357 | uA | ff_125C_1v98 | 0.041357 | 0.041357 | met on the schematic |
 
 The macro, 170.68 by 188.0 um, with the mux and its fuse pins along the south edge and
 every other pin on the north edge (datasheet, "Layout and views"):
@@ -234,24 +261,25 @@ lowercases the path that it hands to Icarus.
 
 ## Run times
 
-One trip sample is 12 transients of 152 ns (two end-point reads and 10 bisection
-steps). On the extracted blocks it took 27.8 s on average, each on one thread with eight
-running at once on the 8-core machine, in the sign-off run at 0a645e7, whose
-`signoff run signoff/culfuse.toml` took 17.5 min of wall time and 114 min of CPU (design
-notes, "Sign-off time with every block drawn"). The output step of `tran` caps ngspice's
-internal step, and 0.5 ns is the largest that leaves the trip unchanged to four digits.
-The model bench took 60 s at tt_27C_1v80 on one thread in an earlier run, a third of it in
-the whole-path trip (design notes, "Model bench time").
+One trip sample reads seven fuses of 152 ns with a 2 ns output step: the two end points,
+two estimates of the balance of the leg currents and three bisection steps (design
+notes, "Trip search from the leg currents"). With eight running at once on the 8-core
+machine, a sample took 8.8 to 14.9 s on average at the five corners of the 16-bit path and
+11.0 to 16.1 s in the bank, whose larger netlist takes about 10 s more to expand (CI run
+of 409decf). The model bench took 60 s at tt_27C_1v80 on one thread in an earlier run, a third
+of it in the whole-path trip (design notes, "Model bench time").
 
-`.ci/run` on a fresh clone of commit 7f0d30c, with an empty HOME and nothing else running
-on the 8-core machine, ended with exit 0 in 28.9 min of wall time and 143.0 min of user
-CPU time (`time bash .ci/run`), under the 30 min aim; a run on 8a359ec took 29.2 and 146.3
-min. On 2 cores that CPU time would take about 72 min, within the 120 min that CI allows.
-The figures below are those of the 8a359ec run. It ran its installs, `make read` first,
-`make test` (131 tests in 3.4 min), `signoff run signoff/core.toml` (SIGNOFF PASS, 1.9 min
-for the rows and 1.7 min for its three planted faults), `signoff run signoff/culfuse.toml`
-(SIGNOFF PASS, 14.8 min for the rows and 2.4 min for its seven planted faults) and the plots
-(2.1 min). Both tables were those above to the last digit. Under the planted faults the
-Miller capacitor slip took phase_margin to 22.8 deg (ff_125C_1v98, 50 kOhm), the bleed slip
-misread 3 bits of the readout at typical, the replica switch slip took mux_replica_mean to
-1764 Ohm (ss_n40C_1v62, address 0), and the macro's missing dref via failed LVS.
+`.ci/run` on a fresh clone of commit 409decf, with an empty HOME and nothing else running on
+the 8-core machine, ended with exit 0 in 28.5 min of wall time and 145.9 min of user CPU
+time (`time bash .ci/run`), under the 30 min aim. On 2 cores that CPU time would take about
+73 min, within the 120 min that CI allows. The machine's speed varied by about a fifth
+between runs, and the same benches took 30.8 min and 159.1 min at 48363e1 (design notes,
+"Sign-off time with the bank"). The run ran its installs, `make read` first, `make test`
+(185 tests in 2.6 min), `signoff run signoff/core.toml` (SIGNOFF PASS, three planted faults
+in 1.7 min), `signoff run signoff/culfuse.toml` (SIGNOFF PASS, seven planted faults in 2.4
+min), `signoff run signoff/culfuse64.toml` (SIGNOFF PASS, two planted faults in 0.5 min) and
+the plots. The three tables are those above. Under the planted faults the Miller capacitor
+slip took phase_margin to 22.8 deg (ff_125C_1v98, 50 kOhm), the bleed slip misread 3 bits
+of the readout at typical, the replica switch slip took mux_replica_mean to 1764 Ohm
+(ss_n40C_1v62, address 0), the macro's missing dref via failed LVS, and the two bank
+sequencer slips failed 8817 and 16641 checks of its bench.

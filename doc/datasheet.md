@@ -237,15 +237,16 @@ the read reference.
 
 The figures above come from the short bench, which averages the supply current with sense
 held 300 ns before the strobe, as `make plots` runs it (`signoff sim signoff/culfuse.toml
-short --at rfuse=...`) in `.ci/run` on a fresh clone of commit 8a359ec, and the row figures
-from the sign-off run at 0a645e7.
+short --at rfuse=...`) in `.ci/run` on a fresh clone of commit 409decf, where it takes the
+sign-off run's own short runs at the fuses that the rows use, and the row figures from that
+sign-off run.
 
 ## Electrical characteristics
 
-The figures below are those of the whole `signoff run signoff/culfuse.toml` of 2026-12-26
-at commit 0a645e7 and `signoff run signoff/core.toml` at commit 181a46c, whose
-verdicts were both SIGNOFF PASS. The core configuration's benches are the same at both
-commits. The tables are printed from those runs by `scripts/datasheet_tables.py`.
+The figures below are those of `signoff run signoff/culfuse.toml` and `signoff run
+signoff/core.toml` in the `.ci/run` on a fresh clone of commit 409decf (2026-12-26), whose
+verdicts were both SIGNOFF PASS. The tables are printed from those runs by
+`scripts/datasheet_tables.py`.
 "Extracted blocks" means that the seven blocks are simulated from their extracted layouts
 (C only), joined by the macro's schematic with an estimated wire load on each net between
 them, and the kit's inverters of the bench from their schematics. "Extracted macro" means
@@ -261,8 +262,8 @@ low at -40 C, where the nominal trip is highest and lowest.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.267 to 2.521 | 2.481 to 2.82 | 2.056 to 2.266 |  |  |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.267 to 2.521 | 2.481 to 2.82 | 2.056 to 2.266 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.266 to 2.521 | 2.482 to 2.818 | 2.056 to 2.266 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.266 to 2.521 | 2.482 to 2.818 | 2.056 to 2.266 |  |  |
 | Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted blocks | 0.2014 | 0.2025 | 0.2232 | 0.2176 | 0.2017 |
 | Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks | 84.05 | 91.83 | 74.81 | 88.03 | 78.02 |
 | Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 81.48 | 88.38 | 73.09 | 85.33 | 75.55 |
@@ -272,7 +273,7 @@ low at -40 C, where the nominal trip is highest and lowest.
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted blocks | 691.5 |  |  |  |  |
 | Supply current of the analog path in power-down | at most 5 | uA | extracted blocks |  |  | 0.03689 |  |  |
-| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.0016 | 0.0845 | 0.1168 | 0.0247 | 0.0002 |
+| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.0796 | 0.1317 | 0.0381 | 0.1027 | 0.0778 |
 | Sequencer self-checking bench failures | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed sequencer | 0 |  |  |  |  |
@@ -291,7 +292,7 @@ low at -40 C, where the nominal trip is highest and lowest.
 | Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks | 0.01401 | 0.01141 | 0.0973 | 0.7712 | 0.02021 |
 | Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks | 0.001741 | 0.0009506 | 0.001835 | 0.002537 | 0.001238 |
 | Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted blocks | 4.78 | 4.766 | 6.36 | 7.293 | 2.867 |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.702 to 3.009 | 1.89 to 2.118 |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.701 to 3.008 | 1.891 to 2.116 |
 | Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.296 | 2.522 | 2.078 | 2.737 | 1.918 |
 | Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.494 | 2.784 | 2.253 | 2.974 | 2.1 |
 
@@ -371,7 +372,7 @@ added with their measured correlation (mirror_correlation).
 | one sigma of R_ref (reference_sigma_pct) | 0.4161 | 0.4257 | 0.4092 | 0.4224 | 0.4333 |
 | one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.4891 | 0.6157 | 0.579 | 0.4638 | 0.3567 |
 | correlation of k_r / k_f with the keep-alive difference (mirror_correlation) | 0.4876 | 0.5253 | 0.3384 | 0.4514 | 0.6959 |
-| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5459 | 0.3773 | 0.5461 | 0.444 | 0.381 |
+| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5458 | 0.3773 | 0.5461 | 0.444 | 0.3809 |
 | upper end of the noise integral (noise_band_hz) | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 |
 
 The trip spread by term, one sigma in % of the model trip:
@@ -402,7 +403,7 @@ ff_125C_1v98. Over 200 whole-path samples the trip spread 1.552 and 1.484 % at
 tt_27C_1v80 and ff_125C_1v98 (`make trip200`, 2026-12-26, first bit strobed 60 ns after
 sense) and 1.973 % at ss_n40C_1v62 (`make trip200` at that corner, at 0a645e7, first bit
 strobed 90 ns after sense). The model is 11 %, 17 % and 9 % narrower than the whole path
-there (Known limitations). The 30 samples of the trip rows spread 1.79, 2.12 and 1.63 %
+there (Known limitations). The 30 samples of the trip rows spread 1.77, 2.12 and 1.62 %
 (one sigma, from the 3-sigma bounds above). The transistor trip rows are the binding
 ones.
 
@@ -417,10 +418,10 @@ is referred to the fuse leg current.
 
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| fuse leg current noise, rms (uA) | 0.5459 | 0.3773 | 0.5461 | 0.444 | 0.381 |
+| fuse leg current noise, rms (uA) | 0.5458 | 0.3773 | 0.5461 | 0.444 | 0.3809 |
 | share of the output noise from ref_res (%) | 1.702 | 1.511 | 1.533 | 1.65 | 1.703 |
 | noise alone, log10 misread at 1 kOhm | -6123 | -1.794e+04 | -8896 | -1.142e+04 | -1.206e+04 |
-| noise alone, log10 misread at 5 kOhm | -1713 | -1693 | -572.2 | -1844 | -4757 |
+| noise alone, log10 misread at 5 kOhm | -1713 | -1693 | -572.2 | -1844 | -4758 |
 
 With the earlier 1:4 mirror the latch's two reset devices, which hold its inputs at vss
 until the strobe, made about 89 % of the output noise in that band at tt_27C_1v80 (a
@@ -467,7 +468,8 @@ A prebias cell at the bank's top level readies the first read. While en is high 
 before the first sense, it connects each mirror diode gate to vss through its own 6 kOhm
 res_high_po resistor, so both gates come down from vdd during the wake and the diodes take
 over as they turn on. It is off from the first sense until en falls again. The wake
-draws up to 848 uA (ff_125C_1v98) and no more than a read. mux64 and prebias are
+draws up to 848 uA (ff_125C_1v98), no more than a read (design notes, "First bit
+behind the two-level mux"). mux64 and prebias are
 simulated on their schematics and are not drawn.
 
 ### Pins (culfuse64)
@@ -527,11 +529,49 @@ low is a valid read, since the OR already covers the fuse that did not blow.
 
 ### Bank characteristics
 
-BANK_RUN_TEXT
+The figures below are those of `signoff run signoff/culfuse64.toml` in the same CI run
+of 409decf, whose verdict was SIGNOFF PASS, printed by `scripts/datasheet_tables.py bank`.
+"Extracted blocks, mux64 schematic" means that the blocks of the 16-bit macro are
+simulated from their extracted layouts and mux64 and prebias from their schematics, with
+the bank's estimated wire loads. Every row runs at the five corners unless it names
+fewer. The trip rows give the mean less and plus 3 sigma of 30 fixed-seed mismatch
+samples, whose spread was 1.27 to 1.50 % (one sigma). The bank read rows come from the
+first 16 reads of the bank's pattern with its sequencer acting, and the two series
+switches cancel against the replica pair to within 0.3 mOhm at the first and last
+address.
 
-BANK_TABLE
+| Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|---|---|---|
+| Bank trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks, mux64 schematic | 2.308 to 2.497 | 2.538 to 2.778 | 2.084 to 2.249 | 2.748 to 2.976 | 1.927 to 2.097 |
+| Bank trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks, mux64 schematic | 2.308 to 2.497 | 2.538 to 2.778 | 2.084 to 2.249 |  |  |
+| Voltage across any fuse during the bank's first 16 reads, a short before an open fuse in another group included | at most 0.25 | V | extracted blocks, mux64 schematic | 0.2048 | 0.2013 | 0.2295 | 0.2213 | 0.2033 |
+| Bits misread in the bank's first 16 reads with its sequencer acting | at most 0 |  | extracted blocks, mux64 schematic | 0 | 0 | 0 | 0 | 0 |
+| Bank pair_mismatch after the first 16 reads, whose bit 3 has a short and an open twin, 1 if high | at least 1, at most 1 |  | extracted blocks, mux64 schematic | 1 | 1 | 1 | 1 | 1 |
+| Index of the first disagreeing pair that the bank's sequencer reports | at least 3, at most 3 |  | extracted blocks, mux64 schematic | 3 | 3 | 3 | 3 | 3 |
+| Bank read_error after the first 16 reads, 1 if high | at most 0 |  | extracted blocks, mux64 schematic | 0 | 0 | 0 | 0 | 0 |
+| Bank sequencer self-checking bench failures, whole 64-bit reads | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
+| Bank sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
+| Bank sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed bank sequencer | 0 |  |  |  |  |
+| Worst setup slack of the bank sequencer at slow and fast corners, 5% derate | at least 0 | ns | routed bank sequencer | 2.991 |  |  |  |  |
+| Worst hold slack of the bank sequencer at slow and fast corners, 5% derate | at least 0 | ns | routed bank sequencer | 0.131 |  |  |  |  |
+| Bank sequencer clock period that the slack is timed at | at most 10 | ns | routed bank sequencer | 10 |  |  |  |  |
+| On-chip variation derate used for the bank sequencer's slack | at least 5 | % | routed bank sequencer | 5 |  |  |  |  |
+| Model trip resistance against the bank's whole path | at most 10 | % | model and bank's blocks | 0.0404 | 0.1089 | 0.1531 | 0.0784 | 0.1741 |
+| Bank model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model and bank's blocks | 2.292 | 2.516 | 2.074 | 2.731 | 1.914 |
+| Bank model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model and bank's blocks | 2.498 | 2.789 | 2.257 | 2.98 | 2.103 |
+| Replica pair resistance less the selected pair's at the trip current | at least -4.3, at most 4.3 | Ohm | mux64 schematic | 3.672e-06 to 3.927e-06 | 7.453e-06 to 7.454e-06 | 0.0002248 to 0.0002248 | 4.4e-05 to 4.4e-05 | 2.17e-06 to 2.171e-06 |
+| Highest unselected group node, 10 to 40 ns after its group was deselected | at most 1 | mV | mux64 schematic | 0.00264 | 0.003974 | 0.01266 | 0.00222 | 0.003557 |
+| Clamp-loop phase margin behind the two-level mux, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks, mux64 schematic | 79.69 | 88.12 | 69.59 | 84.06 | 73.05 |
+| First bit read after power-up, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 100 | ns | extracted blocks, mux64 schematic | 92.79 | 94.75 | 91.99 | 92.59 | 92.84 |
+| Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted blocks, mux64 schematic | 654 |  |  |  |  |
+| Supply current during read, shorted fuse selected | at most 2500 | uA | extracted blocks, mux64 schematic | 2147 | 1863 | 2193 | 2034 | 2026 |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks, mux64 schematic | 0.004025 | 0.0318 | 0.1496 | 0.3433 | 0.1847 |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks, mux64 schematic | 0.001926 | 0.00105 | 0.002031 | 0.002807 | 0.001369 |
+| Supply current of the bank's analog path in power-down | at most 5 | uA | extracted blocks, mux64 schematic |  |  | 0.04136 |  |  |
 
-BANK_WHOLE_TEXT
+The whole 64-bit read at typical (`make bank-read`, outside CI, 544 s of one thread at
+4a060a9, whose bank circuit and benches are those of the CI run) read all 64 bits right,
+with pair_mismatch high at index 3, read_error low and at most 0.2048 V on any fuse.
 
 ### Misread rate of a bit
 
@@ -543,7 +583,13 @@ draws the two twins of a pair independently. The twins are read through the same
 whose mismatch moves both trips together on one die, so p_a p_b is a lower bound on the
 rate of a 1 bit. The rates below are log10 of the mean misread probability.
 
-BANK_MISREAD
+| Population | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
+|---|---|---|---|---|---|
+| single fuse, half intact and half blown | -309.30 | -161.08 | -145.78 | -264.47 | -324.80 |
+| intact fuse | -941.27 | -1441.85 | -1867.18 | -1411.96 | -733.56 |
+| 0 bit, either twin reads 1 | -940.97 | -1441.55 | -1866.88 | -1411.66 | -733.26 |
+| blown fuse | -309.01 | -160.79 | -145.50 | -264.18 | -324.51 |
+| 1 bit, both twins read 0 | -618.33 | -321.57 | -291.03 | -528.69 | -649.21 |
 
 ## Known limitations
 
@@ -581,8 +627,9 @@ BANK_MISREAD
 ## Plots
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make plots`) from the same
-sign-off run and from runs of its bitread and loop benches on the extracted blocks, which
-write their waveforms with wrdata.
+sign-off run, whose bitread, loop and short runs it takes where the rows made them, and
+from further short runs on the extracted blocks. The bitread and loop benches write their
+waveforms with wrdata. The plots in this folder are those of the CI run of 409decf.
 
 ![Trip resistance of the 30 mismatch samples at each corner](trip_histogram.png)
 

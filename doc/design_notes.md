@@ -1384,6 +1384,32 @@ first 16 reads at 0.25 V, so the bank has no separate open-first bench. Its earl
 row takes a short and 100 Ohm, where the bound is engaged, since the 16-bit row holds the
 same latch with 5 kOhm and an open fuse.
 
+### Sign-off time with the bank
+Each `.ci/run` below ran on a fresh clone with an empty HOME on the 8-core machine, whose
+speed varied from run to run by about a fifth for the same benches.
+
+| Commit | Wall time | User CPU | What changed |
+|---|---|---|---|
+| f937519 | 27.8 min | 124.7 min | the bank added, trip search of eight reads at 2 ns, first bit of the bank 90 ns after sense (bank_read_time open) |
+| 48363e1 | 30.8 min | 159.1 min | the prebias, the bank's first bit 60 ns after sense |
+| 8542369 | 28.3 min | 144.3 min | trip search of seven reads, the bank's bit read ending after its capture |
+| 409decf | 28.5 min | 145.9 min | the bank's trip row at all five corners, the plots taking the sign-off run's runs, the mux cell and loop rows at the ends of their ranges |
+
+In the run at 48363e1 the benches took about 76 min of CPU in the 16-bit configuration
+(trip 32, readout 9.5, model 7.7, decide 4.1), 68 min in the bank's (trip 26, model 10.7,
+bank read 10.5, bit read 6.7) and 17 min in the core configuration. A bank run holds
+793 kit devices, against 522 in the 16-bit path, and its subcircuit and parameter
+expansion took 12.4 s against 3.9 s (ngspice's rusage on one sample's deck of each), so
+every bank run costs about 10 s more than its transient.
+
+The bank's trip row first listed no corners, and signoff runs a sampled row without its
+own corners at the typical corner alone, so in the runs above the 1.7 to 3.5 kOhm row
+held the bank at typical only and the stretch row at the three main corners. The row now
+lists all five corners, which adds 60 samples. To pay for them, the plots take the
+sign-off run's own bit read, loop and short runs where it made them (19 of the 31 runs),
+the mux cell rows take the first and last address, and the bank's loop row the ends of
+the fuse range, 200 Ohm and 50 kOhm.
+
 ### Whole 64-bit read on transistors
 `make bank-read` reads all 128 fuses of the bank's pattern at tt_27C_1v80 with the bank's
 sequencer in co-simulation, outside CI. At 94597f1, before the prebias, all 64 bits read
