@@ -184,17 +184,11 @@ def model_tables(run):
         for key, (label, unit, _) in report.FIGURES.items()])
 
 
-def noise_table(run):
-    """Noise figures that the model bench printed at each corner."""
-    folder = run / "spec" / "model"
+def printed_figures(folder, keys, what):
+    """Corner names, and the figures that a command bench printed as 'name = value' at each."""
     logs = sorted(folder.glob("*/command.log"))
     if not logs:
-        raise TableError(f"{folder} holds no model bench log")
-    names = [log.parent.name for log in logs]
-    keys = [("noise_ua", "fuse leg current noise, rms (uA)"),
-            ("noise_resistor_share_pct", "share of the output noise from ref_res (%)"),
-            ("noise_misread_log10_1k", "noise alone, log10 misread at 1 kOhm"),
-            ("noise_misread_log10_5k", "noise alone, log10 misread at 5 kOhm")]
+        raise TableError(f"{folder} holds no {what} log")
     found = {}
     for log in logs:
         printed = {}
@@ -206,6 +200,16 @@ def noise_table(run):
             if key not in printed:
                 raise TableError(f"{log} has no {key}")
         found[log.parent.name] = printed
+    return [log.parent.name for log in logs], found
+
+
+def noise_table(run):
+    """Noise figures that the model bench printed at each corner."""
+    keys = [("noise_ua", "fuse leg current noise, rms (uA)"),
+            ("noise_resistor_share_pct", "share of the output noise from ref_res (%)"),
+            ("noise_misread_log10_1k", "noise alone, log10 misread at 1 kOhm"),
+            ("noise_misread_log10_5k", "noise alone, log10 misread at 5 kOhm")]
+    names, found = printed_figures(run / "spec" / "model", keys, "model bench")
     table("Figure", names, [(label, [f"{float(found[name][key]):.4g}" for name in names])
                             for key, label in keys])
 
@@ -213,26 +217,12 @@ def noise_table(run):
 def bank_misread_table(run):
     """Misread rates of the bank's bits and of a single fuse, from the bank model bench."""
     folder = run / "spec" / "bank_model"
-    logs = sorted(folder.glob("*/command.log"))
-    if not logs:
-        raise TableError(f"{folder} holds no bank model bench log")
-    names = [log.parent.name for log in logs]
     keys = [("misread_log10", "single fuse, half intact and half blown"),
             ("misread_log10_intact_fuse", "intact fuse"),
             ("misread_log10_bit0", "0 bit, either twin reads 1"),
             ("misread_log10_blown_fuse", "blown fuse"),
             ("misread_log10_bit1", "1 bit, both twins read 0")]
-    found = {}
-    for log in logs:
-        printed = {}
-        for line in log.read_text().splitlines():
-            parts = line.split(" = ")
-            if len(parts) == 2:
-                printed[parts[0].strip()] = parts[1].strip()
-        for key, _ in keys:
-            if key not in printed:
-                raise TableError(f"{log} has no {key}")
-        found[log.parent.name] = printed
+    names, found = printed_figures(folder, keys, "bank model bench")
     print(f"Bank misread rates, log10, {folder}")
     print()
     table("Population", names, [(label, [f"{float(found[name][key]):.2f}" for name in names])
