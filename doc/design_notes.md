@@ -1384,6 +1384,15 @@ first 16 reads at 0.25 V, so the bank has no separate open-first bench. Its earl
 row takes a short and 100 Ohm, where the bound is engaged, since the 16-bit row holds the
 same latch with 5 kOhm and an open fuse.
 
+### Prebias missing from the model bench's cell lists
+Once the prebias was instanced in the bank's copy with wire loads, the CI run at 9bcdac9
+stopped in `make test`: eight stand-in tests of the bank model bench failed with "unknown
+subckt" for xprebias, because a command bench gets only the cells that its entry lists,
+and neither the stand-in configuration nor culfuse64.toml listed prebias for the bank
+model. Both lists now hold it, and the stand-ins have an idle prebias. When the new trip
+search was merged with the bank model, the model bench's stand-in tolerance still named the
+old eleven-step bisection. It passed by chance and now follows the search's last bracket.
+
 ### Sign-off time with the bank
 Each `.ci/run` below ran on a fresh clone with an empty HOME on the 8-core machine, whose
 speed varied from run to run by about a fifth for the same benches.
@@ -1394,6 +1403,7 @@ speed varied from run to run by about a fifth for the same benches.
 | 48363e1 | 30.8 min | 159.1 min | the prebias, the bank's first bit 60 ns after sense |
 | 8542369 | 28.3 min | 144.3 min | trip search of seven reads, the bank's bit read ending after its capture |
 | 409decf | 28.5 min | 145.9 min | the bank's trip row at all five corners, the plots taking the sign-off run's runs, the mux cell and loop rows at the ends of their ranges |
+| 33f3aa5 | 27.3 min | 142.2 min | one function for the datasheet tables of printed figures |
 
 In the run at 48363e1 the benches took about 76 min of CPU in the 16-bit configuration
 (trip 32, readout 9.5, model 7.7, decide 4.1), 68 min in the bank's (trip 26, model 10.7,
