@@ -5,9 +5,9 @@
 * Read three fuses at 100 MHz
 * en rises at 20 ns and the first sense 30 ns later. The first read holds sense 110 ns
 * and each later one 80 ns, with the strobe in the last 20 ns, and the address moves
-* 10 ns after sense falls, as the sequencer does.
+* 10 ns after sense falls, as the sequencer does. en falls 10 ns after the last sense.
 .subckt three_reads en sense strobe a0 a1 vio vss
-ven en_in vss pwl(0 0 20n 0 20.2n {vdd})
+ven en_in vss pwl(0 0 20n 0 20.2n {vdd} 370n {vdd} 370.2n 0)
 vsense sense_in vss pwl(0 0 50n 0 50.2n {vdd} 160n {vdd} 160.2n 0
 + 180n 0 180.2n {vdd} 260n {vdd} 260.2n 0 280n 0 280.2n {vdd} 360n {vdd} 360.2n 0)
 vstrobe strobe_in vss pwl(0 0 140n 0 140.2n {vdd} 160n {vdd} 160.2n 0
@@ -51,16 +51,40 @@ rf13 fuse13 0 5k
 rf14 fuse14 0 5k
 rf15 fuse15 0 5k
 
+* The truncation error tolerance is 0.5 in place of 7, so that the solver's steps resolve a
+* switch gate that falls in about 0.07 ns and the kick that it leaves on a fuse pin.
+.options trtol=0.5
+
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse
 
 .control
 set num_threads=1
 save v(fuse0) v(fuse2) v(q) v(qb) v(vdd)
-tran 0.05n 380n
+tran 0.05n 400n
+
+* A transient that stopped short gives no figure.
+let tlast = time[length(time) - 1]
+if tlast lt 399e-9
+  echo "macro_fuse: the transient stopped at $&tlast s"
+  quit
+end
+
 let half = 0.5*v(vdd)[0]
-meas tran peak_first max v(fuse0) from=0 to=170n
-meas tran peak_after max v(fuse2) from=270n to=370n
+
+* largest voltage of either sign on each open fuse, power-down included
+meas tran first_high max v(fuse0)
+meas tran first_low min v(fuse0)
+meas tran after_high max v(fuse2)
+meas tran after_low min v(fuse2)
+let peak_first = first_high
+if -first_low gt peak_first
+  let peak_first = -first_low
+end
+let peak_after = after_high
+if -after_low gt peak_after
+  let peak_after = -after_low
+end
 
 * outputs 10 ns after each strobe
 meas tran q1 find v(q) at=150n

@@ -66,6 +66,10 @@ rf13 fuse13 0 50k
 rf14 fuse14 0 200
 rf15 fuse15 0 1k
 
+* The truncation error tolerance is 0.5 in place of 7, so that the solver's steps resolve a
+* switch gate that falls in about 0.07 ns and the kick that it leaves on a fuse pin.
+.options trtol=0.5
+
 xdut vdd 0 en sense strobe a0 a1 a2 a3 ibias vref q qb
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15 culfuse_wired
 
@@ -76,26 +80,39 @@ save v(vdd) v(done) v(read_error) v(shadow0) v(shadow1) v(shadow2) v(shadow3) v(
 + v(fuse0) v(fuse1) v(fuse2) v(fuse3) v(fuse4) v(fuse5) v(fuse6) v(fuse7)
 + v(fuse8) v(fuse9) v(fuse10) v(fuse11) v(fuse12) v(fuse13) v(fuse14) v(fuse15)
 tran 0.25n 2.8u
+
+* A transient that stopped short gives no figure.
+let tlast = time[length(time) - 1]
+if tlast lt 2.799e-6
+  echo "readout: the transient stopped at $&tlast s"
+  quit
+end
+
 let half = 0.5*v(vdd)[0]
 
 * compare the final shadow word with the fuses
 compose expected values 1 0 1 0 1 0 1 1 0 0 1 0 1 1 0 0
 compose ohms values 1e9 200 50e3 1e3 5e3 100 10e6 5e3 1e3 1e-3 1e9 1e-3 50e3 50e3 200 1e3
 meas tran done_end find v(done) at=2.79u
+* The fuse voltage is the largest of either sign over the whole run, power-down included.
 let bit_errors = 0
 let fuse_v_max = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran shadow_end find v(shadow$k) at=2.79u
   meas tran fuse_peak max v(fuse$k)
+  meas tran fuse_dip min v(fuse$k)
   let bit = shadow_end gt half
   let want = expected[$k]
   let rk = ohms[$k]
-  echo "bit $k fuse $&rk ohm reads $&bit expected $&want"
+  echo "bit $k fuse $&rk ohm reads $&bit expected $&want, pin from $&fuse_dip to $&fuse_peak V"
   if bit ne want
     let bit_errors = bit_errors + 1
   end
   if fuse_peak gt fuse_v_max
     let fuse_v_max = fuse_peak
+  end
+  if -fuse_dip gt fuse_v_max
+    let fuse_v_max = -fuse_dip
   end
 end
 

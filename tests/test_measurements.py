@@ -165,6 +165,16 @@ def test_fuse_v_max_of_open_first_is_the_overshoot():
     assert peak == pytest.approx(overshoot_peak(0.15), abs=1e-4)
 
 
+# The stand-in's fuse 0 or fuse 2 falls to -0.3 V or -0.1 V once en falls at the end of the run.
+DIP_CORNERS = ("tt_dip2_deep", "tt_dip0_deep", "tt_dip0_shallow")
+
+
+@pytest.mark.parametrize("corner, expected", [("tt_dip0_deep", 0.3), ("tt_dip0_shallow", overshoot_peak(0.15))])
+def test_fuse_v_max_of_open_first_is_the_larger_of_either_sign(corner, expected):
+    peak = figure("read_path", "open_first", corner, "fuse_v_max", corners=DIP_CORNERS[1:])
+    assert peak == pytest.approx(expected, abs=1e-4)
+
+
 def test_open_first_gives_no_figure_when_the_fuse_reads_wrong():
     """An undecided first fuse leaves both outputs low, so the bench must print no voltage."""
     returncode, runs = simulate("read_path", "open_first", ("tt_undecided0",))
@@ -186,6 +196,16 @@ def test_macro_fuse_voltages_are_the_overshoots():
     after = figure("read_path", "macro_fuse", "tt_27C_1v80", "after_short_v")
     assert first == pytest.approx(overshoot_peak(0.15), abs=1e-4)
     assert after == pytest.approx(overshoot_peak(0.1), abs=1e-4)
+
+
+@pytest.mark.parametrize("corner, first_v, after_v", [
+    ("tt_dip2_deep", overshoot_peak(0.15), 0.3),
+    ("tt_dip0_deep", 0.3, overshoot_peak(0.1))])
+def test_macro_fuse_voltages_take_a_dip_in_power_down(corner, first_v, after_v):
+    first = figure("read_path", "macro_fuse", corner, "open_first_v", corners=DIP_CORNERS[:2])
+    after = figure("read_path", "macro_fuse", corner, "after_short_v", corners=DIP_CORNERS[:2])
+    assert first == pytest.approx(first_v, abs=1e-4)
+    assert after == pytest.approx(after_v, abs=1e-4)
 
 
 def test_macro_fuse_gives_no_figure_when_a_read_is_wrong():
@@ -219,6 +239,19 @@ def test_fuse_v_max_of_readout_is_the_highest_fuse(corner):
     assert readout_figure(corner, "fuse_v_max") == pytest.approx(overshoot_peak(0.15), abs=1e-4)
 
 
+@pytest.mark.parametrize("corner, expected", [("tt_dip2_deep", 0.3), ("tt_dip0_shallow", overshoot_peak(0.15))])
+def test_fuse_v_max_of_readout_is_the_larger_of_either_sign(corner, expected):
+    peak = figure("read_path", "readout", corner, "fuse_v_max", corners=DIP_CORNERS[::2])
+    assert peak == pytest.approx(expected, abs=1e-4)
+
+
+def test_readout_gives_no_figure_when_the_transient_stops_short():
+    returncode, runs = simulate("read_path", "readout", ("tt_abort",))
+    text, printed = runs["tt_abort"]
+    assert "the transient stopped at" in text
+    assert "bit_errors" not in printed and "fuse_v_max" not in printed
+
+
 @pytest.mark.parametrize("corner", READOUT_CORNERS)
 def test_read_error_end_is_low_when_every_bit_decides(corner):
     assert readout_figure(corner, "read_error_end") == 0
@@ -228,6 +261,25 @@ def test_read_error_end_is_high_after_an_undecided_bit():
     # Both outputs of the stand-in stay low at fuse 9, which still reads 0 as it should.
     assert figure("read_path", "readout", "tt_undecided9", "read_error_end") == 1
     assert figure("read_path", "readout", "tt_undecided9", "bit_errors") == 0
+
+
+# Bank read bench
+# The stand-in holds fuse 17 at 0.25 V while en is high, and fuse 113 falls to -0.3 V or -0.1 V
+# in the power-down after the bench's reset at 1.77 us.
+BANK_CORNERS = ("tt_dip_deep", "tt_dip_shallow")
+
+
+@pytest.mark.parametrize("corner, expected", [("tt_dip_deep", 0.3), ("tt_dip_shallow", 0.25)])
+def test_fuse_v_max_of_the_bank_read_is_the_larger_of_either_sign(corner, expected):
+    peak = figure("bank_path", "bank_read", corner, "fuse_v_max", corners=BANK_CORNERS)
+    assert peak == pytest.approx(expected, abs=1e-4)
+
+
+def test_bank_read_gives_no_figure_when_the_transient_stops_short():
+    returncode, runs = simulate("bank_path", "bank_read", ("tt_abort",))
+    text, printed = runs["tt_abort"]
+    assert "the transient stopped at" in text
+    assert "bit_errors" not in printed and "fuse_v_max" not in printed
 
 
 # read_error bench

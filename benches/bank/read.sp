@@ -5,6 +5,10 @@
 .param whole=0
 .csparam whole={whole}
 
+* After the first 16 reads the bench resets the sequencer, which powers the path down at
+* once. The whole read powers down at its end and is not reset.
+.param treset={whole ? 20u : 1.77u}
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
@@ -13,7 +17,7 @@ xvref vref 0 vref_source
 
 * clock, reset and start
 vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
-vrst rst_n 0 pwl(0 0 22n 0 22.2n {vdd})
+vrst rst_n 0 pwl(0 0 22n 0 22.2n {vdd} {treset} {vdd} {treset+0.2n} 0)
 vstart start 0 pwl(0 0 52n 0 52.2n {vdd} 72n {vdd} 72.2n 0)
 
 * sequencer in Icarus
@@ -61,6 +65,10 @@ xload q qb vio 0 output_load
 * fuses
 .include $ROOT/benches/bank/pattern.spice
 
+* The truncation error tolerance is 0.5 in place of 7, so that the solver's steps resolve a
+* switch gate that falls in about 0.07 ns and the kick that it leaves on a fuse pin.
+.options trtol=0.5
+
 xdut vdd 0 en sense strobe a0 a1 a2 a3 a4 a5 a6 ibias vref q qb
 + fuse0 fuse1 fuse2 fuse3 fuse4 fuse5 fuse6 fuse7 fuse8 fuse9 fuse10 fuse11 fuse12 fuse13 fuse14 fuse15
 + fuse16 fuse17 fuse18 fuse19 fuse20 fuse21 fuse22 fuse23 fuse24 fuse25 fuse26 fuse27 fuse28 fuse29 fuse30 fuse31
@@ -82,9 +90,10 @@ save v(vdd) v(strobe) v(done) v(read_error) v(mismatch) v(index0) v(index1) v(in
 
 * The first 16 reads cross every group boundary, and the whole read takes 128.
 * The first bit is strobed at 145 ns and each later one 100 ns after it; a bit's store
-* follows its strobe by 20 ns.
+* follows its strobe by 20 ns. The outputs are read before the reset at 1.77 us, and the
+* run goes on 30 ns past it.
 let bits = 8
-let tend = 1.78e-6
+let tend = 1.8e-6
 let tread = 1.76e-6
 if whole
   let bits = 64
@@ -92,6 +101,14 @@ if whole
   let tread = 12.99e-6
 end
 tran 0.25n $&tend
+
+* A transient that stopped short gives no figure.
+let tlast = time[length(time) - 1]
+if tlast lt tend - 1e-9
+  echo "bank read: the transient stopped at $&tlast s"
+  quit
+end
+
 let half = 0.5*v(vdd)[0]
 
 * compare the shadow bits with the pattern's pairs
@@ -109,13 +126,17 @@ while k lt bits
   let k = k + 1
 end
 
-* highest voltage on any fuse
+* largest voltage of either sign on any fuse, power-down included
 let fuse_v_max = 0
 let n = 0
 while n lt 128
   meas tran fuse_peak max v(fuse$&n)
+  meas tran fuse_dip min v(fuse$&n)
   if fuse_peak gt fuse_v_max
     let fuse_v_max = fuse_peak
+  end
+  if -fuse_dip gt fuse_v_max
+    let fuse_v_max = -fuse_dip
   end
   let n = n + 1
 end

@@ -32,37 +32,54 @@ bovershoot vo vss v = 0.1 + 0.05*(abs(v(addr,vss) - peakfuse) < 0.5)
 bbl bl vss v = 0.2*v(rise,vss) + 4*v(vo,vss)*v(rise,vss)*(1 - v(rise,vss))
 
 * selected fuse on the bit line, the others at 0 V
+* Fuse dipfuse also falls to -dipv whenever en is low after tdip, as a switch gate's kick would.
 bf0 d0 vss v = v(bl,vss)*(abs(v(addr,vss) - 0) < 0.5)
++ - dipv*(abs(dipfuse - 0) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf0 d0 fuse0 0
 bf1 d1 vss v = v(bl,vss)*(abs(v(addr,vss) - 1) < 0.5)
++ - dipv*(abs(dipfuse - 1) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf1 d1 fuse1 0
 bf2 d2 vss v = v(bl,vss)*(abs(v(addr,vss) - 2) < 0.5)
++ - dipv*(abs(dipfuse - 2) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf2 d2 fuse2 0
 bf3 d3 vss v = v(bl,vss)*(abs(v(addr,vss) - 3) < 0.5)
++ - dipv*(abs(dipfuse - 3) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf3 d3 fuse3 0
 bf4 d4 vss v = v(bl,vss)*(abs(v(addr,vss) - 4) < 0.5)
++ - dipv*(abs(dipfuse - 4) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf4 d4 fuse4 0
 bf5 d5 vss v = v(bl,vss)*(abs(v(addr,vss) - 5) < 0.5)
++ - dipv*(abs(dipfuse - 5) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf5 d5 fuse5 0
 bf6 d6 vss v = v(bl,vss)*(abs(v(addr,vss) - 6) < 0.5)
++ - dipv*(abs(dipfuse - 6) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf6 d6 fuse6 0
 bf7 d7 vss v = v(bl,vss)*(abs(v(addr,vss) - 7) < 0.5)
++ - dipv*(abs(dipfuse - 7) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf7 d7 fuse7 0
 bf8 d8 vss v = v(bl,vss)*(abs(v(addr,vss) - 8) < 0.5)
++ - dipv*(abs(dipfuse - 8) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf8 d8 fuse8 0
 bf9 d9 vss v = v(bl,vss)*(abs(v(addr,vss) - 9) < 0.5)
++ - dipv*(abs(dipfuse - 9) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf9 d9 fuse9 0
 bf10 d10 vss v = v(bl,vss)*(abs(v(addr,vss) - 10) < 0.5)
++ - dipv*(abs(dipfuse - 10) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf10 d10 fuse10 0
 bf11 d11 vss v = v(bl,vss)*(abs(v(addr,vss) - 11) < 0.5)
++ - dipv*(abs(dipfuse - 11) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf11 d11 fuse11 0
 bf12 d12 vss v = v(bl,vss)*(abs(v(addr,vss) - 12) < 0.5)
++ - dipv*(abs(dipfuse - 12) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf12 d12 fuse12 0
 bf13 d13 vss v = v(bl,vss)*(abs(v(addr,vss) - 13) < 0.5)
++ - dipv*(abs(dipfuse - 13) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf13 d13 fuse13 0
 bf14 d14 vss v = v(bl,vss)*(abs(v(addr,vss) - 14) < 0.5)
++ - dipv*(abs(dipfuse - 14) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf14 d14 fuse14 0
 bf15 d15 vss v = v(bl,vss)*(abs(v(addr,vss) - 15) < 0.5)
++ - dipv*(abs(dipfuse - 15) < 0.5)*(time > tdip)*(v(en,vss) < 0.5*v(vdd,vss))
 vf15 d15 fuse15 0
 
 * compare the fuse current with 0.2 V / rtrip
@@ -97,6 +114,10 @@ vref_sink oref_latch vss 0
 
 * latch nets that decide writes out
 xlatch vss latch_nets
+
+* a node with no solution after tabort, so that the transient stops there
+brun run vss i = (time > tabort)*(1 + v(run,vss)*v(run,vss))
+rrun run vss 1k
 
 * nets that short writes out
 rsref sref vss 1meg
