@@ -26,6 +26,7 @@ def nor2(name, a, b, y, wn=WN, wp=2):
 
 GROUPS, LOCALS = 8, 16
 WSW, LSW = 9, 0.15
+WPD, LPD = 1, 0.15
 L = []
 o = L.append
 o("* Two-level fuse select multiplexer")
@@ -120,6 +121,16 @@ for n in range(GROUPS - 1):
     o(mos(f"XMgroupdum{n}", "sref", "vss", "vss", "vss", "nfet", WSW, LSW))
 for n in range(LOCALS - 1):
     o(mos(f"XMlocaldum{n}", "grprep", "vss", "vss", "vss", "nfet", WSW, LSW))
+o("")
+o("* Fuse pin pull-downs")
+o("* A falling local line couples about 0.3 V below vss onto the pins of its eight switches, in")
+o("* the seven unselected groups too, and an open or high fuse cannot take it away. Each pin has")
+o("* a 1/0.15 pull-down on its local line's NAND output, so the pin is held at vss whenever its")
+o("* local switch is off, power-down included.")
+for n in range(GROUPS * LOCALS):
+    o(mos(f"XMpd{n}", f"fuse{n}", f"localbar{n & 15}", "vss", "vss", "nfet", WPD, LPD))
+o("* An off copy on rtop gives the reference leg the junction and leakage of a selected pin's pull-down.")
+o(mos("XMpdrep", "rtop", "localrepbar", "vss", "vss", "nfet", WPD, LPD))
 o("")
 o("* Hold copy on grprep")
 o("* The selected group node carries its own hold device, off while en is high. This copy follows")

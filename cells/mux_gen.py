@@ -25,6 +25,7 @@ def nor2(name, a, b, y, wn=WN, wp=2):
             mos(f"XMN{name}b", y, b, "vss", "vss", "nfet", wn, LN)]
 
 WSW, LSW = 9, 0.15
+WPD, LPD = 1, 0.15
 L = []
 o = L.append
 o("* Fuse select multiplexer")
@@ -82,6 +83,15 @@ o("* Dummy switches on sref")
 o("* Fifteen off copies give sref the drain capacitance and leakage that the unselected switches put on bl.")
 for n in range(15):
     o(mos(f"XMdum{n}", "sref", "vss", "vss", "vss", "nfet", WSW, LSW))
+o("")
+o("* Fuse pin pull-downs")
+o("* A falling switch gate couples about 0.3 V below vss onto its pin through the gate overlap,")
+o("* and an open or high fuse cannot take it away. Each pin has a 1/0.15 pull-down on its switch's")
+o("* NAND output, so the pin is held at vss whenever its switch is off, power-down included.")
+for n in range(16):
+    o(mos(f"XMpd{n}", f"fuse{n}", f"gatebar{n}", "vss", "vss", "nfet", WPD, LPD))
+o("* An off copy on rtop gives the reference leg the junction and leakage of a selected pin's pull-down.")
+o(mos("XMpdrep", "rtop", "gatebarrep", "vss", "vss", "nfet", WPD, LPD))
 o("")
 o(".ends mux")
 # Write the netlist beside this script

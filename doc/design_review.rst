@@ -12,7 +12,8 @@ found while the margin was built. Rows 27 to 30 come from a review of the landed
 work and of the plan's next parts, rows 31 to 34 were found while the read current
 limit, the latch and the read error were built, and rows 35 to 39 while every block was
 drawn and the macro assembled. Row 16 is fixed in the plan, and the margin-read modes that it
-covers are not built yet. Rows 40 to 43 were found while the 64-bit bank was built.
+covers are not built yet. Rows 40 to 43 were found while the 64-bit bank was built, and
+row 44 once the fuse voltage benches took both signs.
 
 .. list-table::
    :header-rows: 1
@@ -434,3 +435,10 @@ covers are not built yet. Rows 40 to 43 were found while the 64-bit bank was bui
      - The mux cell bench steps the address back from a group whose fuses are open: without
        the hold the deselected node stays at 172.5 mV, with it at 5 uV.
      - row bank_group_hold at every corner.
+   * - 44
+     - A falling switch gate left open and high fuse pins 0.3 V below vss, and the benches
+       took positive peaks only.
+     - Serious
+     - A 1/0.15 pull-down on every fuse pin, gated from its switch's NAND; magnitudes
+       measured.
+     - every fuse voltage row.

@@ -52,6 +52,24 @@ proc mux_track {x y1 y2} {
     rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
+# Draw the fuse pin pull-down of a switch slot
+# The 1/0.15 device sits in the gap east of the switch at height y, under the column's gatebar
+# track, which runs down to its gate. Its drain is strapped on metal2 to the switch's fuse
+# side at xl, and its source is tied to the ring below.
+proc mux_pulldown {name x0 xl y ring_bottom} {
+    global mux
+    array set offset $mux(tracks)
+    set x [expr {$x0 + $offset(T4)}]
+    mux_fet $name n 1 0.15 $x $y top
+    set drain [expr {$x - 0.22}]
+    set source [expr {$x + 0.22}]
+    mux_via1 $drain $y
+    rect m2 $xl [expr {$y - 0.13}] $drain [expr {$y + 0.13}]
+    mux_via1 $x [mux_pad_y n 1 $y top] ew
+    rect m1 [expr {$source - 0.115}] [expr {$ring_bottom - 0.1}] [expr {$source + 0.115}] \
+        [expr {$y - 0.4}]
+}
+
 # Centre of a metal3 line, counted from the first of its bundle
 proc mux_line_y {bundle index} {
     global mux
@@ -137,6 +155,7 @@ proc draw_mux {} {
     # The switch row and row 1 share one p tap ring, rows 2 to 4 and 9 and 10 sit in n
     # wells, rows 5 to 8 in a second p ring.
     set ys 6.5
+    set pulldown_y 3.2
     array set mux {row,1 12.7 row,2 16.71 row,3 18.42 row,4 20.52 row,5 30.9
         row,6 32.9 row,7 34.825 row,8 36.575 row,9 46.5 row,10 49.6}
     set rails {1 vss 2 vdd 3 vdd 4 vdd 5 vss 6 vss 7 vss 8 vss 10 vdd}
@@ -232,17 +251,20 @@ proc draw_mux {} {
                 }
                 rect m2 [expr {$xl - 0.25}] 0 [expr {$xl + 0.25}] [expr {[lindex $lower 0] + 0.16}]
                 set fuse_x($index) $xl
+                mux_pulldown xpd$index $x0 $xl $pulldown_y [lindex $ring(switch) 0]
             }
             replica {
                 foreach y $lower {
                     mux_via1 $xl $y
                 }
-                rect m2 [expr {$xl - 0.13}] [expr {min([lindex $lower end] - 0.16, $bus(rtop) - 0.39)}] \
+                rect m2 [expr {$xl - 0.13}] \
+                    [expr {min([lindex $lower end] - 0.16, $bus(rtop) - 0.39, $pulldown_y - 0.13)}] \
                     [expr {$xl + 0.13}] [expr {[lindex $lower 0] + 0.16}]
                 foreach dy {-0.25 0.25} {
                     via via2 $xl [expr {$bus(rtop) + $dy}]
                 }
                 set replica_slot $slot
+                mux_pulldown xpdrep $x0 $xl $pulldown_y [lindex $ring(switch) 0]
             }
         }
         incr slot
@@ -300,7 +322,7 @@ proc draw_mux {} {
             set taps [list en [mux_line_y en 0] \
                 lowsel [mux_line_y sel [expr {$n & 3}]] highsel [mux_line_y sel [expr {4 + ($n >> 2)}]]]
             mux_column $x0 $devices {gate T3 row_x T3 gatebar T4 row T1 gate_x T2 lowsel T2} \
-                {en highsel} $taps [list gate $gate_pad($slot)]
+                {en highsel} $taps [list gate $gate_pad($slot) gatebar [mux_pad_y n 1 $pulldown_y top]]
             # Join the switch gate pad to its track
             mux_stub $x0 [expr {$x0 + 0.95}] $gate_pad($slot)
             mux_via1 [expr {$x0 + 0.95}] $gate_pad($slot) ew
@@ -315,7 +337,7 @@ proc draw_mux {} {
                 [list 6 xgatenarep n 1 0.15 top gate_x gatebar tie]]
             set taps [list en [mux_line_y en 0] tie $mux(row,4)]
             mux_column $x0 $devices {gate T3 gatebar T4 tie T1 gate_x T2} {en} $taps \
-                [list gate $gate_pad($slot)]
+                [list gate $gate_pad($slot) gatebar [mux_pad_y n 1 $pulldown_y top]]
             mux_stub $x0 [expr {$x0 + 0.95}] $gate_pad($slot)
             mux_via1 [expr {$x0 + 0.95}] $gate_pad($slot) ew
         } elseif {$slot >= 24} {

@@ -128,6 +128,8 @@ end
 
 * largest voltage of either sign on any fuse, power-down included
 let fuse_v_max = 0
+let lowest = 0
+let lowest_fuse = 0
 let n = 0
 while n lt 128
   meas tran fuse_peak max v(fuse$&n)
@@ -138,8 +140,13 @@ while n lt 128
   if -fuse_dip gt fuse_v_max
     let fuse_v_max = -fuse_dip
   end
+  if fuse_dip lt lowest
+    let lowest = fuse_dip
+    let lowest_fuse = n
+  end
   let n = n + 1
 end
+echo "lowest fuse pin: fuse $&lowest_fuse at $&lowest V"
 
 * pair mismatch and its index, read like shadow bits
 meas tran mismatch_level find v(mismatch) at=$&tread

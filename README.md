@@ -47,25 +47,28 @@ misread rates of a fuse and of a bank bit.
 ## Results
 
 The first table is the `spec/table.md` of `signoff run signoff/culfuse.toml` in the
-`.ci/run` on a fresh clone of commit 409decf (2026-12-26), whose verdict was SIGNOFF PASS. Its analog figures come
-from the extracted netlists of all seven drawn blocks, joined by the macro's schematic
-with an estimated wire load on each net between them, and only the kit's inverters of the
-bench are simulated from their schematics, which is why signoff marks the rows "on the
-schematic". The schematic phase-margin row holds the clamp loop on its schematic on
-purpose. The rows without corners of their own run at the three main corners and at two
-crossings, typical process at 1.8 V with the resistor corner high at 125 C and low at
--40 C. The trip rows are the mean and 3 sigma of 30 fixed-seed mismatch samples. The
-model rows come from the model bench, which takes the trip model's parameters from block
-runs at each corner and compares the model with a nominal bisection of the whole path. Its
-trip window rows use the model's own sigma (design notes, "Model sigma after the latch
-change"). The project's row fuse_voltage_margin holds every fuse at 0.25 V, 50 mV inside
-the specification's limit, with a readout pattern that reads a shorted fuse just before an
+`.ci/run` on a fresh clone of commit 409decf (2026-12-26), whose verdict was SIGNOFF PASS.
+Its analog figures come from the extracted netlists of all seven drawn blocks, joined by
+the macro's schematic with an estimated wire load on each net between them, and only the
+kit's inverters of the bench are simulated from their schematics, which is why signoff
+marks the rows "on the schematic". The schematic phase-margin row holds the clamp loop on
+its schematic on purpose. The rows without corners of their own run at the three main
+corners and at two crossings, typical process at 1.8 V with the resistor corner high at
+125 C and low at -40 C. The trip rows are the mean and 3 sigma of 30 fixed-seed mismatch
+samples. The model rows come from the model bench, which takes the trip model's parameters
+from block runs at each corner and compares the model with a nominal bisection of the
+whole path. Its trip window rows use the model's own sigma (design notes, "Model sigma
+after the latch change"). Every fuse voltage row takes the largest magnitude of either
+sign on any fuse pin over the whole run, power-down included. The project's row
+fuse_voltage_margin holds every fuse within 0.25 V of vss, 50 mV inside the
+specification's limit, with a readout pattern that reads a shorted fuse just before an
 open fuse and just before a 50 kOhm fuse, and an unprogrammed 100 Ohm fuse just before a
-blown one. The rows on the read current limit hold a short at 2.5 mA, the fuse current free
-of ripple and q and qb low until the strobe, and the latch decision row holds a fuse 0.5 %
-from the balance of the currents to its capture. The first bit after en settles 90 ns from
-sense to strobe, so it reads in 122 to 125 ns, inside the 200 ns row and over the 100 ns
-stretch row (design notes, "Open first bit decides late at slow and cold").
+blown one. The rows on the read current limit hold a short at 2.5 mA, the fuse
+current free of ripple and q and qb low until the strobe, and the latch decision row holds
+a fuse 0.5 % from the balance of the currents to its capture. The first bit after en
+settles 90 ns from sense to strobe, so it reads in 122 to 125 ns, inside the 200 ns row
+and over the 100 ns stretch row (design notes, "Open first bit decides late at slow and
+cold").
 
 All seven planted faults of this configuration were caught, each by the shortest row that
 catches it: a layout slip that leaves the bleed switches' gate contacts out of clamp_pair

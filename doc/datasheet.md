@@ -93,9 +93,9 @@ sense high leaves both low, as the macro does with no fuse current.
 Every device in the macro is a 1.8 V device of the PDK (nfet_01v8, pfet_01v8), and every
 figure in this datasheet was simulated with the pins in the ranges below. Keep every pin
 between vss and vdd, and vdd at 1.98 V or less. The fuse pins connect straight to the
-drains of the mux's NMOS pass switches. A programming pulse for a fuse must therefore
-reach it through an isolation switch outside the macro, which keeps the fuse pin between
-vss and vdd whenever the macro is powered.
+drains of the mux's NMOS pass switches and of their pull-downs. A programming pulse for a
+fuse must therefore reach it through an isolation switch outside the macro, which keeps the
+fuse pin between vss and vdd whenever the macro is powered.
 
 | Pin | Conditions of every row |
 |---|---|
@@ -104,7 +104,7 @@ vss and vdd whenever the macro is powered.
 | ibias | 10 uA sunk by an nfet_01v8 mirror output of 4/1; released in power-down |
 | vref | 0.2 V through 1 kOhm |
 | q, qb | each loaded by one sky130_fd_sc_hd__inv_1 |
-| fuse0 to fuse15 | a fuse to vss; the macro holds the selected pin at 0.2 V and never above 0.25 V (row fuse_voltage_margin) |
+| fuse0 to fuse15 | a fuse to vss; the macro holds the selected pin at 0.2 V and every other pin at vss, and no pin goes more than 0.25 V above or below vss, overshoot included (row fuse_voltage_margin, and bank_fuse_voltage for the bank's fuse0 to fuse127) |
 
 ### Sequencer (culfuse_seq)
 
@@ -212,10 +212,10 @@ ss_n40C_1v62 on every block drawn, with the strobe 60 and 90 ns after sense (des
 
 With en low no leg conducts. The OTA tail and bias input are switched off, the clamp
 gate vg is held at vss, the mirror gates are pulled to vdd, the keep-alive sinks are off,
-the latch inputs are held at vss, and every mux switch is off. bl and sref are held at
-vss whenever sense or en is low, so charge left on the bitline by one fuse never reaches
-the next one, also after an asynchronous reset. The ibias pin is released, so the host's
-sink pulls it to vss.
+the latch inputs are held at vss, every mux switch is off and every fuse pin is held at
+vss by its pull-down. bl and sref are held at vss whenever sense or en is low, so charge
+left on the bitline by one fuse never reaches the next one, also after an asynchronous
+reset. The ibias pin is released, so the host's sink pulls it to vss.
 
 ## Read current
 
@@ -462,7 +462,8 @@ group nodes to bl. The reference leg has a local and a group replica switch in s
 both switch resistances cancel at the trip as the single replica does in the 16-bit
 macro. sref carries 7 off group switches and the replica's group node 15 off local
 switches, which match the drains on bl and on the selected group node. A group node that
-is not selected is held at vss, and in power-down every switch is off.
+is not selected is held at vss, every fuse pin is held at vss by its own pull-down while
+its local switch is off, and in power-down every switch is off.
 
 A prebias cell at the bank's top level readies the first read. While en is high and
 before the first sense, it connects each mirror diode gate to vss through its own 6 kOhm

@@ -254,6 +254,57 @@ bl. With it the switch is fully on about 4 ns after the address at ss, -40 C, on
 before sense rises. The replica switch's driver is the same, so both gates still follow
 the same edge.
 
+### Kick below vss from a falling switch gate
+The fuse voltage rows took only the positive peak of each pin, so no bench saw what a
+pass switch leaves on its fuse pin when its gate falls. The pin holds only the switch's
+own junction, and the gate overlap couples the falling edge onto it after the channel has
+gone. An open or high fuse cannot take that charge away, so the pin stays below vss until
+its switch turns on again, which in the 16-bit macro is the next power-up. In the bank
+every read turns on the local switch of its index in all eight groups, so each falling
+local line kicks eight pins, seven of them behind held group nodes. The earlier fix for
+the address edge spike slowed only the rising edge. With the benches taking the largest
+magnitude of either sign, power-down included, the bank read gave 0.314 V at
+tt_27C_1v80 and the readout 0.258 V there, over the 0.25 V rows (`signoff sim` of
+bank_read and readout at tt_27C_1v80, work tree at a789701).
+
+The fix was sized on the mux alone in a scratch deck (not kept): the address stepped
+0, 1, 2 (0, 17, 2 in the bank) and en fell, through kit inverters, with 1 GOhm on every
+pin, bl and sref held at vss by 4/0.15 devices and 200 fF, at a fixed 0.01 ns step. The
+table gives the most negative pin.
+
+| Mux | tt_27C_1v80 | ss_n40C_1v62 | ff_n40C_1v98 | tt_n40C_1v80_rlow |
+|---|---|---|---|---|
+| 16-bit, as drawn before | -0.317 V | -0.299 V | -0.373 V | -0.338 V |
+| Bank, as before | -0.330 V | -0.307 V | -0.391 V | -0.351 V |
+| 16-bit, driver pull-down 0.42/1 | -0.233 V | | | |
+| 16-bit, driver pull-down 0.42/4 | -0.189 V | | | |
+| 16-bit, 0.42/0.15 pin pull-downs | | -0.141 V | -0.152 V | -0.157 V |
+| 16-bit, 0.65/0.15 pin pull-downs | | -0.104 V | -0.121 V | -0.119 V |
+| 16-bit, 1/0.15 pin pull-downs | -0.090 V | -0.076 V | -0.106 V | -0.091 V |
+| Bank, 1/0.15 pin pull-downs | -0.082 V | -0.066 V | -0.093 V | -0.077 V |
+
+A slower falling edge helps only while the channel still conducts, and the coupling of
+the rest of the edge remains. Each fuse pin now has a 1/0.15 pull-down whose gate is the NAND output of its
+switch's driver (the local line's NAND in the bank), so it turns on as the switch gate
+falls, takes the kick, and holds the pin at vss whenever the switch is off, power-down
+included. An off copy on rtop keeps the reference leg's junction and leakage equal to the
+selected pin's. In the 16-bit layout each pull-down sits in the gap east of its switch
+under the column's gatebar track, with a metal2 strap to the fuse side, and the cell's
+outline, pins and LEF are unchanged. With the pull-downs, the readout at tt_27C_1v80 put
+at most 0.073 V below vss on any pin and the bank read 0.080 V (the scratch copies
+below), and at ff_n40C_1v98 the readout 0.081 V, the macro's open fuse after a short 0.086 V, the bank 0.085 V and the
+open first fuse 0.065 V (`signoff sim` of readout, macro_fuse in a scratch copy of the
+core configuration with that corner, bank_read in one of the bank's, open_first through
+benches/crossings.toml, work tree). The largest magnitude on every bench is again the
+positive read peak.
+
+The benches run at their old output steps with ngspice's truncation error tolerance at
+0.5 in place of 7. Against a fixed 0.02 ns step at tt_27C_1v80 (scratch copies of each
+run), every pin's minimum and maximum agreed within 0.004 V on the readout and within
+0.011 V on the bank read, in 89 s against 431 s and 119 s against 514 s. A fixed 0.01 ns
+step stopped both the readout and the bank read with a timestep too small, and such a
+run now prints no figure. A transient that stops short used to leave bit_errors at 0.
+
 ### Mirror outputs at 1:1
 The mirror now copies each leg at 1:1. Each side has four diode units and four output
 units of 62.5/1, so the variance of the ratio goes from 1/4 + 1 to 1/4 + 1/4 of a unit's
