@@ -11,8 +11,9 @@ cancel to first order. Both currents are mirrored at 1:1 into a current-input la
 cascoded inputs, which resolves a fuse 0.5 % from the balance within 7.3 ns of its strobe
 at the five corners of the sign-off run in the CI run of 409decf (row latch_decision).
 A current limit copies the fuse leg's diode and pulls the clamp gate down above about
-0.9 mA, so an unprogrammed or shorted fuse draws at most 2.5 mA and leaves both latch
-outputs low until the strobe.
+0.9 mA, so an unprogrammed or shorted fuse draws at most 2.5 mA once the limit has settled
+and leaves both latch outputs low until the strobe. At the start of each read of a short
+the supply current passes 2.5 mA for some nanoseconds before the limit takes hold.
 A SystemVerilog sequencer steps the 16 fuses, strobes the latch, fills a shadow register
 and powers the path down, and it raises read_error when a bit's q and qb are equal at the
 capture. Every block of the read path (ota, clamp_pair, mirror, ref_res, mux, latch and
@@ -63,7 +64,7 @@ sign on any fuse pin over the whole run, power-down included. The project's row
 fuse_voltage_margin holds every fuse within 0.25 V of vss, 50 mV inside the
 specification's limit, with a readout pattern that reads a shorted fuse just before an
 open fuse and just before a 50 kOhm fuse, and an unprogrammed 100 Ohm fuse just before a
-blown one. The rows on the read current limit hold a short at 2.5 mA, the fuse
+blown one. The rows on the read current limit hold a settled short at 2.5 mA, the fuse
 current free of ripple and q and qb low until the strobe, and the latch decision row holds
 a fuse 0.5 % from the balance of the currents to its capture. The first bit after en
 settles 90 ns from sense to strobe, so it reads in 122 to 125 ns, inside the 200 ns row

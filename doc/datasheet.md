@@ -1,16 +1,17 @@
 # culfuse datasheet
 
-culfuse reads a bank of 16 one-time-programmable fuses at power-up, one fuse at a time,
-on SKY130 at 1.62 to 1.98 V and -40 to 125 C. A fuse of 1 kOhm or less reads 0 and a
-fuse of 5 kOhm or more reads 1. The selected fuse is held at a 0.2 V read reference by a
-two-stage OTA and an NMOS clamp, and its current is compared with the current of a
-res_high_po reference leg of about 2.4 kOhm behind a replica switch and a replica clamp on
-the same gate. Both currents are mirrored at 1:1 into a current-input latch, whose inputs
-are cascoded so that it resolves within a few ns of the strobe. The nominal trip resistance
+culfuse reads a bank of 16 one-time-programmable fuses at power-up, one fuse at a time, on
+SKY130 at 1.62 to 1.98 V and -40 to 125 C. A fuse of 1 kOhm or less reads 0 and a fuse of
+5 kOhm or more reads 1. The selected fuse is held at a 0.2 V read reference by a two-stage
+OTA and an NMOS clamp, and its current is compared with the current of a res_high_po
+reference leg of about 2.4 kOhm behind a replica switch and a replica clamp on the same
+gate. Both currents are mirrored at 1:1 into a current-input latch, whose inputs are
+cascoded so that it resolves within a few ns of the strobe. The nominal trip resistance
 therefore follows the reference resistor, and switch resistance and clamp drop cancel to
-first order. A current limit holds the fuse leg near 0.9 mA, so an unprogrammed or shorted
-fuse cannot pull the read current past 2.5 mA. The path has no trim, so every offset below
-is untrimmed.
+first order. A current limit holds the fuse leg near 0.9 mA, so once the limit has settled
+an unprogrammed or shorted fuse draws at most 2.5 mA. At the start of each read of a short
+the supply current passes 2.5 mA for some nanoseconds before the limit takes hold. The
+path has no trim, so every offset below is untrimmed.
 
 A SystemVerilog sequencer (culfuse_seq) runs the read from a 100 MHz clock and fills a
 16-bit shadow register. Every block of the analog path is drawn and extracted, and the
@@ -35,10 +36,11 @@ redundant pairs through the same blocks behind a two-level mux (64-bit bank).
 | qb | output | High when the fuse current is the larger, so the fuse reads 0 |
 | fuse0 to fuse15 | analog | Fuse terminals; the other end of each fuse is at vss |
 
-Both q and qb are low while strobe is low, and exactly one of them rises after strobe.
-They are held low for 1.4 to 3.3 ns after the strobe on the drawn latch (design notes,
-"Latch drawn") while the latch nodes leave vss, so a glitch of both outputs cannot reach
-the sequencer.
+Both q and qb are low while strobe is low. They are held low for 1.4 to 3.3 ns after the
+strobe on the drawn latch (design notes, "Latch drawn") while the latch nodes leave vss.
+For a fuse near the trip, at 1.98 V and -40 C, q and qb can both rise briefly before the
+latch resolves, so sample them only at the capture, 10 ns after the strobe, as culfuse_seq
+does.
 
 ### Layout and views
 
@@ -82,11 +84,12 @@ view is not meant to be synthesised, and read_slang ignores its resolution delay
 | FUSES | 16'h0000 | Bit n is 1 for a blown fuse at address n, which reads 1 |
 | RESOLVE_PS | 5000 | Time from the rising strobe to the resolved outputs, in ps |
 
-q and qb stay low until a strobe resolves. On a rising strobe with en and sense high the
-view takes the address on a0 to a3, and after RESOLVE_PS it drives q to the addressed bit
-of FUSES and qb to its complement. Both outputs fall as soon as strobe or en falls, and a
-strobe that ends before the resolution time leaves them low. A strobe without en and
-sense high leaves both low, as the macro does with no fuse current.
+q and qb stay low until a strobe resolves, and unlike the macro near the trip the view
+never raises both at once, so sample them only at the capture. On a rising strobe with en
+and sense high the view takes the address on a0 to a3, and after RESOLVE_PS it drives q to
+the addressed bit of FUSES and qb to its complement. Both outputs fall as soon as strobe
+or en falls, and a strobe that ends before the resolution time leaves them low. A strobe
+without en and sense high leaves both low, as the macro does with no fuse current.
 
 ### Pin limits
 
@@ -225,13 +228,14 @@ read draws 691 uA at tt_27C_1v80 (row read_current, limit 900 uA). An unprogramm
 100 to 200 Ohm draws 1.63 to 2.24 mA at the three main corners, and a blown fuse of
 10 MOhm 220 to 254 uA.
 
-Below about 200 Ohm the current limit holds the fuse leg. It copies the fuse diode at about
-1/100 into a sense node against an 8 uA sink and pulls the clamp gate down with the excess,
-so a short draws at most 2.31 mA at any of the five corners (row read_current_short, limit
-2.5 mA). The limit settles within 30 ns and leaves no ripple on the fuse current (row
-limit_settling), and it holds q and qb low until the strobe (row outputs_before_strobe).
-At ff, 1.98 V, -40 C a 200 Ohm fuse sits at the onset of the limit, with bl 4 mV below
-the read reference.
+Below about 200 Ohm the current limit holds the fuse leg. It copies the fuse diode at
+about 1/100 into a sense node against an 8 uA sink and pulls the clamp gate down with the
+excess, so once the limit has settled a short draws at most 2.31 mA at any of the five
+corners (row read_current_short, limit 2.5 mA). At the start of each read of a short the
+supply current passes 2.5 mA for some nanoseconds before the limit takes hold. The limit
+settles within 30 ns and leaves no ripple on the fuse current (row limit_settling), and it
+holds q and qb low until the strobe (row outputs_before_strobe). At ff, 1.98 V, -40 C a
+200 Ohm fuse sits at the onset of the limit, with bl 4 mV below the read reference.
 
 ![Supply current during read against the fuse resistance](read_current.png)
 
