@@ -245,13 +245,6 @@ def test_fuse_v_max_of_readout_is_the_larger_of_either_sign(corner, expected):
     assert peak == pytest.approx(expected, abs=1e-4)
 
 
-def test_readout_gives_no_figure_when_the_transient_stops_short():
-    returncode, runs = simulate("read_path", "readout", ("tt_abort",))
-    text, printed = runs["tt_abort"]
-    assert "the transient stopped at" in text
-    assert "bit_errors" not in printed and "fuse_v_max" not in printed
-
-
 @pytest.mark.parametrize("corner", READOUT_CORNERS)
 def test_read_error_end_is_low_when_every_bit_decides(corner):
     assert readout_figure(corner, "read_error_end") == 0
@@ -275,8 +268,10 @@ def test_fuse_v_max_of_the_bank_read_is_the_larger_of_either_sign(corner, expect
     assert peak == pytest.approx(expected, abs=1e-4)
 
 
-def test_bank_read_gives_no_figure_when_the_transient_stops_short():
-    returncode, runs = simulate("bank_path", "bank_read", ("tt_abort",))
+# At tt_abort each stand-in has a node with no solution after 1 us or 1.5 us.
+@pytest.mark.parametrize("config, bench", [("read_path", "readout"), ("bank_path", "bank_read")])
+def test_no_figure_when_the_transient_stops_short(config, bench):
+    returncode, runs = simulate(config, bench, ("tt_abort",))
     text, printed = runs["tt_abort"]
     assert "the transient stopped at" in text
     assert "bit_errors" not in printed and "fuse_v_max" not in printed
