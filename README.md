@@ -9,7 +9,7 @@ res_high_po reference leg behind a replica switch and a replica clamp on the sam
 At the trip point both legs carry the same current, so switch resistance and clamp drop
 cancel to first order. Both currents are mirrored at 1:1 into a current-input latch with
 cascoded inputs, which resolves a fuse 0.5 % from the balance within 7.3 ns of its strobe
-at the five corners of the sign-off run in the CI run of 409decf (row latch_decision).
+at the five corners of the sign-off run in the CI run of 8a37425 (row latch_decision).
 A current limit copies the fuse leg's diode and pulls the clamp gate down above about
 0.9 mA, so an unprogrammed or shorted fuse draws at most 2.5 mA once the limit has settled
 and leaves both latch outputs low until the strobe. At the start of each read of a short
@@ -48,7 +48,7 @@ misread rates of a fuse and of a bank bit.
 ## Results
 
 The first table is the `spec/table.md` of `signoff run signoff/culfuse.toml` in the
-`.ci/run` on a fresh clone of commit 409decf (2026-12-26), whose verdict was SIGNOFF PASS.
+`.ci/run` on a fresh clone of commit 8a37425 (2026-12-27), whose verdict was SIGNOFF PASS.
 Its analog figures come from the extracted netlists of all seven drawn blocks, joined by
 the macro's schematic with an estimated wire load on each net between them, and only the
 kit's inverters of the bench are simulated from their schematics, which is why signoff
@@ -79,18 +79,18 @@ read_error from the live outputs and let it fall after a bad bit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8183 | met on the schematic |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0559 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0559 | 2.8183 | met on the schematic (stretch) |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22323 | V | ff_125C_1v98 | 0.20137 | 0.22323 | met on the schematic |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 74.806 | deg | ff_125C_1v98 rfuse=50000 | 74.806 | 95.198 | met on the schematic |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 73.087 | deg | ff_125C_1v98 rfuse=50000 | 73.087 | 92.08 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 2.0701 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0701 | 2.7887 | met on the schematic |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0701 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0701 | 2.7887 | met on the schematic (stretch) |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | 0.22345 | V | ff_125C_1v98 | 0.20138 | 0.22345 | met on the schematic |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | 74.655 | deg | ff_125C_1v98 rfuse=50000 | 74.655 | 95.189 | met on the schematic |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | 72.919 | deg | ff_125C_1v98 rfuse=50000 | 72.919 | 92.07 | met on the schematic |
 | One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 124.75 | ns | ss_n40C_1v62 rfuse=5000 | 121.8 | 124.75 | met on the schematic |
 | One bit read, enable to latched output (stretch) | at most 100 | 124.75 | ns | ss_n40C_1v62 rfuse=5000 | 121.8 | 124.75 | missed on the schematic (stretch) |
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | 691.5 | uA | tt_27C_1v80 | 691.5 | 691.5 | met on the schematic |
-| Supply current of the analog path in power-down | at most 5 | 0.036892 | uA | ff_125C_1v98 | 0.036892 | 0.036892 | met on the schematic |
-| Model trip resistance against the transistors | at most 10 | 0.1317 | % | ss_n40C_1v62 | 0.0381 | 0.1317 | met |
+| Supply current of the analog path in power-down | at most 5 | 0.036893 | uA | ff_125C_1v98 | 0.036893 | 0.036893 | met on the schematic |
+| Model trip resistance against the transistors | at most 10 | 0.1306 | % | ss_n40C_1v62 | 0.0383 | 0.1306 | met |
 | Sequencer self-checking bench failures | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met |
@@ -99,19 +99,19 @@ read_error from the live outputs and let it fall after a bad bit.
 | Sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
 | On-chip variation derate used for the slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | 0 | % | tt_27C_1v80 passes=2 sample 1 | 0 | 0 | met on the schematic |
-| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22332 | V | ff_125C_1v98 | 0.20112 | 0.22332 | met on the schematic |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22323 | V | ff_125C_1v98 | 0.20137 | 0.22323 | met on the schematic |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | 0.22349 | V | ff_125C_1v98 | 0.20084 | 0.22349 | met on the schematic |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | 0.22345 | V | ff_125C_1v98 | 0.20138 | 0.22345 | met on the schematic |
 | Sequencer read_error at the end of the readout, 1 if high | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
 | Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bits misread in the normal read that follows a starved one | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Supply current during read, shorted fuse selected | at most 2500 | 2306.3 | uA | ff_125C_1v98 rfuse=0.001 | 1832.8 | 2306.3 | met on the schematic |
-| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.77121 | % | tt_125C_1v80_rhigh rfuse=100 | 0.0010293 | 0.77121 | met on the schematic |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0025367 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.00095058 | 0.0025367 | met on the schematic |
-| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | 7.2932 | ns | tt_125C_1v80_rhigh | 2.8669 | 7.2932 | met on the schematic |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.8912 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.8912 | 3.0084 | met on the schematic |
-| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9177 | kOhm | tt_n40C_1v80_rlow | 1.9177 | 2.7372 | met |
-| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9742 | kOhm | tt_125C_1v80_rhigh | 2.0996 | 2.9742 | met |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.77113 | % | tt_125C_1v80_rhigh rfuse=100 | 0.00096479 | 0.77113 | met on the schematic |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0025346 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.00094947 | 0.0025346 | met on the schematic |
+| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | 7.2931 | ns | tt_125C_1v80_rhigh | 2.8669 | 7.2931 | met on the schematic |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9029 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.9029 | 2.9782 | met on the schematic |
+| Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9177 | kOhm | tt_n40C_1v80_rlow | 1.9177 | 2.7371 | met |
+| Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9743 | kOhm | tt_125C_1v80_rhigh | 2.0997 | 2.9743 | met |
 
 The second table is that of `signoff run signoff/core.toml` in the same CI run, whose
 verdict was SIGNOFF PASS. Each drawn cell and
@@ -128,13 +128,13 @@ takes the decoder's NMOS width (mux_replica_mean).
 | Reference resistance at the read current | at least 1.9, at most 3.2 | 2.1658 | kOhm | ff_125C_1v98 | 2.1658 | 2.6529 | met |
 | Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -4.5, at most 4.5 | -3.1666 | % | ss_n40C_1v62, 3sigma of 30 samples | -3.1666 | 3.1453 | met |
 | Fuse to reference mirror ratio error at the trip current, mean of mismatch | at least -1.5, at most 1.5 | -0.01066 | % | ss_n40C_1v62, mean of 30 samples | -0.01066 | -0.0056141 | met (stretch) |
-| Replica switch resistance less the selected switch's at the trip current, mean and 3 sigma of mismatch | at least -13, at most 13 | -2.9343 | Ohm | ss_n40C_1v62 address=15, 3sigma of 30 samples | -2.9343 | 2.5982 | met |
-| Replica switch resistance less the selected switch's at the trip current, mean of mismatch | at least -4.3, at most 4.3 | -0.16805 | Ohm | ss_n40C_1v62 address=15, mean of 30 samples | -0.16805 | -0.02977 | met |
+| Replica switch resistance less the selected switch's at the trip current, mean and 3 sigma of mismatch | at least -13, at most 13 | -3.0575 | Ohm | ss_n40C_1v62 address=15, 3sigma of 30 samples | -3.0575 | 2.5469 | met |
+| Replica switch resistance less the selected switch's at the trip current, mean of mismatch | at least -4.3, at most 4.3 | -0.40256 | Ohm | ss_n40C_1v62 address=0, mean of 30 samples | -0.40256 | -0.19302 | met |
 | Latch input offset current at the trip current, mean and 3 sigma of mismatch | at least -2.3, at most 2.3 | 1.5233 | uA | ff_125C_1v98, 3sigma of 30 samples | -1.3659 | 1.5233 | met |
 | One bit read on the extracted macro, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | 124.86 | ns | ss_n40C_1v62 rfuse=5000 | 121.85 | 124.86 | met |
 | One bit read on the extracted macro, enable to latched output (stretch) | at most 100 | 124.86 | ns | ss_n40C_1v62 rfuse=5000 | 121.85 | 124.86 | missed (stretch) |
-| Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | 0.22579 | V | ff_125C_1v98 | 0.19965 | 0.22579 | met |
-| Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | 0.22632 | V | ff_125C_1v98 | 0.19936 | 0.22632 | met |
+| Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | 0.22595 | V | ff_125C_1v98 | 0.19965 | 0.22595 | met |
+| Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | 0.22647 | V | ff_125C_1v98 | 0.19936 | 0.22647 | met |
 
 The third table is that of `signoff run signoff/culfuse64.toml`, the 64-bit bank, from
 the same CI run, whose verdict was SIGNOFF PASS. Its rows are the project's own, held to the specification's limits. The
@@ -148,9 +148,9 @@ bank sequencer's bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bank trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9268 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.9268 | 2.9764 | met on the schematic |
-| Bank trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0841 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0841 | 2.7776 | met on the schematic (stretch) |
-| Voltage across any fuse during the bank's first 16 reads, a short before an open fuse in another group included | at most 0.25 | 0.22949 | V | ff_125C_1v98 | 0.20126 | 0.22949 | met on the schematic |
+| Bank trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | 1.9042 | kOhm | tt_n40C_1v80_rlow, 3sigma of 30 samples | 1.9042 | 3.0291 | met on the schematic |
+| Bank trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | 2.0519 | kOhm | ff_125C_1v98, 3sigma of 30 samples | 2.0519 | 2.8212 | met on the schematic (stretch) |
+| Voltage across any fuse during the bank's first 16 reads, a short before an open fuse in another group included | at most 0.25 | 0.22951 | V | ff_125C_1v98 | 0.20128 | 0.22951 | met on the schematic |
 | Bits misread in the bank's first 16 reads with its sequencer acting | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | Bank pair_mismatch after the first 16 reads, whose bit 3 has a short and an open twin, 1 if high | at least 1, at most 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
 | Index of the first disagreeing pair that the bank's sequencer reports | at least 3, at most 3 | 3 |  | tt_27C_1v80 | 3 | 3 | met on the schematic |
@@ -162,18 +162,18 @@ bank sequencer's bench.
 | Worst hold slack of the bank sequencer at slow and fast corners, 5% derate | at least 0 | 0.131 | ns | tt_27C_1v80 | 0.131 | 0.131 | met |
 | Bank sequencer clock period that the slack is timed at | at most 10 | 10 | ns | tt_27C_1v80 | 10 | 10 | met |
 | On-chip variation derate used for the bank sequencer's slack | at least 5 | 5 | % | tt_27C_1v80 | 5 | 5 | met |
-| Model trip resistance against the bank's whole path | at most 10 | 0.1741 | % | tt_n40C_1v80_rlow | 0.0404 | 0.1741 | met on the schematic |
-| Bank model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9143 | kOhm | tt_n40C_1v80_rlow | 1.9143 | 2.7314 | met on the schematic |
-| Bank model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.9795 | kOhm | tt_125C_1v80_rhigh | 2.1029 | 2.9795 | met on the schematic |
-| Replica pair resistance less the selected pair's at the trip current | at least -4.3, at most 4.3 | 0.00022477 | Ohm | ff_125C_1v98 address=127 | 2.1705e-06 | 0.00022477 | met on the schematic |
-| Highest unselected group node, 10 to 40 ns after its group was deselected | at most 1 | 0.012656 | mV | ff_125C_1v98 address=127 | 0.0015712 | 0.012656 | met on the schematic |
-| Clamp-loop phase margin behind the two-level mux, fuse 200 Ohm to 50 kOhm | at least 50 | 69.586 | deg | ff_125C_1v98 rfuse=50000 | 69.586 | 93.547 | met on the schematic |
+| Model trip resistance against the bank's whole path | at most 10 | 0.1741 | % | tt_n40C_1v80_rlow | 0.04 | 0.1741 | met on the schematic |
+| Bank model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | 1.9141 | kOhm | tt_n40C_1v80_rlow | 1.9141 | 2.7309 | met on the schematic |
+| Bank model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | 2.98 | kOhm | tt_125C_1v80_rhigh | 2.1031 | 2.98 | met on the schematic |
+| Replica pair resistance less the selected pair's at the trip current | at least -4.3, at most 4.3 | 0.00022477 | Ohm | ff_125C_1v98 address=0 | 2.1685e-06 | 0.00022477 | met on the schematic |
+| Highest unselected group node, 10 to 40 ns after its group was deselected | at most 1 | 0.012148 | mV | ff_125C_1v98 address=127 | 0.0014997 | 0.012148 | met on the schematic |
+| Clamp-loop phase margin behind the two-level mux, fuse 200 Ohm to 50 kOhm | at least 50 | 69.57 | deg | ff_125C_1v98 rfuse=50000 | 69.57 | 93.547 | met on the schematic |
 | First bit read after power-up, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 100 | 94.752 | ns | ss_n40C_1v62 rfuse=5000 | 91.796 | 94.752 | met on the schematic |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | 653.98 | uA | tt_27C_1v80 | 653.98 | 653.98 | met on the schematic |
 | Supply current during read, shorted fuse selected | at most 2500 | 2193.4 | uA | ff_125C_1v98 rfuse=0.001 | 1862.9 | 2193.4 | met on the schematic |
 | Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | 0.34328 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.00012934 | 0.34328 | met on the schematic |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0028067 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.0010498 | 0.0028067 | met on the schematic |
-| Supply current of the bank's analog path in power-down | at most 5 | 0.041357 | uA | ff_125C_1v98 | 0.041357 | 0.041357 | met on the schematic |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | 0.0028049 | % | tt_125C_1v80_rhigh rfuse=0.001 | 0.001049 | 0.0028049 | met on the schematic |
+| Supply current of the bank's analog path in power-down | at most 5 | 0.041286 | uA | ff_125C_1v98 | 0.041286 | 0.041286 | met on the schematic |
 
 The macro, 170.68 by 188.0 um, with the mux and its fuse pins along the south edge and
 every other pin on the north edge (datasheet, "Layout and views"):
@@ -232,7 +232,7 @@ pictures` renders the layout pictures in doc from the GDS.
 
 Read all 64 bits of the bank on transistors at the typical corner, with its sequencer in
 co-simulation, and print each bit and the pair flags. It is kept outside CI, and it took
-544 s of one thread at 4a060a9 (design notes, "Whole 64-bit read on transistors"):
+about 21 min of one thread at 9ab81bc (design notes, "Whole 64-bit read on transistors"):
 
     make bank-read
 
@@ -268,22 +268,25 @@ lowercases the path that it hands to Icarus.
 One trip sample reads seven fuses of 152 ns with a 2 ns output step: the two end points,
 two estimates of the balance of the leg currents and three bisection steps (design
 notes, "Trip search from the leg currents"). With eight running at once on the 8-core
-machine, a sample took 8.8 to 14.9 s on average at the five corners of the 16-bit path and
-11.0 to 16.1 s in the bank, whose larger netlist takes about 10 s more to expand (CI run
-of 409decf). The model bench took 60 s at tt_27C_1v80 on one thread in an earlier run, a third
-of it in the whole-path trip (design notes, "Model bench time").
+machine, a sample took 9.7 to 12.8 s on average at the five corners of the 16-bit path and
+18.2 to 35.4 s in the bank (CI run of 8a37425). The bank's netlist holds about 900 kit
+devices, 129 of them the fuse pin pull-downs, and ngspice's subcircuit expansion grows
+faster than the device count, so a bank run costs far more than a 16-bit one (design
+notes, "Sign-off time with the bank"). The model bench took 60 s at tt_27C_1v80 on one
+thread in an earlier run, a third of it in the whole-path trip (design notes, "Model bench
+time").
 
-`.ci/run` on a fresh clone of commit 409decf, with an empty HOME and nothing else running on
-the 8-core machine, ended with exit 0 in 28.5 min of wall time and 145.9 min of user CPU
-time (`time bash .ci/run`), under the 30 min aim. On 2 cores that CPU time would take about
-73 min, within the 120 min that CI allows. The machine's speed varied by about a fifth
-between runs, and the same benches took 30.8 min and 159.1 min at 48363e1 (design notes,
-"Sign-off time with the bank"). The run ran its installs, `make read` first, `make test`
-(185 tests in 2.6 min), `signoff run signoff/core.toml` (SIGNOFF PASS, three planted faults
-in 1.7 min), `signoff run signoff/culfuse.toml` (SIGNOFF PASS, seven planted faults in 2.4
-min), `signoff run signoff/culfuse64.toml` (SIGNOFF PASS, two planted faults in 0.5 min) and
-the plots. The three tables are those above. Under the planted faults the Miller capacitor
-slip took phase_margin to 22.8 deg (ff_125C_1v98, 50 kOhm), the bleed slip misread 3 bits
-of the readout at typical, the replica switch slip took mux_replica_mean to 1764 Ohm
-(ss_n40C_1v62, address 0), the macro's missing dref via failed LVS, and the two bank
-sequencer slips failed 8817 and 16641 checks of its bench.
+`.ci/run` on a fresh clone of commit 8a37425, with an empty HOME and none of the project's
+other processes running on the 8-core machine, ended with exit 0 in 35.8 min of wall time
+and 191.8 min of user CPU time (`time bash .ci/run`). Both are over their aims, 30 min of
+wall time and 150 min of CPU, and the overrun is listed in `signoff/pending` (ci_time). On
+2 cores that CPU time would take about 96 min, inside the 120 min that CI allows but with
+little to spare. The run ran its installs, `make read` first, `make test` (195 tests in
+3.4 min), `signoff run signoff/core.toml` (SIGNOFF PASS, three planted faults in 1.8 min),
+`signoff run signoff/culfuse.toml` (SIGNOFF PASS, seven planted faults in 2.3 min),
+`signoff run signoff/culfuse64.toml` (SIGNOFF PASS, two planted faults in 0.7 min) and the
+plots. The three tables are those above. Under the planted faults the Miller capacitor slip
+took phase_margin to 22.5 deg (ff_125C_1v98, 50 kOhm), the bleed slip misread 3 bits of the
+readout at typical, the replica switch slip took mux_replica_mean to 1761 Ohm
+(ss_n40C_1v62, address 15), the floating clamp dummy and the macro's missing dref via
+failed LVS, and the two bank sequencer slips failed 8817 and 16641 checks of its bench.

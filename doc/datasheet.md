@@ -241,14 +241,14 @@ holds q and qb low until the strobe (row outputs_before_strobe). At ff, 1.98 V, 
 
 The figures above come from the short bench, which averages the supply current with sense
 held 300 ns before the strobe, as `make plots` runs it (`signoff sim signoff/culfuse.toml
-short --at rfuse=...`) in `.ci/run` on a fresh clone of commit 409decf, where it takes the
+short --at rfuse=...`) in `.ci/run` on a fresh clone of commit 8a37425, where it takes the
 sign-off run's own short runs at the fuses that the rows use, and the row figures from that
 sign-off run.
 
 ## Electrical characteristics
 
 The figures below are those of `signoff run signoff/culfuse.toml` and `signoff run
-signoff/core.toml` in the `.ci/run` on a fresh clone of commit 409decf (2026-12-26), whose
+signoff/core.toml` in the `.ci/run` on a fresh clone of commit 8a37425 (2026-12-27), whose
 verdicts were both SIGNOFF PASS. The tables are printed from those runs by
 `scripts/datasheet_tables.py`.
 "Extracted blocks" means that the seven blocks are simulated from their extracted layouts
@@ -266,18 +266,18 @@ low at -40 C, where the nominal trip is highest and lowest.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|---|---|---|
-| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.266 to 2.521 | 2.482 to 2.818 | 2.056 to 2.266 |  |  |
-| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.266 to 2.521 | 2.482 to 2.818 | 2.056 to 2.266 |  |  |
-| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted blocks | 0.2014 | 0.2025 | 0.2232 | 0.2176 | 0.2017 |
-| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks | 84.05 | 91.83 | 74.81 | 88.03 | 78.02 |
-| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 81.48 | 88.38 | 73.09 | 85.33 | 75.55 |
+| Trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks | 2.281 to 2.499 | 2.5 to 2.789 | 2.07 to 2.247 |  |  |
+| Trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks | 2.281 to 2.499 | 2.5 to 2.789 | 2.07 to 2.247 |  |  |
+| Voltage across any fuse during a 16-bit read, overshoot included | at most 0.3 | V | extracted blocks | 0.2014 | 0.2026 | 0.2235 | 0.2178 | 0.2017 |
+| Clamp-loop phase margin, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks | 83.93 | 91.73 | 74.65 | 87.92 | 77.88 |
+| Clamp-loop phase margin on the schematic, fuse 200 Ohm to 50 kOhm | at least 50 | deg | schematic | 81.34 | 88.27 | 72.92 | 85.21 | 75.39 |
 | One bit read, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted blocks | 122.8 | 124.8 | 121.9 | 122.6 | 122.8 |
 | One bit read, enable to latched output (stretch) | at most 100 | ns | extracted blocks | 122.8 | 124.8 | 121.9 | 122.6 | 122.8 |
 | Bits misread in a 16-bit sequence with the sequencer acting, typical corner | at most 0 |  | extracted blocks | 0 |  |  |  |  |
 | Bits misread in a 16-bit sequence with the sequencer acting | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted blocks | 691.5 |  |  |  |  |
 | Supply current of the analog path in power-down | at most 5 | uA | extracted blocks |  |  | 0.03689 |  |  |
-| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.0796 | 0.1317 | 0.0381 | 0.1027 | 0.0778 |
+| Model trip resistance against the transistors | at most 10 | % | model and extracted blocks | 0.08 | 0.1306 | 0.0383 | 0.1101 | 0.0813 |
 | Sequencer self-checking bench failures | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer outputs unknown after reset | at most 0 |  | RTL in Icarus | 0 |  |  |  |  |
 | Sequencer routed with the stock flow, DRC and antenna violations | at most 0 |  | routed sequencer | 0 |  |  |  |  |
@@ -286,17 +286,17 @@ low at -40 C, where the nominal trip is highest and lowest.
 | Sequencer clock period that the slack is timed at | at most 10 | ns | routed sequencer | 10 |  |  |  |  |
 | On-chip variation derate used for the slack | at least 5 | % | routed sequencer | 5 |  |  |  |  |
 | Second bisection of the same mismatch sample against the first | at most 0.1 | % | extracted blocks | 0 |  |  |  |  |
-| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted blocks | 0.2011 | 0.2025 | 0.2233 | 0.2177 | 0.2015 |
-| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted blocks | 0.2014 | 0.2025 | 0.2232 | 0.2176 | 0.2017 |
+| Voltage across an open fuse read first after en, overshoot included | at most 0.3 | V | extracted blocks | 0.2008 | 0.2023 | 0.2235 | 0.2178 | 0.2013 |
+| Voltage across any fuse during a 16-bit read, overshoot included, with 50 mV of margin | at most 0.25 | V | extracted blocks | 0.2014 | 0.2026 | 0.2235 | 0.2178 | 0.2017 |
 | Sequencer read_error at the end of the readout, 1 if high | at most 0 |  | extracted blocks | 0 | 0 | 0 | 0 | 0 |
 | Sequencer read_error after a read with no bias current, 1 if high | at least 1, at most 1 |  | extracted blocks | 1 |  |  |  |  |
 | Sequencer read_error after a normal read that follows a starved one, 1 if high | at least 0, at most 0 |  | extracted blocks | 0 |  |  |  |  |
 | Bits misread in the normal read that follows a starved one | at most 0 |  | extracted blocks | 0 |  |  |  |  |
 | Supply current during read, shorted fuse selected | at most 2500 | uA | extracted blocks | 2143 | 1833 | 2306 | 2266 | 2003 |
-| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks | 0.01401 | 0.01141 | 0.0973 | 0.7712 | 0.02021 |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks | 0.001741 | 0.0009506 | 0.001835 | 0.002537 | 0.001238 |
-| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted blocks | 4.78 | 4.766 | 6.36 | 7.293 | 2.867 |
-| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.701 to 3.008 | 1.891 to 2.116 |
+| Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks | 0.01396 | 0.01143 | 0.09732 | 0.7711 | 0.02024 |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks | 0.00174 | 0.0009495 | 0.001835 | 0.002535 | 0.001238 |
+| Strobe to the right latch output at half vdd, fuse 0.5 % either side of the balance | at most 10 | ns | extracted blocks | 4.78 | 4.766 | 6.359 | 7.293 | 2.867 |
+| Trip resistance at the resistor and temperature crossings, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks |  |  |  | 2.722 to 2.978 | 1.903 to 2.101 |
 | Model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model | 2.296 | 2.522 | 2.078 | 2.737 | 1.918 |
 | Model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model | 2.494 | 2.784 | 2.253 | 2.974 | 2.1 |
 
@@ -316,13 +316,13 @@ short.
 | Reference resistance at the read current | at least 1.9, at most 3.2 | kOhm | extracted cell | 2.4 | 2.653 | 2.166 |
 | Fuse to reference mirror ratio error at the trip current, mean and 3 sigma of mismatch | at least -4.5, at most 4.5 | % | extracted cell | -2.579 to 2.564 | -3.167 to 3.145 | -2.129 to 2.118 |
 | Fuse to reference mirror ratio error at the trip current, mean of mismatch (stretch) | at least -1.5, at most 1.5 | % | extracted cell | -0.007645 | -0.01066 | -0.005614 |
-| Replica switch resistance less the selected switch's at the trip current, mean and 3 sigma of mismatch | at least -13, at most 13 | Ohm | extracted cell | -2.218 to 1.963 | -2.934 to 2.598 | -2.343 to 2.073 |
-| Replica switch resistance less the selected switch's at the trip current, mean of mismatch | at least -4.3, at most 4.3 | Ohm | extracted cell | -0.1273 to -0.02977 | -0.168 to -0.03912 | -0.1347 to -0.0317 |
+| Replica switch resistance less the selected switch's at the trip current, mean and 3 sigma of mismatch | at least -13, at most 13 | Ohm | extracted cell | -2.306 to 1.92 | -3.058 to 2.547 | -2.432 to 2.023 |
+| Replica switch resistance less the selected switch's at the trip current, mean of mismatch | at least -4.3, at most 4.3 | Ohm | extracted cell | -0.3041 to -0.193 | -0.4026 to -0.2553 | -0.3214 to -0.2043 |
 | Latch input offset current at the trip current, mean and 3 sigma of mismatch | at least -2.3, at most 2.3 | uA | extracted cell | -0.8002 to 1.074 | -0.8379 to 0.9659 | -1.366 to 1.523 |
 | One bit read on the extracted macro, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 200 | ns | extracted macro | 122.9 | 124.9 | 122 |
 | One bit read on the extracted macro, enable to latched output (stretch) | at most 100 | ns | extracted macro | 122.9 | 124.9 | 122 |
-| Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | V | extracted macro | 0.1996 | 0.1997 | 0.2258 |
-| Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | V | extracted macro | 0.1994 | 0.1996 | 0.2263 |
+| Voltage across an open fuse read first after en on the extracted macro | at most 0.3 | V | extracted macro | 0.1996 | 0.1997 | 0.2259 |
+| Voltage across an open fuse read just after a shorted one on the extracted macro | at most 0.25 | V | extracted macro | 0.1994 | 0.1996 | 0.2265 |
 
 ### Offsets
 
@@ -361,22 +361,22 @@ added with their measured correlation (mirror_correlation).
 | fuse switch R_sw (switch_ohm) | 111.3 | 103 | 122.4 | 95.95 | 74.3 |
 | replica switch R_swr (replica_switch_ohm) | 111.3 | 103 | 122.3 | 95.95 | 74.32 |
 | reference resistor R_ref (reference_ohm) | 2166 | 2653 | 2862 | 2400 | 2009 |
-| fuse mirror ratio k_f (fuse_ratio) | 1.014 | 0.9969 | 1.009 | 1.005 | 1.002 |
+| fuse mirror ratio k_f (fuse_ratio) | 1.013 | 0.9969 | 1.009 | 1.005 | 1.002 |
 | reference mirror ratio k_r (reference_ratio) | 1.013 | 0.9969 | 1.009 | 1.005 | 1.002 |
-| keep-alive sink on dfuse (fuse_keepalive_ua) | 3.065 | 2.427 | 2.876 | 2.761 | 2.663 |
-| keep-alive sink on dref (reference_keepalive_ua) | 3.075 | 2.427 | 2.876 | 2.761 | 2.663 |
+| keep-alive sink on dfuse (fuse_keepalive_ua) | 3.069 | 2.427 | 2.876 | 2.761 | 2.663 |
+| keep-alive sink on dref (reference_keepalive_ua) | 3.076 | 2.427 | 2.876 | 2.761 | 2.663 |
 | bleed on bl (fuse_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
 | bleed on sref (reference_bleed_ua) | 11.44 | 10.53 | 11.25 | 11.06 | 10.82 |
 | latch offset I_os, fuse less reference input (latch_offset_ua) | 0.004456 | 0.003664 | 0.1334 | 0.1538 | 0.004715 |
-| one sigma of k_r / k_f (ratio_sigma_pct) | 0.6331 | 0.9731 | 0.6664 | 0.7894 | 0.9025 |
+| one sigma of k_r / k_f (ratio_sigma_pct) | 0.6329 | 0.9731 | 0.6664 | 0.7894 | 0.9025 |
 | one sigma of V_bl - V_r (clamp_offset_sigma_mv) | 0.9084 | 0.9141 | 0.9214 | 0.9135 | 0.9062 |
 | one sigma of the bleed difference (bleed_sigma_ua) | 0.2879 | 0.3687 | 0.2819 | 0.3323 | 0.379 |
-| one sigma of the keep-alive difference (keepalive_sigma_ua) | 0.1641 | 0.197 | 0.147 | 0.1763 | 0.2459 |
+| one sigma of the keep-alive difference (keepalive_sigma_ua) | 0.164 | 0.197 | 0.147 | 0.1763 | 0.2459 |
 | one sigma of I_os (latch_offset_sigma_ua) | 0.5965 | 0.281 | 0.4252 | 0.281 | 0.2791 |
-| one sigma of R_ref (reference_sigma_pct) | 0.4161 | 0.4257 | 0.4092 | 0.4224 | 0.4333 |
-| one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.4891 | 0.6157 | 0.579 | 0.4638 | 0.3567 |
-| correlation of k_r / k_f with the keep-alive difference (mirror_correlation) | 0.4876 | 0.5253 | 0.3384 | 0.4514 | 0.6959 |
-| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5458 | 0.3773 | 0.5461 | 0.444 | 0.3809 |
+| one sigma of R_ref (reference_sigma_pct) | 0.4188 | 0.4279 | 0.4123 | 0.4247 | 0.4351 |
+| one sigma of R_swr - R_sw (switch_sigma_ohm) | 0.4852 | 0.6096 | 0.574 | 0.4599 | 0.3537 |
+| correlation of k_r / k_f with the keep-alive difference (mirror_correlation) | 0.4888 | 0.5253 | 0.3384 | 0.4514 | 0.6959 |
+| fuse leg current noise from .noise, rms (estimate) (noise_ua) | 0.5462 | 0.3775 | 0.5467 | 0.4442 | 0.381 |
 | upper end of the noise integral (noise_band_hz) | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 | 2.5e+08 |
 
 The trip spread by term, one sigma in % of the model trip:
@@ -388,8 +388,8 @@ The trip spread by term, one sigma in % of the model trip:
 | bleeds | 0.346 | 0.529 | 0.440 | 0.432 | 0.411 |
 | keep-alive sinks | 0.197 | 0.283 | 0.229 | 0.229 | 0.267 |
 | latch offset | 0.708 | 0.405 | 0.657 | 0.364 | 0.302 |
-| reference resistor | 0.416 | 0.426 | 0.408 | 0.422 | 0.433 |
-| switches | 0.023 | 0.023 | 0.020 | 0.019 | 0.018 |
+| reference resistor | 0.419 | 0.428 | 0.411 | 0.424 | 0.435 |
+| switches | 0.022 | 0.023 | 0.020 | 0.019 | 0.018 |
 | mirror ratio with keep-alive sinks | 0.889 | 1.362 | 0.943 | 1.084 | 1.268 |
 
 The model's predictions:
@@ -397,17 +397,17 @@ The model's predictions:
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
 | trip resistance (kOhm) | 2.166 | 2.653 | 2.856 | 2.395 | 2.009 |
-| trip sigma (%) | 1.348 | 1.645 | 1.383 | 1.378 | 1.51 |
+| trip sigma (%) | 1.349 | 1.646 | 1.384 | 1.379 | 1.51 |
 | largest fuse read as 0 (kOhm) | 1.986 | 2.402 | 2.601 | 2.197 | 1.836 |
 | smallest fuse read as 1 (kOhm) | 2.379 | 2.959 | 3.163 | 2.63 | 2.216 |
-| population misread rate, log10 | -334.5 | -171.1 | -162.7 | -281 | -337.4 |
+| population misread rate, log10 | -334.1 | -171 | -162.5 | -280.7 | -337.2 |
 
-The model's sigma is 1.378, 1.645 and 1.348 % at tt_27C_1v80, ss_n40C_1v62 and
+The model's sigma is 1.379, 1.646 and 1.349 % at tt_27C_1v80, ss_n40C_1v62 and
 ff_125C_1v98. Over 200 whole-path samples the trip spread 1.552 and 1.484 % at
 tt_27C_1v80 and ff_125C_1v98 (`make trip200`, 2026-12-26, first bit strobed 60 ns after
 sense) and 1.973 % at ss_n40C_1v62 (`make trip200` at that corner, at 0a645e7, first bit
 strobed 90 ns after sense). The model is 11 %, 17 % and 9 % narrower than the whole path
-there (Known limitations). The 30 samples of the trip rows spread 1.77, 2.12 and 1.62 %
+there (Known limitations). The 30 samples of the trip rows spread 1.52, 1.82 and 1.37 %
 (one sigma, from the 3-sigma bounds above). The transistor trip rows are the binding
 ones.
 
@@ -422,10 +422,10 @@ is referred to the fuse leg current.
 
 | Figure | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| fuse leg current noise, rms (uA) | 0.5458 | 0.3773 | 0.5461 | 0.444 | 0.3809 |
-| share of the output noise from ref_res (%) | 1.702 | 1.511 | 1.533 | 1.65 | 1.703 |
-| noise alone, log10 misread at 1 kOhm | -6123 | -1.794e+04 | -8896 | -1.142e+04 | -1.206e+04 |
-| noise alone, log10 misread at 5 kOhm | -1713 | -1693 | -572.2 | -1844 | -4758 |
+| fuse leg current noise, rms (uA) | 0.5462 | 0.3775 | 0.5467 | 0.4442 | 0.381 |
+| share of the output noise from ref_res (%) | 1.701 | 1.511 | 1.532 | 1.649 | 1.703 |
+| noise alone, log10 misread at 1 kOhm | -6115 | -1.792e+04 | -8877 | -1.141e+04 | -1.206e+04 |
+| noise alone, log10 misread at 5 kOhm | -1711 | -1691 | -571 | -1842 | -4755 |
 
 With the earlier 1:4 mirror the latch's two reset devices, which hold its inputs at vss
 until the strobe, made about 89 % of the output noise in that band at tt_27C_1v80 (a
@@ -446,9 +446,9 @@ seed: half intact, log-normal around 150 Ohm (sigma of the logarithm 0.6) and li
 largest fuse read as 0 and the smallest read as 1 are those with a misread probability of
 10^-9.
 
-The predicted population misread rate is between 10^-129 and 10^-308 at the five corners
-(the model's predictions above). At every corner a fuse up to 1.829 kOhm reads 0 and a
-fuse from 3.217 kOhm up reads 1, each with a misread probability of 10^-9 or less. The
+The predicted population misread rate is between 10^-162 and 10^-337 at the five corners
+(the model's predictions above). At every corner a fuse up to 1.836 kOhm reads 0 and a
+fuse from 3.163 kOhm up reads 1, each with a misread probability of 10^-9 or less. The
 trip is far from both read levels at every corner, so the misread rate is set by the
 tails of the normal distribution and is far below any rate that a test could observe.
 It holds only as far as mismatch and noise are normal and the model's sigma holds, and
@@ -535,20 +535,20 @@ low is a valid read, since the OR already covers the fuse that did not blow.
 ### Bank characteristics
 
 The figures below are those of `signoff run signoff/culfuse64.toml` in the same CI run
-of 409decf, whose verdict was SIGNOFF PASS, printed by `scripts/datasheet_tables.py bank`.
+of 8a37425, whose verdict was SIGNOFF PASS, printed by `scripts/datasheet_tables.py bank`.
 "Extracted blocks, mux64 schematic" means that the blocks of the 16-bit macro are
 simulated from their extracted layouts and mux64 and prebias from their schematics, with
 the bank's estimated wire loads. Every row runs at the five corners unless it names
 fewer. The trip rows give the mean less and plus 3 sigma of 30 fixed-seed mismatch
-samples, whose spread was 1.27 to 1.50 % (one sigma). The bank read rows come from the
+samples, whose spread was 1.73 to 1.88 % (one sigma). The bank read rows come from the
 first 16 reads of the bank's pattern with its sequencer acting, and the two series
 switches cancel against the replica pair to within 0.3 mOhm at the first and last
 address.
 
 | Row | Limit | Unit | From | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | tt_125C_1v80_rhigh | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|---|---|---|
-| Bank trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks, mux64 schematic | 2.308 to 2.497 | 2.538 to 2.778 | 2.084 to 2.249 | 2.748 to 2.976 | 1.927 to 2.097 |
-| Bank trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks, mux64 schematic | 2.308 to 2.497 | 2.538 to 2.778 | 2.084 to 2.249 |  |  |
+| Bank trip resistance, mean and 3 sigma of mismatch | at least 1.7, at most 3.5 | kOhm | extracted blocks, mux64 schematic | 2.283 to 2.533 | 2.521 to 2.821 | 2.052 to 2.293 | 2.714 to 3.029 | 1.904 to 2.131 |
+| Bank trip resistance, mean and 3 sigma of mismatch (stretch) | at least 2, at most 3 | kOhm | extracted blocks, mux64 schematic | 2.283 to 2.533 | 2.521 to 2.821 | 2.052 to 2.293 |  |  |
 | Voltage across any fuse during the bank's first 16 reads, a short before an open fuse in another group included | at most 0.25 | V | extracted blocks, mux64 schematic | 0.2048 | 0.2013 | 0.2295 | 0.2213 | 0.2033 |
 | Bits misread in the bank's first 16 reads with its sequencer acting | at most 0 |  | extracted blocks, mux64 schematic | 0 | 0 | 0 | 0 | 0 |
 | Bank pair_mismatch after the first 16 reads, whose bit 3 has a short and an open twin, 1 if high | at least 1, at most 1 |  | extracted blocks, mux64 schematic | 1 | 1 | 1 | 1 | 1 |
@@ -561,22 +561,22 @@ address.
 | Worst hold slack of the bank sequencer at slow and fast corners, 5% derate | at least 0 | ns | routed bank sequencer | 0.131 |  |  |  |  |
 | Bank sequencer clock period that the slack is timed at | at most 10 | ns | routed bank sequencer | 10 |  |  |  |  |
 | On-chip variation derate used for the bank sequencer's slack | at least 5 | % | routed bank sequencer | 5 |  |  |  |  |
-| Model trip resistance against the bank's whole path | at most 10 | % | model and bank's blocks | 0.0404 | 0.1089 | 0.1531 | 0.0784 | 0.1741 |
-| Bank model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model and bank's blocks | 2.292 | 2.516 | 2.074 | 2.731 | 1.914 |
-| Bank model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model and bank's blocks | 2.498 | 2.789 | 2.257 | 2.98 | 2.103 |
-| Replica pair resistance less the selected pair's at the trip current | at least -4.3, at most 4.3 | Ohm | mux64 schematic | 3.672e-06 to 3.927e-06 | 7.453e-06 to 7.454e-06 | 0.0002248 to 0.0002248 | 4.4e-05 to 4.4e-05 | 2.17e-06 to 2.171e-06 |
-| Highest unselected group node, 10 to 40 ns after its group was deselected | at most 1 | mV | mux64 schematic | 0.00264 | 0.003974 | 0.01266 | 0.00222 | 0.003557 |
-| Clamp-loop phase margin behind the two-level mux, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks, mux64 schematic | 79.69 | 88.12 | 69.59 | 84.06 | 73.05 |
+| Model trip resistance against the bank's whole path | at most 10 | % | model and bank's blocks | 0.04 | 0.1089 | 0.1531 | 0.078 | 0.1741 |
+| Bank model trip resistance, mean less 3 sigma of block mismatch | at least 1.7 | kOhm | model and bank's blocks | 2.292 | 2.516 | 2.073 | 2.731 | 1.914 |
+| Bank model trip resistance, mean plus 3 sigma of block mismatch | at most 3.5 | kOhm | model and bank's blocks | 2.498 | 2.79 | 2.258 | 2.98 | 2.103 |
+| Replica pair resistance less the selected pair's at the trip current | at least -4.3, at most 4.3 | Ohm | mux64 schematic | 3.67e-06 to 3.671e-06 | 7.453e-06 to 7.453e-06 | 0.0002248 | 4.403e-05 to 4.403e-05 | 2.168e-06 to 2.17e-06 |
+| Highest unselected group node, 10 to 40 ns after its group was deselected | at most 1 | mV | mux64 schematic | 0.002772 | 0.004034 | 0.01215 | 0.001956 | 0.003575 |
+| Clamp-loop phase margin behind the two-level mux, fuse 200 Ohm to 50 kOhm | at least 50 | deg | extracted blocks, mux64 schematic | 79.68 | 88.11 | 69.57 | 84.04 | 73.04 |
 | First bit read after power-up, enable to latched output, fuse at 1 kOhm and 5 kOhm | at most 100 | ns | extracted blocks, mux64 schematic | 92.79 | 94.75 | 91.99 | 92.59 | 92.84 |
 | Supply current during read, 1 kOhm fuse selected | at most 900 | uA | extracted blocks, mux64 schematic | 654 |  |  |  |  |
 | Supply current during read, shorted fuse selected | at most 2500 | uA | extracted blocks, mux64 schematic | 2147 | 1863 | 2193 | 2034 | 2026 |
 | Ripple of the fuse current in the read current limit, peak to peak over the last 140 ns of sense | at most 1 | % | extracted blocks, mux64 schematic | 0.004025 | 0.0318 | 0.1496 | 0.3433 | 0.1847 |
-| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks, mux64 schematic | 0.001926 | 0.00105 | 0.002031 | 0.002807 | 0.001369 |
-| Supply current of the bank's analog path in power-down | at most 5 | uA | extracted blocks, mux64 schematic |  |  | 0.04136 |  |  |
+| Higher of q and qb before the strobe, as a share of vdd | at most 10 | % | extracted blocks, mux64 schematic | 0.001925 | 0.001049 | 0.002031 | 0.002805 | 0.001368 |
+| Supply current of the bank's analog path in power-down | at most 5 | uA | extracted blocks, mux64 schematic |  |  | 0.04129 |  |  |
 
-The whole 64-bit read at typical (`make bank-read`, outside CI, 544 s of one thread at
-4a060a9, whose bank circuit and benches are those of the CI run) read all 64 bits right,
-with pair_mismatch high at index 3, read_error low and at most 0.2048 V on any fuse.
+The whole 64-bit read at typical (`make bank-read`, outside CI, about 21 min of one thread on the
+circuit and benches of 9ab81bc) read all 64 bits right, with pair_mismatch high at index 3,
+read_error low and no fuse more than 0.2048 V from vss.
 
 ### Misread rate of a bit
 
@@ -590,11 +590,11 @@ rate of a 1 bit. The rates below are log10 of the mean misread probability.
 
 | Population | ff_125C_1v98 | ss_n40C_1v62 | tt_125C_1v80_rhigh | tt_27C_1v80 | tt_n40C_1v80_rlow |
 |---|---|---|---|---|---|
-| single fuse, half intact and half blown | -309.30 | -161.08 | -145.78 | -264.47 | -324.80 |
-| intact fuse | -941.27 | -1441.85 | -1867.18 | -1411.96 | -733.56 |
-| 0 bit, either twin reads 1 | -940.97 | -1441.55 | -1866.88 | -1411.66 | -733.26 |
-| blown fuse | -309.01 | -160.79 | -145.50 | -264.18 | -324.51 |
-| 1 bit, both twins read 0 | -618.33 | -321.57 | -291.03 | -528.69 | -649.21 |
+| single fuse, half intact and half blown | -307.40 | -160.41 | -144.97 | -262.92 | -323.27 |
+| intact fuse | -935.41 | -1435.73 | -1856.36 | -1403.55 | -730.09 |
+| 0 bit, either twin reads 1 | -935.11 | -1435.43 | -1856.06 | -1403.25 | -729.79 |
+| blown fuse | -307.11 | -160.13 | -144.68 | -262.63 | -322.99 |
+| 1 bit, both twins read 0 | -614.52 | -320.23 | -289.39 | -525.58 | -646.16 |
 
 ## Known limitations
 
@@ -609,7 +609,7 @@ rate of a 1 bit. The rates below are log10 of the mean misread probability.
 - The first bit after en reads in 122 to 125 ns, inside the specification's 200 ns but
   over its 100 ns stretch row, because its mirror diodes start from vdd (Analog timing).
 - The trip rows are searched on the first read after en, which settles 90 ns from sense
-  to strobe in the 16-bit macro. At ss_n40C_1v62 its 30 samples spread 2.12 % (one sigma), near the
+  to strobe in the 16-bit macro. At ss_n40C_1v62 its 30 samples spread 1.82 % (one sigma), near the
   1.95 % that 30 samples gave with the strobe 200 ns after sense, and three sigma lies
   inside the 2.0 to 3.0 kOhm window there.
 - The model's sigma is 17 % below that of 200 whole-path samples at ss_n40C_1v62 (1.645
@@ -634,7 +634,7 @@ rate of a 1 bit. The rates below are log10 of the mean misread probability.
 The plots are drawn by `scripts/datasheet_plots.py` (`make plots`) from the same
 sign-off run, whose bitread, loop and short runs it takes where the rows made them, and
 from further short runs on the extracted blocks. The bitread and loop benches write their
-waveforms with wrdata. The plots in this folder are those of the CI run of 409decf.
+waveforms with wrdata. The plots in this folder are those of the CI run of 8a37425.
 
 ![Trip resistance of the 30 mismatch samples at each corner](trip_histogram.png)
 

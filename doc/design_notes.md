@@ -296,7 +296,14 @@ below), and at ff_n40C_1v98 the readout 0.081 V, the macro's open fuse after a s
 open first fuse 0.065 V (`signoff sim` of readout, macro_fuse in a scratch copy of the
 core configuration with that corner, bank_read in one of the bank's, open_first through
 benches/crossings.toml, work tree). The largest magnitude on every bench is again the
-positive read peak.
+positive read peak. In the CI run of 8a37425 the deepest pin was 0.070 to 0.079 V below
+vss on the readout, 0.050 to 0.070 V on the open first fuse (at power-down), 0.050 to
+0.079 V on the macro and 0.065 to 0.086 V on the bank read, over the corners of each.
+
+That run's bank trip rows spread 1.73 to 1.88 % (one sigma of 30 samples) against 1.27 to
+1.50 % before. The pull-downs move every later mismatch draw in the netlist, so the 30
+samples are another draw: over 100 samples at tt_27C_1v80 (seed 11, work tree) the bank
+trip spread 1.68 % with the pull-downs and 1.74 % with the mux64 of 7b7616d.
 
 The benches run at their old output steps with ngspice's truncation error tolerance at
 0.5 in place of 7. Against a fixed 0.02 ns step at tt_27C_1v80 (scratch copies of each
@@ -1455,6 +1462,7 @@ speed varied from run to run by about a fifth for the same benches.
 | 8542369 | 28.3 min | 144.3 min | trip search of seven reads, the bank's bit read ending after its capture |
 | 409decf | 28.5 min | 145.9 min | the bank's trip row at all five corners, the plots taking the sign-off run's runs, the mux cell and loop rows at the ends of their ranges |
 | 33f3aa5 | 27.3 min | 142.2 min | one function for the datasheet tables of printed figures |
+| 8a37425 | 35.8 min | 191.8 min | fuse pin pull-downs in both muxes, the fuse voltage benches at a truncation error tolerance of 0.5, the bank read's reset and its stand-in tests |
 
 In the run at 48363e1 the benches took about 76 min of CPU in the 16-bit configuration
 (trip 32, readout 9.5, model 7.7, decide 4.1), 68 min in the bank's (trip 26, model 10.7,
@@ -1471,9 +1479,26 @@ sign-off run's own bit read, loop and short runs where it made them (19 of the 3
 the mux cell rows take the first and last address, and the bank's loop row the ends of
 the fuse range, 200 Ohm and 50 kOhm.
 
+The run at 8a37425 is over both aims. From the run folders' times its benches took about
+168 min of CPU, of which the bank trip took 58.9 (150 samples, 18.2 to 35.4 s each by
+corner), the 16-bit trip 28.3, the bank read 14.3 and the readout 11.5. The fuse pin
+pull-downs add 129 kit devices to the bank's netlist of about 780, and ngspice's subcircuit
+and parameter expansion grows with about the square of the device count (300, 600, 900 and
+1200 lone nfet_01v8 took 1.4, 4.1, 9.5 and 20.5 s to expand in a scratch deck), while the
+matrix gains about 650 equations. Run side by side on the work tree, eight bank trip
+samples at once took 22.5 s each with the pull-downs against 19.6 s with the mux64 of
+7b7616d at tt_27C_1v80, and 29.7 s against 20.4 s at tt_n40C_1v80_rlow. The 16-bit mux
+adds 17 devices, and its trip samples took 9.7 to 12.8 s, as before. The truncation error
+tolerance of the fuse voltage benches cost little: a bank read at tt_27C_1v80 took 114 s
+with the default and 119 s with 0.5. No saving was found that does not take samples,
+corners or devices out of a row, so the overrun is listed in signoff/pending (ci_time).
+
 ### Whole 64-bit read on transistors
 `make bank-read` reads all 128 fuses of the bank's pattern at tt_27C_1v80 with the bank's
 sequencer in co-simulation, outside CI. At 94597f1, before the prebias, all 64 bits read
 right in 636 s of one thread. At 4a060a9, with the prebias and the first fuse strobed 60 ns
 after sense, all 64 bits read right in 544 s, with pair_mismatch high at index 3 (bits 40
-and 63 disagree too), read_error low and at most 0.2048 V on any fuse.
+and 63 disagree too), read_error low and at most 0.2048 V on any fuse. With the fuse pin
+pull-downs and the benches taking both signs (work tree of 9ab81bc), all 64 bits read right
+in about 21 min of one thread, with the same flags and no fuse more than 0.2048 V from
+vss. The truncation error tolerance of 0.5 and the larger netlist make it slower.
