@@ -281,7 +281,9 @@ other processes running on the 8-core machine, ended with exit 0 in 35.8 min of 
 and 191.8 min of user CPU time (`time bash .ci/run`). Both are over their aims, 30 min of
 wall time and 150 min of CPU, and the overrun is listed in `signoff/pending` (ci_time). On
 2 cores that CPU time would take about 96 min, inside the 120 min that CI allows but with
-little to spare. The run ran its installs, `make read` first, `make test` (195 tests in
+little to spare. The same benches took 44.6 min and 247.1 min of CPU on a fresh clone of
+2d1ddc0, whose later commits changed only documents and a test, so the machine's speed
+varies by a quarter or more between runs. The run ran its installs, `make read` first, `make test` (195 tests in
 3.4 min), `signoff run signoff/core.toml` (SIGNOFF PASS, three planted faults in 1.8 min),
 `signoff run signoff/culfuse.toml` (SIGNOFF PASS, seven planted faults in 2.3 min),
 `signoff run signoff/culfuse64.toml` (SIGNOFF PASS, two planted faults in 0.7 min) and the

@@ -1463,6 +1463,7 @@ speed varied from run to run by about a fifth for the same benches.
 | 409decf | 28.5 min | 145.9 min | the bank's trip row at all five corners, the plots taking the sign-off run's runs, the mux cell and loop rows at the ends of their ranges |
 | 33f3aa5 | 27.3 min | 142.2 min | one function for the datasheet tables of printed figures |
 | 8a37425 | 35.8 min | 191.8 min | fuse pin pull-downs in both muxes, the fuse voltage benches at a truncation error tolerance of 0.5, the bank read's reset and its stand-in tests |
+| 2d1ddc0 | 44.6 min | 247.1 min | documents and one merged test only, on the same benches |
 
 In the run at 48363e1 the benches took about 76 min of CPU in the 16-bit configuration
 (trip 32, readout 9.5, model 7.7, decide 4.1), 68 min in the bank's (trip 26, model 10.7,
